@@ -1,0 +1,45 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+CELLS    := follower bias mux padsw
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIG   := signoff/nouba.toml
+STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
+
+.PHONY: all netlist rtl stimulus test test-tcl signoff pending clean
+
+# Whole-circuit testbench at the typical corner
+all: netlist rtl
+	signoff sim $(CONFIG) top --corner tt
+
+netlist: $(NETLISTS)
+
+build/%.spice: xschem/%.sch xschem/%.sym | build
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/nouba_ctrl.vvp
+
+build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
+	iverilog -g2012 -s nouba_ctrl_cosim -o $@ $<
+
+# The stimulus files are committed; this target types them out again.
+stimulus:
+	tclsh bench/stimulus.tcl
+
+test-tcl:
+	tclsh tests/all.tcl
+
+pending:
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+signoff: netlist rtl
+	signoff run $(CONFIG)
+
+test: netlist rtl test-tcl pending signoff
+
+build:
+	mkdir -p build $(HOME)/.xschem
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+Nouba correction: the tester's two-point procedure on the sense channel
+.include ../spice/nouba.spice
+.include fixture.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
+xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+vin0 in0_source 0 1.0
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.0
+vsense sense_source 0 0.8
+
+.option num_threads=1
+.save v(pad) v(sense_source)
+
+* The tester applies 0.8 V and 1.2 V for gain and offset and checks 0.9 V and 1.1 V.
+.control
+dc vsense 0.8 1.2 0.1
+wrdata correction.txt v(pad)
+.endc
+.end

@@ -1,0 +1,46 @@
+* SUPPLY
+* The bench supply has 0.5 Ohm of source resistance and a 100 nF decoupling capacitor on the board.
+* A deck that ramps the supply from 0 V sets ramp after this file.
+.param ramp=0
+vsupply vdd_source 0 dc {vdd} pwl(0 {vdd*(ramp==0)} {ramp+1p} {vdd})
+rsupply vdd_source vdd 0.5
+csupply vdd 0 100n
+
+* BIAS CURRENT
+* 10 uA into IBIAS from a source of 5 MOhm in parallel with 1 pF
+ibias 0 ibias 10u
+rbias ibias 0 5meg
+cbias ibias 0 1p
+* The IBIAS pad's ESD diode to VDD bounds the pin while the supply ramps and the bias is not yet on.
+dbias ibias vdd esd
+.model esd d is=1e-15 n=1 cjo=0.2p
+
+* INPUT SOURCES
+rin0 in0_source in0 10k
+rin1 in1_source in1 10k
+rin2 in2_source in2 10k
+rsense sense_source sense 10k
+
+* TESTER LOAD
+.param cload=20p
+cpad pad 0 {cload}
+rpad pad 0 1meg
+
+* STATIC CONTROL LINES
+* Each line is driven like a logic gate output, through 2 kOhm, at the supply's level.
+.subckt lines SEL0 SEL1 SEL2 SEL3 OBSERVE FORCE PULLDOWN sel=-1 observe=0 force=0
+vsel0 sel0_drive 0 {vdd*(sel==0)}
+vsel1 sel1_drive 0 {vdd*(sel==1)}
+vsel2 sel2_drive 0 {vdd*(sel==2)}
+vsel3 sel3_drive 0 {vdd*(sel==3)}
+vobserve observe_drive 0 {vdd*observe}
+vforce force_drive 0 {vdd*force}
+vpulldown pulldown_drive 0 {vdd*(sel<0)*(1-force)}
+rsel0 sel0_drive SEL0 2k
+rsel1 sel1_drive SEL1 2k
+rsel2 sel2_drive SEL2 2k
+rsel3 sel3_drive SEL3 2k
+robserve observe_drive OBSERVE 2k
+rforce force_drive FORCE 2k
+rpulldown pulldown_drive PULLDOWN 2k
+.ends lines

@@ -1,0 +1,27 @@
+Nouba idd: supply current in observe mode
+.include ../spice/nouba.spice
+.include fixture.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
+xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+vin0 in0_source 0 1.0
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.0
+vsense sense_source 0 1.0
+
+.option num_threads=1
+.save i(vsupply)
+
+* The supply current is averaged over a transient window, after the decoupling capacitor has charged.
+.control
+tran 10n 20u 0 10n
+let idd_average = 1e30
+meas tran idd_average avg i(vsupply) from=15u to=20u
+if idd_average = 1e30
+  echo "error: idd measure failed"
+  quit 1
+end
+let idd_ua = -1e6*idd_average
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,32 @@
+Nouba loop: follower loop gain opened at M2's gate
+.include ../spice/nouba.spice
+.include fixture.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown b g2 nouba_open
+xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+vin0 in0_source 0 1.0
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.0
+vsense sense_source 0 1.0
+
+* MIDDLEBROOK INJECTION
+* B drives M2's gate G2 through the probe, so the loop stays closed at DC.
+vprobe g2 b dc 0 ac 1
+iprobe 0 g2 dc 0 ac 0
+
+.option num_threads=1
+.save v(b) v(g2) i(vprobe)
+
+.control
+ac dec 40 1k 1g
+let voltage_gain = -v(b)/v(g2)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 1g
+let current_gain = -i(vprobe)/(i(vprobe) - 1)
+let loop_gain = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
+let loop_real = real(loop_gain)
+let loop_imag = imag(loop_gain)
+wrdata loop.txt loop_real loop_imag
+.endc
+.end

@@ -1,0 +1,20 @@
+Nouba offset: pad error at 1.0 V on the sense channel
+.include ../spice/nouba.spice
+.include fixture.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
+xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+vin0 in0_source 0 1.0
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.0
+vsense sense_source 0 1.0
+
+.option num_threads=1
+.save v(pad)
+
+.control
+op
+let offset_mv = 1000*(v(pad) - 1.0)
+echo "offset_mv = $&offset_mv"
+.endc
+.end

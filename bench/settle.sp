@@ -1,0 +1,19 @@
+Nouba settle: input steps and channel changes through the register
+.include ../spice/nouba.spice
+.include fixture.inc
+.include register.inc
+.include settle_stimulus.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
+vin1 in1_source 0 0.8
+vin2 in2_source 0 1.0
+vsense sense_source 0 1.0
+
+.option num_threads=1
+.save v(pad)
+
+.control
+tran 1n 14.1u 0 1n
+wrdata settle.txt v(pad)
+.endc
+.end

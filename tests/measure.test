@@ -1,0 +1,271 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require nouba::measure
+namespace import ::nouba::measure::*
+
+set cases [file join $root tests cases]
+
+proc case {name} {
+    return [read_columns [file join $::cases $name]]
+}
+
+# Expected results are {value tolerance}
+proc within {expected actual} {
+    lassign $expected value tolerance
+    return [expr {abs($actual - $value) <= $tolerance}]
+}
+customMatch within within
+
+proc pairs_within {expected actual} {
+    foreach want $expected got $actual {
+        if {$got eq "" || ![within $want $got]} {
+            return 0
+        }
+    }
+    return [expr {[llength $expected] == [llength $actual]}]
+}
+customMatch pairs pairs_within
+
+set pi [expr {acos(-1.0)}]
+
+# READ_COLUMNS
+
+test read-1 {a time trace gives two columns of every row} -body {
+    set columns [case settle_rise.txt]
+    list [llength $columns] [llength [lindex $columns 0]] \
+        [expr {[lindex $columns 1 0] == 0.8}] [expr {[lindex $columns 0 end] == 3e-6}]
+} -result {2 3001 1 1}
+
+test read-2 {a complex trace gives three columns} -body {
+    llength [case loop_two_pole.txt]
+} -result 3
+
+test read-3 {a missing file fails} -body {
+    case absent.txt
+} -returnCodes error -match glob -result {*no such file*}
+
+test read-4 {a garbled field fails with its line} -body {
+    case garbled.txt
+} -returnCodes error -match glob -result {*line 2: "8.0O0000000e-01" is not a number}
+
+test read-5 {rows of unequal length fail} -body {
+    case ragged.txt
+} -returnCodes error -match glob -result {*line 2 has 1 fields, expected 2}
+
+test read-6 {an empty file fails} -body {
+    case empty.txt
+} -returnCodes error -match glob -result {*holds no data}
+
+# SETTLE_TIME
+
+# A step of 0.4 V with tau = 100 ns that starts 50 ns after t0 enters a 1 mV
+# band at 50 ns + tau ln(400).
+test settle-1 {rising first-order step} -body {
+    lassign [case settle_rise.txt] times values
+    settle_time $times $values 1e-6 1.2 1e-3
+} -match within -result [list [expr {50e-9 + 100e-9 * log(400.0)}] 0.1e-9]
+
+test settle-2 {falling first-order step enters through the upper edge} -body {
+    lassign [case settle_fall.txt] times values
+    settle_time $times $values 1e-6 0.8 1e-3
+} -match within -result [list [expr {50e-9 + 100e-9 * log(400.0)}] 0.1e-9]
+
+test settle-3 {a signal that leaves the band again settles at its last entry} -body {
+    lassign [case settle_reentry.txt] times values
+    settle_time $times $values 50e-9 1.0 0.01
+} -match within -result [list [expr {(450.0 + 100.0 / 3.0 - 50.0) * 1e-9}] 1e-15]
+
+test settle-4 {a signal already inside the band settles at once} -body {
+    lassign [case settle_rise.txt] times values
+    settle_time $times $values 2.9e-6 1.2 1e-3
+} -result 0.0
+
+test settle-5 {t0 outside the data fails} -body {
+    lassign [case settle_rise.txt] times values
+    settle_time $times $values 4e-6 1.2 1e-3
+} -returnCodes error -match glob -result {*outside the data*}
+
+test settle-6 {a signal outside the band at the last sample fails} -body {
+    lassign [case settle_rise.txt] times values
+    settle_time $times $values 1e-6 1.3 1e-3
+} -returnCodes error -match glob -result {*last sample*}
+
+# SETTLE_WORST
+
+test worst-1 {slow step first: 0.4 V with tau = 150 ns} -body {
+    lassign [case settle_slow_first.txt] times values
+    settle_worst $times $values {{1e-6 3.4e-6} {3.5e-6 6e-6}} 1e-3
+} -match within -result [list [expr {150e-9 * log(400.0)}] 0.2e-9]
+
+test worst-2 {slow step last: 0.3 V with tau = 150 ns to its own final value} -body {
+    lassign [case settle_slow_last.txt] times values
+    settle_worst $times $values {{1e-6 3.4e-6} {3.5e-6 6e-6}} 1e-3
+} -match within -result [list [expr {150e-9 * log(300.0)}] 0.2e-9]
+
+test worst-3 {a window with no sample before its end fails} -body {
+    lassign [case settle_slow_last.txt] times values
+    settle_worst $times $values {{-2e-6 -1e-6}} 1e-3
+} -returnCodes error -match glob -result {*no sample*}
+
+# PEAKING_DB
+
+# Low-pass peak Q / sqrt(1 - 1/(4 Q^2))
+test peak-1 {second-order low-pass at Q = 1} -body {
+    lassign [case lowpass_q1.txt] freqs mags
+    peaking_db $freqs $mags
+} -match within -result [list [expr {20.0 * log10(1.0 / sqrt(0.75))}] 1e-3]
+
+# The follower peaks at x^2 = (sqrt(1 + 2a) - 1)/a with a = 1/Q^2, where
+# |H|^2 = (1 + a x^2) / ((1 - x^2)^2 + a x^2).
+proc follower_peak {q} {
+    set a [expr {1.0 / ($q * $q)}]
+    set u [expr {(sqrt(1.0 + 2.0 * $a) - 1.0) / $a}]
+    return [expr {10.0 * log10((1.0 + $a * $u) / ((1.0 - $u) ** 2 + $a * $u))}]
+}
+
+test peak-2 {follower response at Q = 0.43, relative to its low-frequency gain} -body {
+    lassign [case follower_q043.txt] freqs mags
+    peaking_db $freqs $mags
+} -match within -result [list [follower_peak 0.43] 1e-3]
+
+test peak-3 {a response that never rises gives 0} -body {
+    lassign [case lowpass_q05.txt] freqs mags
+    peaking_db $freqs $mags
+} -result 0.0
+
+test peak-4 {empty lists fail} -body {
+    peaking_db {} {}
+} -returnCodes error -match glob -result {*empty*}
+
+test peak-5 {unequal lists fail} -body {
+    peaking_db {1 2 3} {1 1}
+} -returnCodes error -match glob -result {*3 abscissae against 2 values*}
+
+test peak-6 {a non-positive magnitude fails} -body {
+    peaking_db {1 2 3} {1 0 1}
+} -returnCodes error -match glob -result {*not positive*}
+
+# BANDWIDTH
+
+test bandwidth-1 {first-order low-pass at 2 MHz} -body {
+    lassign [case first_order.txt] freqs mags
+    bandwidth $freqs $mags
+} -match within -result {2e6 2e3}
+
+# Half power of the follower at x^2 = ((2 + a) + sqrt((2 + a)^2 + 4)) / 2
+test bandwidth-2 {follower response at Q = 0.35} -body {
+    lassign [case follower_q035.txt] freqs mags
+    bandwidth $freqs $mags
+} -match within -result [list [expr {
+    1e6 * sqrt((2.0 + 1.0 / 0.35 ** 2 + sqrt((2.0 + 1.0 / 0.35 ** 2) ** 2 + 4.0)) / 2.0)
+}] 2e3]
+
+test bandwidth-3 {a response that never falls 3 dB fails} -body {
+    lassign [case flat.txt] freqs mags
+    bandwidth $freqs $mags
+} -returnCodes error -match glob -result {*never falls 3 dB*}
+
+# PHASE_MARGIN
+
+# |T| = 1 where (1 + y/p1^2)(1 + y/p2^2) = A0^2 with y = f^2
+proc two_pole_margin {} {
+    set a [expr {1.0 / (1e3 ** 2 * 1e6 ** 2)}]
+    set b [expr {1.0 / 1e3 ** 2 + 1.0 / 1e6 ** 2}]
+    set c [expr {1.0 - 1000.0 ** 2}]
+    set crossover [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+    return [expr {180.0 - (atan($crossover / 1e3) + atan($crossover / 1e6)) * 180.0 / acos(-1.0)}]
+}
+
+test margin-1 {two-pole loop} -body {
+    lassign [case loop_two_pole.txt] freqs re im
+    phase_margin $freqs $re $im
+} -match within -result [list [two_pole_margin] 0.01]
+
+test margin-2 {delayed loop with its phase unwrapped past -180 degrees} -body {
+    lassign [case loop_delay.txt] freqs re im
+    phase_margin $freqs $re $im
+} -match within -result [list [expr {
+    180.0 - atan(sqrt(100.0 ** 2 - 1.0)) * 180.0 / $pi - 360.0 * 1e4 * sqrt(100.0 ** 2 - 1.0) * 500e-9
+}] 0.01]
+
+test margin-3 {a loop gain that starts below 1 fails} -body {
+    lassign [case loop_below.txt] freqs re im
+    phase_margin $freqs $re $im
+} -returnCodes error -match glob -result {*starts below 1*}
+
+test margin-4 {a loop gain that never crosses 1 fails} -body {
+    lassign [case loop_short.txt] freqs re im
+    phase_margin $freqs $re $im
+} -returnCodes error -match glob -result {*never crosses 1*}
+
+# TWO-POINT CORRECTION
+
+# The die has 7.3 mV of offset and a gain of 0.9962.
+test correct-1 {two points of a linear die} -body {
+    lassign [case dc_linear.txt] xs ys
+    two_point [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]
+} -match pairs -result {{0.9962 1e-12} {0.0073 1e-12}}
+
+test correct-2 {correction returns the input} -body {
+    correct [expr {0.9962 * 1.05 + 0.0073}] 0.9962 0.0073
+} -match within -result {1.05 1e-12}
+
+test correct-3 {a linear die leaves no residual} -body {
+    lassign [case dc_linear.txt] xs ys
+    lassign [two_point [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]] gain offset
+    residual_worst $xs $ys $gain $offset
+} -match within -result {0.0 1e-12}
+
+# Curvature c (x - 1)^2 lifts both end points by 0.04 c, so the fit keeps the
+# gain, takes 0.04 c into the offset and leaves -0.04 c / gain at 1.0 V.
+test correct-4 {two points of a curved die} -body {
+    lassign [case dc_curved.txt] xs ys
+    two_point [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]
+} -match pairs -result {{0.9962 1e-12} {0.0079 1e-12}}
+
+test correct-5 {a curved die leaves its residual at mid-range} -body {
+    lassign [case dc_curved.txt] xs ys
+    lassign [two_point [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]] gain offset
+    residual_worst $xs $ys $gain $offset
+} -match within -result [list [expr {-0.04 * 0.015 / 0.9962}] 1e-12]
+
+test correct-6 {points at the same input fail} -body {
+    two_point 1.0 1.0 1.0 1.1
+} -returnCodes error -match glob -result {*both points at x = 1.0}
+
+test correct-7 {a zero gain fails} -body {
+    correct 1.0 0 0.0073
+} -returnCodes error -match glob -result {*gain is zero*}
+
+# RESIDUAL_WORST
+
+set inputs {0.8 0.9 1.0 1.1 1.2}
+
+proc offsets {inputs errors} {
+    return [lmap x $inputs e $errors {expr {$x + $e}}]
+}
+
+test residual-1 {the larger error is negative} -body {
+    residual_worst $inputs [offsets $inputs {0 0.5e-3 -0.8e-3 0.2e-3 0}] 1.0 0.0
+} -match within -result {-0.8e-3 1e-12}
+
+test residual-2 {the larger error is positive} -body {
+    residual_worst $inputs [offsets $inputs {0 0.9e-3 -0.4e-3 0 0}] 1.0 0.0
+} -match within -result {0.9e-3 1e-12}
+
+test residual-3 {the larger error is positive and comes last} -body {
+    residual_worst $inputs [offsets $inputs {-0.4e-3 0 0 0 0.9e-3}] 1.0 0.0
+} -match within -result {0.9e-3 1e-12}
+
+test residual-4 {the larger error is negative and comes first} -body {
+    residual_worst $inputs [offsets $inputs {-0.8e-3 0 0 0 0.5e-3}] 1.0 0.0
+} -match within -result {-0.8e-3 1e-12}
+
+test residual-5 {the residual is taken after correction} -body {
+    residual_worst {0.8 1.2} [list [expr {0.9962 * 0.8 + 0.0073 + 1e-3}] [expr {0.9962 * 1.2 + 0.0073}]] 0.9962 0.0073
+} -match within -result [list [expr {1e-3 / 0.9962}] 1e-12]
+
+cleanupTests

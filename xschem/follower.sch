@@ -1,0 +1,300 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=BUS}
+C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=B}
+C {devices/ipin.sym} -400 -450 0 0 {name=p6 lab=G2}
+C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=OUT}
+C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=PAD}
+C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=NBIAS}
+C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=PBIAS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+L=4
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=BUS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=A}
+T {input, L = 4 for gm/gds near 220, bulk at A} 70 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M11
+L=4
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=A}
+T {level shift, same device as M1 (I11 = I1)} 470 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D1
+model=diode_pw2nd_05v5
+area=1500e-12
+perim=160e-6
+spiceprefix=X}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l9 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
+T {p-well of M1 and M11 to deep n-well. Area and perimeter are in m2 and m because the model divides its series resistance by area, and in um2 that resistance falls below a picoohm and ngspice settles on a false operating point.} 870 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M2
+L=0.5
+W=48
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l11 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -20 -400 0 1 {name=l12 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l13 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=l14 sig_type=std_logic lab=VDD}
+T {feedback device, six 8 um fingers, one matches M2R} 70 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MH
+L=0.5
+W=48
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=l15 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} -20 -700 0 1 {name=l16 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 20 -730 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=l18 sig_type=std_logic lab=VDD}
+T {standard-Vt header, L = 0.5 keeps off leakage in the nA range at ff 105 C} 70 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M3
+L=1.5
+W=140
+nf=14
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l19 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 380 -400 0 1 {name=l20 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l22 sig_type=std_logic lab=VDD}
+T {single device, W/L 93 for Vdsat near 0.15 V because Vsd3 = Vsg2} 470 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M4
+L=4
+W=480
+nf=48
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=NG4}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {I1 + I11, W/L 120 for Vdsat 0.07 V at ss -40 C, L = 4 sets gds4} 70 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -400 0 0 {name=RZ
+L=4.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 -430 0 0 {name=l27 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 800 -370 0 0 {name=l28 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 780 -400 0 1 {name=l29 sig_type=std_logic lab=VSS}
+T {Rz about 5.4 kohm, gm2 Rz near 3.5} 870 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=l30 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=l31 sig_type=std_logic lab=VDD}
+T {Cc, seven 2.07 pF plates, bottom plate at VDD} 1070 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=l32 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 1200 -370 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -400 0 0 {name=CC3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -430 0 0 {name=l34 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 1400 -370 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=CC4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -430 0 0 {name=l36 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 1600 -370 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=CC5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -430 0 0 {name=l38 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 1800 -370 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -400 0 0 {name=CC6 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -430 0 0 {name=l40 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 2000 -370 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -400 0 0 {name=CC7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -430 0 0 {name=l42 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 2200 -370 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MS4
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l44 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 380 400 0 1 {name=l45 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l46 sig_type=std_logic lab=NG4}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l47 sig_type=std_logic lab=VSS}
+T {M4 gate switch, wide for low noise} 470 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MD4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l48 sig_type=std_logic lab=NG4}
+C {devices/lab_pin.sym} 780 400 0 1 {name=l49 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
+T {M4 off when disabled} 870 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MS3N
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l52 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1180 400 0 1 {name=l53 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l54 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
+T {M3 gate switch, wide for low noise} 1270 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MS3P
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l56 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 1580 400 0 1 {name=l57 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l58 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MU3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l60 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=l61 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l63 sig_type=std_logic lab=VDD}
+T {M3 off when disabled} 2070 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MIP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -670 0 0 {name=l64 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l65 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 -730 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -700 0 0 {name=l67 sig_type=std_logic lab=VDD}
+T {enable inverter} 1270 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MIN
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l68 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 -1000 0 1 {name=l69 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 -970 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l71 sig_type=std_logic lab=VSS}
