@@ -31,5 +31,28 @@ if found < 0
 end
 let error_peak_mv = 1000*error[found]
 echo "error_peak_mv = $&error_peak_mv"
+
+* SATURATION MARGINS
+* |Vds| beyond |Vdsat| of M1, M2, M3 and M4 at both ends of the range, in mV
+alter vsense dc = 0.8
+op
+let m1_margin_low_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m2_margin_low_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m3_margin_low_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
+let m4_margin_low_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "m1_margin_low_mv = $&m1_margin_low_mv"
+echo "m2_margin_low_mv = $&m2_margin_low_mv"
+echo "m3_margin_low_mv = $&m3_margin_low_mv"
+echo "m4_margin_low_mv = $&m4_margin_low_mv"
+alter vsense dc = 1.2
+op
+let m1_margin_high_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m2_margin_high_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m3_margin_high_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm3.msky130_fd_pr__pfet_01v8[vdsat]))
+let m4_margin_high_mv = 1000*(abs(@m.xdut.xtop.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtop.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "m1_margin_high_mv = $&m1_margin_high_mv"
+echo "m2_margin_high_mv = $&m2_margin_high_mv"
+echo "m3_margin_high_mv = $&m3_margin_high_mv"
+echo "m4_margin_high_mv = $&m4_margin_high_mv"
 .endc
 .end

@@ -11,10 +11,33 @@ vsense sense_source 0 dc 1.0 ac 1
 
 .option num_threads=1
 
+* POLY RESISTOR CHECK
+* Some kit resistor models are silent in .noise, so the poly type of Rz is compared with an ideal
+* resistor: each gets 1 uA for its value and an ac source for its noise, and their 4kTR ratio must be 1.
+vpoly poly_in 0 dc 0 ac 1
+xpoly poly_in poly 0 sky130_fd_pr__res_high_po_0p35 l=4.5
+ipoly 0 poly 1u
+vreference reference_in 0 dc 0 ac 1
+rreference reference_in reference 5k
+ireference 0 reference 1u
+
 * The 10 kOhm source resistor of the sense channel is part of the figure (12.9 uVrms over the band).
 .control
+op
+let poly_ohm = v(poly)/1u
+let reference_ohm = v(reference)/1u
+noise v(poly) vpoly lin 2 1k 2k
+noise v(reference) vreference lin 2 1k 2k
+let poly_power = noise1.onoise_spectrum[0]*noise1.onoise_spectrum[0]/op1.poly_ohm
+let reference_power = noise3.onoise_spectrum[0]*noise3.onoise_spectrum[0]/op1.reference_ohm
+let poly_noise_ratio = poly_power/reference_power
+echo "poly_noise_ratio = $&poly_noise_ratio"
+if poly_noise_ratio < 0.5
+  echo "error: the poly resistor model makes no thermal noise"
+  quit 1
+end
+
 noise v(pad) vsense dec 20 10 1meg
-setplot noise2
 let noise_uvrms = 1e6*inoise_total
 echo "noise_uvrms = $&noise_uvrms"
 .endc

@@ -11,11 +11,12 @@ xdut vdd 0 ibias in0 in1 in2 sense pin sel0 sel1 sel2 sel3 observe force pulldow
 vpadpin pad pin 0
 
 * CHANNEL SOURCES
+* Every source ramps with the supply, as the transceiver's nodes and the tester's sense source do.
 * The sources of IN0 and IN1 are released during force, so the forced node follows the pad alone.
-vin0 in0_supply 0 0.85
-vin1 in1_supply 0 1.0
-vin2 in2_source 0 1.15
-vsense sense_source 0 0.95
+vin0 in0_supply 0 pwl(0 0 {ramp} 0.85)
+vin1 in1_supply 0 pwl(0 0 {ramp} 1.0)
+vin2 in2_source 0 pwl(0 0 {ramp} 1.15)
+vsense sense_source 0 pwl(0 0 {ramp} 0.95)
 srelease0 in0_supply in0_source 0 source_release release
 srelease1 in1_supply in1_source 0 source_release release
 .model release sw vt={-vdd/2} vh=0.1 ron=1 roff=1e10

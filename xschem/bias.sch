@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 820 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {feeds MP0} 870 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MHR
 L=0.5
-W=8.0
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1220 -700 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {one header finger} 1270 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M2R
 L=0.5
-W=8.0
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1220 -400 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {one M2 finger, sets Vsg2} 1270 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCR
 L=0.5
-W=8.0
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -274,3 +274,4 @@ C {devices/lab_pin.sym} 1580 400 0 1 {name=l54 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {sets I3 = 6 IBIAS at M4 density} 1670 420 0 0 0.2 0.2 {}
+T {Typed out by xschem/core_cells.py} -400 -800 0 0 0.4 0.4 {}

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=PAD}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=NBIAS}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=PBIAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-L=4
+L=3
 W=80
 nf=8
 mult=1
@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=BUS}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=A}
-T {input, L = 4 for gm/gds near 220, bulk at A} 70 20 0 0 0.2 0.2 {}
+T {input, bulk at A, L = 3 for gm1/gds1 near 180 at tt, W/L 27 keeps Vgs1 low for M4 at 0.8 V} 70 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M11
-L=4
+L=3
 W=80
 nf=8
 mult=1
@@ -53,13 +53,13 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=A}
 T {level shift, same device as M1 (I11 = I1)} 470 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D1
-model=diode_pw2nd_05v5
-area=1500e-12
-perim=160e-6
+model=model__parasitic__diode_pw2dn
+area=1e-12
+perim=858.843
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
-T {p-well of M1 and M11 to deep n-well. Area and perimeter are in m2 and m because the model divides its series resistance by area, and in um2 that resistance falls below a picoohm and ngspice settles on a false operating point.} 870 20 0 0 0.2 0.2 {}
+T {p-well of M1 and M11 to deep n-well, 783 um2 and 146 um estimated until the core is drawn, bottom carried on the perimeter term} 870 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M2
 L=0.5
 W=48
@@ -137,18 +137,18 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {I1 + I11, W/L 120 for Vdsat 0.07 V at ss -40 C, L = 4 sets gds4} 70 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -400 0 0 {name=RZ
-L=4.5
+L=7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l27 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l28 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 780 -400 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {Rz about 5.4 kohm, gm2 Rz near 3.5} 870 -380 0 0 0.2 0.2 {}
+T {Rz near 8.5 kohm, gm2 Rz near 5.5 at tt} 870 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l30 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {Cc, seven 2.07 pF plates, bottom plate at VDD} 1070 -380 0 0 0.2 0.2 {}
+T {Cc, eight 2.07 pF plates, bottom plate at VDD} 1070 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l32 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -167,6 +167,13 @@ C {devices/lab_pin.sym} 2000 -370 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -400 0 0 {name=CC7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -430 0 0 {name=l42 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2200 -370 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=CC8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -430 0 0 {name=l44 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 2400 -370 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=BUS}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
+T {BUS shunt of 0.5 pF, with the 10 kohm source a pole near 25 MHz that damps the input resonance} 1070 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MS4
 L=0.15
 W=10
@@ -181,10 +188,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 370 0 0 {name=l44 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 380 400 0 1 {name=l45 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l46 sig_type=std_logic lab=NG4}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l48 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 380 400 0 1 {name=l49 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l50 sig_type=std_logic lab=NG4}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {M4 gate switch, wide for low noise} 470 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MD4
 L=0.5
@@ -200,10 +207,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 370 0 0 {name=l48 sig_type=std_logic lab=NG4}
-C {devices/lab_pin.sym} 780 400 0 1 {name=l49 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l52 sig_type=std_logic lab=NG4}
+C {devices/lab_pin.sym} 780 400 0 1 {name=l53 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {M4 off when disabled} 870 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MS3N
 L=0.15
@@ -219,10 +226,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l52 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1180 400 0 1 {name=l53 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l54 sig_type=std_logic lab=PG3}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l56 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1180 400 0 1 {name=l57 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l58 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {M3 gate switch, wide for low noise} 1270 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MS3P
 L=0.15
@@ -238,10 +245,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l56 sig_type=std_logic lab=PG3}
-C {devices/lab_pin.sym} 1580 400 0 1 {name=l57 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l58 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l60 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 1580 400 0 1 {name=l61 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l62 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MU3
 L=0.5
 W=1
@@ -256,10 +263,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l60 sig_type=std_logic lab=PG3}
-C {devices/lab_pin.sym} 1980 400 0 1 {name=l61 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l62 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l64 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=l65 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l67 sig_type=std_logic lab=VDD}
 T {M3 off when disabled} 2070 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MIP
 L=0.15
@@ -275,10 +282,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -670 0 0 {name=l64 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1180 -700 0 1 {name=l65 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1220 -730 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 -700 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -670 0 0 {name=l68 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l69 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 -730 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -700 0 0 {name=l71 sig_type=std_logic lab=VDD}
 T {enable inverter} 1270 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MIN
 L=0.15
@@ -294,7 +301,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l68 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1180 -1000 0 1 {name=l69 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1220 -970 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l72 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 -1000 0 1 {name=l73 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 -970 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l75 sig_type=std_logic lab=VSS}
+T {Typed out by xschem/core_cells.py} -400 -800 0 0 0.4 0.4 {}
