@@ -21,3 +21,57 @@ Plan figures
 - **Peaking at Q of 0.35.** The closed form of the follower's H(s) gives 0.71 dB of peaking at Q of 0.35, not
   the 0.6 dB that the budget carried. The 1 dB bound is still reached at Q of 0.43, so the target stands, with
   0.29 dB of margin instead of 0.4 dB.
+
+Testbenches
+-----------
+
+- **Stimulus times rounded.** The first stimulus generator printed PWL times with four significant digits, so
+  edges after 10 us collapsed onto each other and ngspice warned of non-increasing PWL points. Times are now
+  printed in ns with three decimals.
+- **IBIAS pin at 7.9 V during the supply ramp.** In the top testbench the 10 uA Norton source drove the IBIAS pin
+  to 7.9 V while VDD was still below 1.1 V and the bias cascode was off. The whole-circuit transient then stopped
+  at 605 ns with "timestep too small" at the pad. The same deck ran through once the register's d_cosim
+  instance was taken out, and it also ran with the register once the pin was bounded. The fixture now carries
+  the IBIAS pad's ESD diode to VDD, which a real pad has, and the transient runs through the ramp.
+
+Core
+----
+
+- **Peaking from the input resonance.** The first cut (M1 = M11 nfet_01v8_lvt 80/4, Rz 5.4 kOhm, Cc 14.5 pF) gave
+  3.78 dB of peaking into 2 pF and 1.69 dB into 20 pF in the ac testbench at tt, and 8.09 dB into 2 pF at ss_cold.
+  BUS itself peaked by 4.75 dB at 18 MHz (tt, 2 pF), and with a 10 Ohm source in place of 10 kOhm the pad peaked
+  by only 0.44 dB. The cause is the follower's input, whose negative input resistance above the loop's bandwidth
+  rings with the 10 kOhm source, the mux and M1's 1.3 pF of gate. A shorter M1 (40/2) brought tt to 0.82 dB but
+  left 4.1 dB into 2 pF at ss_cold and moved the ff_hot error to 4.59 mV. The fix is a 0.5 pF MIM shunt on BUS
+  inside the follower, which with the source puts a pole near 25 MHz under the resonance, with M1 = M11 at 80/3,
+  Rz of about 8.5 kOhm (L = 7) and Cc of 16.6 pF. The ac testbench now gives at most 0.77 dB (ff_hot, 20 pF) and the
+  loop testbench at least 53.5 deg (ss_cold, 2 pF). The cost is bandwidth, 10.9 MHz into 20 pF at ff_hot.
+- **gm1/gds1 below the plan.** M1 = M11 at L = 3 give gm1/gds1 of 181 at tt, not the 400 of the plan, because a
+  longer M1 raises the input capacitance and the peaking. The dc testbench gives 1.47 mV at tt, -2.22 mV at
+  ss_cold and 3.76 mV at ff_hot, so the error limit holds at every corner with 0.24 mV to spare at ff_hot.
+- **M4 margin at ss_cold.** The dc testbench gives M4 118 mV beyond Vdsat at 0.8 V and ss_cold, short of the
+  150 mV that the plan keeps. The residual after correction is 0.55 mV at ss_cold, inside its 1 mV limit, and the
+  margin stays open for the next pass on the core.
+- **Well diode and the operating point.** In the kit's combined models the p-well to deep n-well diode divides
+  900e-12 Ohm of series resistance by the area in um2. With the real area the resistance falls below a
+  picoohm and the dc testbench read -19 mV at tt, a false operating point. The first cut passed the area in m2,
+  which kept the resistance sane but cut the junction capacitance to 1e-21 F. The diode now has a token area of
+  1e-12 um2 (900 Ohm) and carries the bottom junction on its perimeter term. A token area of 1e-6 um2
+  (0.9 mOhm) stopped the top transient at 285 ns with "timestep too small".
+- **Sources live during the supply ramp.** With the channel sources at their final values from time zero, the
+  mux back-drove BUS to 0.8 V while VDD was still near 0 V, node A sat 0.5 V above VDD and the p-well diode was
+  forward biased. ngspice then crept on at picosecond steps near 295 ns and was stopped after 10 minutes. Every
+  source of the top testbench now ramps with the supply, as the transceiver's own nodes do. With SENSE alone
+  live from time zero the run still stalls, so a sense source applied before power stays on signoff/pending.
+
+BUS pull-down control
+---------------------
+
+- **Pull-down decoded in the mux.** In the plan the mux had only SEL[3:0], so its pull-down could only close when
+  no SEL line was high. We ran that case on the top testbench at tt with the pull-down's gate driven by a NOR of
+  the four SEL lines: while the forced channel moved from IN0 to IN1 with the tester driving 1.2 V, the tester
+  delivered 53.3 uA through the pull-down during the 50 ns gap. With the seventh line PULLDOWN from the register
+  it delivers 1.82 uA, of which 1.2 uA is the tester's own 1 MOhm. The project row force_gap (at most 10 uA)
+  keeps this case.
+- **Known answer of the leak testbench.** With 10 MOhm in place of the IP the leak testbench reads 198 nA at
+  ff_hot, the resistor's own current at 1.98 V, so the tester's 1 MOhm stays outside the ammeter.
