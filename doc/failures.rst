@@ -71,7 +71,8 @@ BUS pull-down control
   no SEL line was high. We ran that case on the top testbench at tt with the pull-down's gate driven by a NOR of
   the four SEL lines: while the forced channel moved from IN0 to IN1 with the tester driving 1.2 V, the tester
   delivered 53.3 uA through the pull-down during the 50 ns gap. With the seventh line PULLDOWN from the register
-  it delivers 1.82 uA, of which 1.2 uA is the tester's own 1 MOhm. The project row force_gap (at most 10 uA)
+  it delivered 1.82 uA with the first-cut core and delivers 1.51 uA with the present one, of which about 1.2 uA
+  is the tester's own 1 MOhm. The project row force_gap (at most 10 uA)
   keeps this case.
 - **Known answer of the leak testbench.** With 10 MOhm in place of the IP the leak testbench reads 198 nA at
   ff_hot, the resistor's own current at 1.98 V, so the tester's 1 MOhm stays outside the ammeter.
