@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+from switches import GEOM as JUNCTION
+
 # SIZES
 # W and L in um, nf fingers. The reasons are printed beside each device.
 SIZES = {
@@ -41,8 +43,8 @@ TAP_WIDTH = 1.0
 
 # In the kit's combined models this diode is a subcircuit whose series
 # resistance is 900e-12 ohm divided by the area, with the area in um2, so for
-# the real area it falls below a picoohm and ngspice settles on a false
-# operating point at A (43 mV of error at the pad, dc bench at tt). The
+# the real area it falls to a few picoohm and ngspice settles on a false
+# operating point at A (-19 mV of error at the pad, dc bench at tt). The
 # instance therefore gets a token area and carries the bottom junction on the
 # perimeter term: cj/cjsw is 1.04 um, and 0.91 um folds in the grading
 # difference at 1.2 V of reverse bias.
@@ -67,12 +69,7 @@ TERMINALS = {
     "cap": {"c0": (0, -30), "c1": (0, 30)},
     "diode": {"d1": (0, -30), "d0": (0, 30)},
 }
-MOS_JUNCTION = '''ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0'''
+MOS_JUNCTION = JUNCTION.rstrip("\n")
 PINS = {"in": "ipin", "out": "opin", "inout": "iopin"}
 
 
