@@ -274,4 +274,3 @@ C {devices/lab_pin.sym} 1580 400 0 1 {name=l54 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {sets I3 = 6 IBIAS at M4 density} 1670 420 0 0 0.2 0.2 {}
-T {Typed out by xschem/core_cells.py} -400 -800 0 0 0.4 0.4 {}

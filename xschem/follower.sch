@@ -305,4 +305,3 @@ C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l72 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1180 -1000 0 1 {name=l73 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1220 -970 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {Typed out by xschem/core_cells.py} -400 -800 0 0 0.4 0.4 {}

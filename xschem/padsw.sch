@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {PAD SWITCHES} -300 -1100 0 0 0.5 0.5 {}
-T {Typed out by xschem/switches.py} -300 -1160 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -900 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -300 -870 0 0 {name=p3 lab=VSS}
 C {iopin.sym} -300 -840 0 0 {name=p4 lab=OUT}

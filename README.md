@@ -106,7 +106,6 @@ SIGNOFF OPEN, because the model, the logic bench and the register's flow are not
 Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Tcl 8.6 with
 tcllib and the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
 
-The schematics are typed out by scripts committed beside them: xschem/core_cells.py writes follower and bias,
-and xschem/switches.py writes mux and padsw. bench/stimulus.tcl writes the register stimulus of the settle and
-top testbenches, and tests/cases/make_cases.tcl writes the known-answer cases of the measurement package.
-spice/core.spice and spice/nouba.spice are hand-written.
+The xschem schematics in xschem/ are the sources of the leaf cells, and spice/core.spice and spice/nouba.spice
+are hand-written. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
+tests/cases/make_cases.tcl writes the known-answer cases of the measurement package.
