@@ -3,9 +3,10 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory;
 CELLS    := follower bias mux padsw
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG   := signoff/nouba.toml
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl stimulus test test-tcl signoff pending clean
+.PHONY: all netlist rtl layout stimulus test test-tcl signoff pending clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl
@@ -16,6 +17,14 @@ netlist: $(NETLISTS)
 build/%.spice: xschem/%.sch xschem/%.sym | build
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+layout: build/layout/core.gds
+
+# Magic writes the groups and the core as GDS into build/layout.
+build/layout/core.gds: layout/core.tcl | build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^AREA core ' build/layout.log || { tail -20 build/layout.log; exit 1; }
+	@grep '^AREA ' build/layout.log
 
 rtl: build/nouba_ctrl.vvp
 
