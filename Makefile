@@ -20,7 +20,7 @@ build/%.spice: xschem/%.sch xschem/%.sym | build
 
 layout: build/layout/core.gds
 
-# Magic writes the groups and the core as GDS into build/layout.
+# Magic writes the core, with each drawn group as a cell of its own, into build/layout/core.gds.
 build/layout/core.gds: layout/core.tcl | build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q '^AREA core ' build/layout.log || { tail -20 build/layout.log; exit 1; }
