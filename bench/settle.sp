@@ -5,7 +5,7 @@ Nouba settle: input steps and channel changes through the register
 .include settle_stimulus.inc
 
 xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
-vin1 in1_source 0 0.8
+vin1 in1_source 0 1.2
 vin2 in2_source 0 1.0
 vsense sense_source 0 1.0
 

@@ -76,17 +76,19 @@ proc write_windows {path rows} {
 set here [file dirname [file normalize [info script]]]
 
 # SETTLE
-# IN0 steps by 400 mV at its source, then the channel moves from IN0 at 1.2 V to IN1 at 0.8 V and back.
+# Observe on IN0 at 1.2 V is applied first, from the Hi-Z state that reset leaves with the pad discharged.
+# IN0 then steps by 400 mV at its source, and the channel moves from IN0 at 0.8 V to IN1 at 1.2 V and back.
 # Each window starts at its event (source step or applying edge) and its final value is taken at its end.
 set tck [line_new 0]
 set tdi [line_new 0]
 set update [line_new 0]
 set reset [list {0 0}]
 line_set reset 200e-9 1
-shift_word 300e-9 [word_value observe 0]
-set in0 [list {0 0.8}]
 set windows {}
-foreach {time level} {3e-6 1.2 5e-6 0.8 7e-6 1.2} {
+set applied [shift_word 300e-9 [word_value observe 0]]
+lappend windows [format "hiz_to_observe %.6g %.6g" $applied [expr {$applied + 2e-6}]]
+set in0 [list {0 1.2}]
+foreach {time level} {3e-6 0.8 5e-6 1.2 7e-6 0.8} {
     lappend in0 [list $time [lindex $in0 end 1]] [list [expr {$time + $edge}] $level]
     lappend windows [format "in0_step %.6g %.6g" $time [expr {$time + 2e-6}]]
 }

@@ -112,8 +112,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -370 0 0 {name=l19 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 380 -400 0 1 {name=l20 sig_type=std_logic lab=PG3}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l19 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} 380 -400 0 1 {name=l20 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {single device, W/L 93 for Vdsat near 0.15 V because Vsd3 = Vsg2} 470 -380 0 0 0.2 0.2 {}
@@ -131,8 +131,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=NG4}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=D4}
+C {devices/lab_pin.sym} -20 400 0 1 {name=l24 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {I1 + I11, W/L 120 for Vdsat 0.07 V at ss -40 C, L = 4 sets gds4} 70 420 0 0 0.2 0.2 {}
@@ -144,11 +144,11 @@ mult=1}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l27 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l28 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 780 -400 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {Rz near 8.5 kohm, gm2 Rz near 5.5 at tt} 870 -380 0 0 0.2 0.2 {}
+T {Rz 7.9 kohm at tt and 6.4 kohm at ss -40 C with passives low, where Q is highest} 870 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l30 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {Cc, eight 2.07 pF plates, bottom plate at VDD} 1070 -380 0 0 0.2 0.2 {}
+T {Cc, seven 2.07 pF plates, bottom plate at VDD} 1070 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l32 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -167,107 +167,10 @@ C {devices/lab_pin.sym} 2000 -370 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -400 0 0 {name=CC7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -430 0 0 {name=l42 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2200 -370 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=CC8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -430 0 0 {name=l44 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 2400 -370 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=BUS}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {BUS shunt of 0.5 pF, with the 10 kohm source a pole near 25 MHz that damps the input resonance} 1070 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MS4
-L=0.15
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l48 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 380 400 0 1 {name=l49 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l50 sig_type=std_logic lab=NG4}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {M4 gate switch, wide for low noise} 470 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MD4
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l52 sig_type=std_logic lab=NG4}
-C {devices/lab_pin.sym} 780 400 0 1 {name=l53 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {M4 off when disabled} 870 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MS3N
-L=0.15
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l56 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1180 400 0 1 {name=l57 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l58 sig_type=std_logic lab=PG3}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {M3 gate switch, wide for low noise} 1270 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MS3P
-L=0.15
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l60 sig_type=std_logic lab=PG3}
-C {devices/lab_pin.sym} 1580 400 0 1 {name=l61 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l62 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MU3
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l64 sig_type=std_logic lab=PG3}
-C {devices/lab_pin.sym} 1980 400 0 1 {name=l65 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l67 sig_type=std_logic lab=VDD}
-T {M3 off when disabled} 2070 420 0 0 0.2 0.2 {}
+T {BUS shunt of 0.8 pF, damps the resonance of the 10 kohm source with M1 gate near 8 MHz into 20 pF} 1070 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MIP
 L=0.15
 W=2
@@ -305,3 +208,60 @@ C {devices/lab_pin.sym} 1220 -1030 0 0 {name=l72 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1180 -1000 0 1 {name=l73 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1220 -970 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=ME3
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l80 sig_type=std_logic lab=D3}
+C {devices/lab_pin.sym} 380 -100 0 1 {name=l81 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l82 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l83 sig_type=std_logic lab=VDD}
+T {M3 drain switch, 6 mV at ff 105 C where Vsd3 = Vsg2 is 0.3 V; at ss -40 C it runs saturated with 0.25 V while M3 keeps 0.4 V of margin} 470 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=ME4
+L=0.15
+W=48
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l84 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 380 200 0 1 {name=l85 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l86 sig_type=std_logic lab=D4}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l87 sig_type=std_logic lab=VSS}
+T {M4 drain switch, 3.7 mV at 120 uA, taken from the margin of M4} 470 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPB
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l89 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l90 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l91 sig_type=std_logic lab=VDD}
+T {holds B at VDD while disabled, so M2 starts off} 870 -80 0 0 0.2 0.2 {}

@@ -1,12 +1,30 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# Largest excursion above the value at the window's end
+proc overshoot {times values start stop} {
+    set final [sample_at $times $values $stop]
+    set peak ""
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} continue
+        if {$peak eq "" || $v > $peak} { set peak $v }
+    }
+    if {$peak eq ""} { error "no sample between $start and $stop" }
+    return [expr {max(0.0, $peak - $final)}]
+}
+
 set columns [read_columns [run_file settle.txt]]
 set times [lindex $columns 0]
 set pad [lindex $columns 1]
 
 set windows {}
+set hiz ""
 foreach row [window_rows [file join [file dirname [info script]] .. .. bench settle_windows.txt]] {
     lassign $row name start stop
     lappend windows [list $start $stop]
+    if {$name eq "hiz_to_observe"} { set hiz [list $start $stop] }
 }
+if {$hiz eq ""} { error "settle_windows.txt has no hiz_to_observe window" }
+
 figure settle_ns [expr {1e9 * [settle_worst $times $pad $windows 1e-3]}]
+figure hiz_settle_ns [expr {1e9 * [settle_worst $times $pad [list $hiz] 1e-3]}]
+figure hiz_overshoot_mv [expr {1e3 * [overshoot $times $pad {*}$hiz]}]

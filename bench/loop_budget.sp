@@ -1,0 +1,54 @@
+Nouba loop_budget: follower loop gain with the drawn core's capacitance budget added
+.include ../spice/nouba.spice
+.include fixture.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown b g2 nouba_open
+xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+vin0 in0_source 0 1.0
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.0
+vsense sense_source 0 1.0
+
+* CAPACITANCE BUDGET
+* Wiring, well and junction capacitance that the drawn core adds beyond the schematic, on the inner
+* nodes by their flattened names. The operating point check below fails the run if a name is wrong,
+* because a misspelt node would be a new node held at 0 V by the capacitor alone.
+.param budget_b=100f budget_a=150f budget_out=100f budget_bus=50f
+cbudget_b b 0 {budget_b}
+cbudget_a xdut.xcore.xfollower.a 0 {budget_a}
+cbudget_out xdut.out 0 {budget_out}
+cbudget_bus xdut.bus 0 {budget_bus}
+
+* MIDDLEBROOK INJECTION
+* B drives M2's gate G2 through the probe, so the loop stays closed at DC.
+vprobe g2 b dc 0 ac 1
+iprobe 0 g2 dc 0 ac 0
+
+.option num_threads=1
+.save v(b) v(g2) i(vprobe) v(xdut.xcore.xfollower.a) v(xdut.out) v(xdut.bus)
+
+.control
+op
+let node_a = v(xdut.xcore.xfollower.a)
+let node_out = v(xdut.out)
+let node_bus = v(xdut.bus)
+echo "node_a_v = $&node_a"
+echo "node_out_v = $&node_out"
+echo "node_bus_v = $&node_bus"
+if node_a < 0.1 | node_out < 0.5 | node_bus < 0.5
+  echo "error: a budget capacitor sits on a node outside the follower"
+  quit 1
+end
+
+ac dec 40 1k 1g
+let voltage_gain = -v(b)/v(g2)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 1g
+let current_gain = -i(vprobe)/(i(vprobe) - 1)
+let loop_gain = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
+let loop_real = real(loop_gain)
+let loop_imag = imag(loop_gain)
+wrdata loop.txt loop_real loop_imag
+.endc
+.end
