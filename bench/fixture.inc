@@ -8,7 +8,8 @@ csupply vdd 0 100n
 
 * BIAS CURRENT
 * 10 uA into IBIAS from a source of 5 MOhm in parallel with 1 pF
-ibias 0 ibias 10u
+.param ibias=10u
+ibias 0 ibias {ibias}
 rbias ibias 0 5meg
 cbias ibias 0 1p
 * The IBIAS pad's ESD diode to VDD bounds the pin while the supply ramps and the bias is not yet on.

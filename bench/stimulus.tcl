@@ -106,9 +106,10 @@ write_windows $here/settle_windows.txt $windows
 
 # TOP
 # Supply ramp with RST_N low, every channel in observe mode, force on IN0 and then on IN1 with the
-# tester still driving, Hi-Z, and a last update with TCK parked low. The sources of IN0 and IN1 are
-# released during force, so the forced node follows the pad alone. Rows: name, kind, time of the
-# reading, and the node that the pad is compared with (a gap row gives the gap's start and end).
+# tester still driving, Hi-Z, observe with a reserved channel code, and a last update with TCK parked
+# low. The sources of IN0 and IN1 are released during force, so the forced node follows the pad alone.
+# Rows: name, kind, time of the reading, and the node that the pad is compared with. A gap row gives
+# the gap's start and end, and a charge row the applying edge, the end of its integral and the node.
 set tck [line_new 0]
 set tdi [line_new 0]
 set update [line_new 0]
@@ -118,9 +119,11 @@ set release [line_new 0]
 line_set reset 1.5e-6 1
 set rows {}
 set start 1.6e-6
-foreach channel {0 1 2 3} node {in0_source in1_source in2_source sense_source} {
-    shift_word $start [word_value observe $channel]
-    lappend rows [format "observe_%d observe %.6g %s" $channel [expr {$start + 2.3e-6}] $node]
+foreach channel {0 1 2 3} node {in0 in1 in2 sense} {
+    set applied [shift_word $start [word_value observe $channel]]
+    set reading [expr {$start + 2.3e-6}]
+    lappend rows [format "observe_%d observe %.6g %s_source" $channel $reading $node]
+    lappend rows [format "charge_%d charge %.6g %.6g %s" $channel $applied $reading $node]
     set start [expr {$start + 2.4e-6}]
 }
 line_set release $start 1
@@ -136,8 +139,16 @@ line_set release $start 0
 shift_word [expr {$start + 0.2e-6}] [word_value hiz 0]
 lappend rows [format "hiz hiz %.6g pad" [expr {$start + 2.3e-6}]]
 set start [expr {$start + 2.4e-6}]
-shift_word $start [word_value observe 2]
-lappend rows [format "parked observe %.6g in2_source" [expr {$start + 2.3e-6}]]
+
+# Channel codes 4 to 7 are reserved and must leave the pad in Hi-Z, also in observe mode.
+shift_word $start [word_value observe 5]
+lappend rows [format "reserved reserved %.6g pad" [expr {$start + 2.3e-6}]]
+set start [expr {$start + 2.4e-6}]
+
+set applied [shift_word $start [word_value observe 2]]
+set reading [expr {$start + 2.3e-6}]
+lappend rows [format "parked observe %.6g in2_source" $reading]
+lappend rows [format "charge_parked charge %.6g %.6g in2" $applied $reading]
 lappend rows [format "end end %.6g none" [expr {$start + 2.4e-6}]]
 
 write_stimulus $here/top_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $tdi \

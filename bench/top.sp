@@ -28,10 +28,10 @@ vdrivemeter force_meter pad 0
 .model drive sw vt={vdd/2} vh=0.1 ron=50 roff=1e10
 
 .option num_threads=1
-.save v(pad) v(in0_source) v(in1_source) v(in2_source) v(sense_source) v(in0) v(in1) i(vdrivemeter) i(vpadpin)
+.save v(pad) v(in0_source) v(in1_source) v(in2_source) v(sense_source) v(in0) v(in1) v(in2) v(sense) i(vdrivemeter) i(vpadpin)
 
 .control
-tran 1n 20.8u 0 2n
-wrdata top.txt v(pad) v(in0_source) v(in1_source) v(in2_source) v(sense_source) v(in0) v(in1) i(vdrivemeter) i(vpadpin)
+tran 1n 23.2u 0 2n
+wrdata top.txt v(pad) v(in0_source) v(in1_source) v(in2_source) v(sense_source) v(in0) v(in1) v(in2) v(sense) i(vdrivemeter) i(vpadpin)
 .endc
 .end

@@ -29,16 +29,18 @@ module nouba_ctrl (
     // DECODE
     logic [2:0] channel;
     logic [1:0] mode;
+    logic       connected;  // observe or force on channels 0 to 3
     logic [3:0] select;
 
     assign channel = applied[2:0];
     assign mode    = applied[4:3];
 
-    always_comb
-        for (int i = 0; i < 4; i++)
-            select[i] = (mode == 2'd1 || mode == 2'd2) && channel == 3'(i);
+    // Channels 4 to 7 select nothing, so they give Hi-Z in every mode as mode 3 does.
+    assign connected = (mode == 2'd1 || mode == 2'd2) && !channel[2];
 
-    assign decoded = {~(|select) && mode != 2'd2, mode == 2'd2, mode == 2'd1, select};
+    assign select = connected ? 4'b0001 << channel[1:0] : 4'b0000;
+
+    assign decoded = {!connected, connected && mode == 2'd2, connected && mode == 2'd1, select};
 
     // GAP AND OUTPUT LINES
     // The gap is the difference of two toggles, one per TCK edge, so it is

@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=PBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNR
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MNR
 L=4
 W=40
 nf=4
@@ -22,14 +22,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=NR}
-C {devices/lab_pin.sym} -20 400 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {IBIAS reference at M4 density} 70 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNRC
-L=0.5
-W=10
+C {devices/lab_pin.sym} 20 -730 0 0 {name=l1 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} -20 -700 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {IBIAS reference at M4 density, drain NR near A at the low end of the input range} 70 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MNRC
+L=1
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -730 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 380 -700 0 1 {name=l6 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 420 -670 0 0 {name=l7 sig_type=std_logic lab=NR}
+C {devices/lab_pin.sym} 420 -700 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {cascode, wide for weak inversion so that NR moves little with IBIAS} 470 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=MCD
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,31 +60,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -20 100 0 1 {name=l6 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=NR}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {cascode} 70 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MCD
-L=5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 70 0 0 {name=l9 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 380 100 0 1 {name=l10 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {VCN, puts NR near node A at 1 V input} 470 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPV
+C {devices/lab_pin.sym} 820 -730 0 0 {name=l9 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 780 -700 0 1 {name=l10 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 820 -670 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -700 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {VCN, W/L 1 puts NR near 0.2 V at every corner} 870 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MPV
 L=1
 W=10
 nf=1
@@ -79,12 +79,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -270 0 0 {name=l13 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 380 -300 0 1 {name=l14 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {feeds MCD} 470 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP0
+C {devices/lab_pin.sym} 1220 -670 0 0 {name=l13 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1180 -700 0 1 {name=l14 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1220 -730 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -700 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {feeds MCD} 1270 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MP0
 L=1
 W=10
 nf=1
@@ -98,12 +98,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -270 0 0 {name=l17 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 780 -300 0 1 {name=l18 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {PMOS reference for MPV} 870 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNP
+C {devices/lab_pin.sym} 1620 -670 0 0 {name=l17 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1580 -700 0 1 {name=l18 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1620 -730 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 -700 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {PMOS reference for MPV} 1670 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MNP
 L=4
 W=40
 nf=4
@@ -117,12 +117,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 370 0 0 {name=l21 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 780 400 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {feeds MP0} 870 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MHR
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l21 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} -20 -400 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {feeds MP0} 70 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MHR
 L=0.5
 W=8
 nf=1
@@ -136,12 +136,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -670 0 0 {name=l25 sig_type=std_logic lab=S2R}
-C {devices/lab_pin.sym} 1180 -700 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 -730 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 -700 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {one header finger} 1270 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M2R
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l25 sig_type=std_logic lab=S2R}
+C {devices/lab_pin.sym} 380 -400 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {one header finger, in triode as MH is} 470 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=M2R
 L=0.5
 W=8
 nf=1
@@ -155,15 +155,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -370 0 0 {name=l29 sig_type=std_logic lab=X2R}
-C {devices/lab_pin.sym} 1180 -400 0 1 {name=l30 sig_type=std_logic lab=X2R}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=l31 sig_type=std_logic lab=S2R}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {one M2 finger, sets Vsg2} 1270 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MCR
-L=0.5
-W=8
-nf=1
+C {devices/lab_pin.sym} 820 -370 0 0 {name=l29 sig_type=std_logic lab=BR}
+C {devices/lab_pin.sym} 780 -400 0 1 {name=l30 sig_type=std_logic lab=BR}
+C {devices/lab_pin.sym} 820 -430 0 0 {name=l31 sig_type=std_logic lab=S2R}
+C {devices/lab_pin.sym} 820 -400 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {one M2 finger at M2 density, BR follows B} 870 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MCR
+L=0.35
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -174,12 +174,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -70 0 0 {name=l33 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 1180 -100 0 1 {name=l34 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 1220 -130 0 0 {name=l35 sig_type=std_logic lab=X2R}
-C {devices/lab_pin.sym} 1220 -100 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {one MPC finger} 1270 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNVC
+C {devices/lab_pin.sym} 1220 -370 0 0 {name=l33 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1180 -400 0 1 {name=l34 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1220 -430 0 0 {name=l35 sig_type=std_logic lab=BR}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {MPC at a sixth of its current, VC = BR - Vsg} 1270 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MNVC
 L=4
 W=40
 nf=4
@@ -193,12 +193,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l37 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 1180 400 0 1 {name=l38 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {replica stack sink} 1270 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=M3R
+C {devices/lab_pin.sym} 1620 -430 0 0 {name=l37 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1580 -400 0 1 {name=l38 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1620 -370 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 -400 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {replica column sink} 1670 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M3R
 L=1.5
 W=140
 nf=14
@@ -212,15 +212,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -670 0 0 {name=l41 sig_type=std_logic lab=D3R}
-C {devices/lab_pin.sym} 1580 -700 0 1 {name=l42 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1620 -730 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 -700 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {M3 reference, same device as M3} 1670 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=MPC
-L=0.5
-W=48
-nf=6
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l41 sig_type=std_logic lab=D3R}
+C {devices/lab_pin.sym} -20 -100 0 1 {name=l42 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {M3 reference, same device as M3} 70 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MPC
+L=0.35
+W=192
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,33 +231,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -370 0 0 {name=l45 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1580 -400 0 1 {name=l46 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 1620 -430 0 0 {name=l47 sig_type=std_logic lab=D3R}
-C {devices/lab_pin.sym} 1620 -400 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {holds D3R at VDD - Vsg2, the drain voltage of M3} 1670 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MNGC
-L=0.5
-W=60
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 70 0 0 {name=l49 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1580 100 0 1 {name=l50 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 1620 130 0 0 {name=l51 sig_type=std_logic lab=NG3}
-C {devices/lab_pin.sym} 1620 100 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {cascode} 1670 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MNG
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l45 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 380 -100 0 1 {name=l46 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l47 sig_type=std_logic lab=D3R}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {holds D3R at B, L = 0.35 keeps VC above the knee of MNVC at ss -40 C} 470 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MNG
 L=4
-W=240
+W=238.8
 nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,8 +250,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l53 sig_type=std_logic lab=NG3}
-C {devices/lab_pin.sym} 1580 400 0 1 {name=l54 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {sets I3 = 6 IBIAS at M4 density} 1670 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l49 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 780 -100 0 1 {name=l50 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {I3 = 6 IBIAS, drain on PBIAS so that its gds raises I3 as B rises and cancels the gds1 term, 9.95 um fingers center the error} 870 -80 0 0 0.2 0.2 {}

@@ -3,13 +3,37 @@ source [file join [file dirname [info script]] common.tcl]
 set columns [read_columns [run_file top.txt]]
 set times [lindex $columns 0]
 set index 1
-foreach name {pad in0_source in1_source in2_source sense_source in0 in1 drive_current pad_current} {
+foreach name {pad in0_source in1_source in2_source sense_source in0 in1 in2 sense drive_current pad_current} {
     set signal($name) [lindex $columns $index]
     incr index 2
 }
 
+# Channel source resistance of the testbench fixture
+set source_ohm 10e3
+
+# Charge that a channel's source delivers into its node from the applying edge to the end of the
+# window, less the steady current over the same span, in C
+proc drawn_charge {times source node start stop} {
+    global source_ohm
+    set steady [expr {([sample_at $times $source $stop] - [sample_at $times $node $stop]) / $source_ohm}]
+    set charge 0.0
+    set previous ""
+    foreach t $times vs $source vn $node {
+        if {$t < $start || $t > $stop} continue
+        set current [expr {($vs - $vn) / $source_ohm - $steady}]
+        if {$previous ne ""} {
+            lassign $previous t0 i0
+            set charge [expr {$charge + 0.5 * ($current + $i0) * ($t - $t0)}]
+        }
+        set previous [list $t $current]
+    }
+    if {$previous eq ""} { error "no samples between $start and $stop" }
+    return $charge
+}
+
 # OBSERVE AND FORCE READINGS
 set worst 0.0
+set charge_worst 0.0
 set force_worst 0.0
 set gap_worst 0.0
 set rows [window_rows [file join [file dirname [info script]] .. .. bench top_windows.txt]]
@@ -33,8 +57,17 @@ foreach row $rows {
                 if {$t >= $time && $t <= $stop && abs($current) > abs($gap_worst)} { set gap_worst $current }
             }
         }
+        charge {
+            lassign [lrange $row 2 end] start stop node
+            set charge [drawn_charge $times $signal(${node}_source) $signal($node) $start $stop]
+            figure ${name}_pc [expr {1e12 * $charge}]
+            if {abs($charge) > abs($charge_worst)} { set charge_worst $charge }
+        }
         hiz {
             set hiz_current [sample_at $times $signal(pad_current) $time]
+        }
+        reserved {
+            set reserved_current [sample_at $times $signal(pad_current) $time]
         }
         end {
             if {[lindex $times end] < $time} { error "the transient stopped at [lindex $times end] s" }
@@ -43,8 +76,12 @@ foreach row $rows {
     }
 }
 if {![info exists hiz_current]} { error "no Hi-Z reading" }
+if {![info exists reserved_current]} { error "no reading with a reserved channel code" }
+if {$charge_worst == 0.0} { error "no charge reading" }
 
 figure error_worst_mv [expr {1e3 * $worst}]
 figure force_error_mv [expr {1e3 * $force_worst}]
 figure force_gap_ua [expr {1e6 * abs($gap_worst)}]
 figure hiz_leak_na [expr {1e9 * abs($hiz_current)}]
+figure reserved_pad_na [expr {1e9 * abs($reserved_current)}]
+figure charge_worst_pc [expr {1e12 * $charge_worst}]
