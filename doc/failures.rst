@@ -64,6 +64,48 @@ Core
   source of the top testbench now ramps with the supply, as the transceiver's own nodes do. With SENSE alone
   live from time zero the run still stalls, so a sense source applied before power stays on signoff/pending.
 
+Core revision
+-------------
+
+- **M4's reference cannot sit at A.** At ff_hot NBIAS is 0.56 V while A at 1.0 V input is 0.50 V, so a cascoded
+  diode at M4's density either puts its cascode in triode, as the first core did, or holds its drain lower. The
+  first core's reference drain also rose with IBIAS while A fell, which gave 4.20 mV of error at ff_hot with 9 uA.
+  NR is now held near 0.2 V at every corner by a wide weak-inversion cascode (MNRC 40/1 under MCD 2/2), so it moves
+  15 mV for 20 % of IBIAS instead of 48 mV, and the remaining offset is set by MNG's width.
+- **Error spread from M1's gds.** With NR low and MNG cascoded, the dc testbench read +0.25 mV at ss_cold and
+  +8.0 mV at ff_hot, because M1's gds term reaches 3.4 mV at ff_hot (gm1/gds1 of 195, B minus VIN of 0.66 V). MNG's
+  drain now sits on PBIAS, which follows B with supply and corner, so its gds raises I3 where M1's gds raises the
+  error. Every corner and both IBIAS settings then stay within 2.04 mV, and the supply slope of the error went from
+  +10 to about -3 mV/V.
+- **Replica column at ss_cold and 1.62 V.** The replica column of MHR, M2R and MCR left VC at 45 mV, with MNVC
+  15 mV inside triode. Running M2R and MCR at a quarter of their density raised D3R by 0.17 V at ff_hot and moved
+  the error to -6 mV there. MCR and MPC are now lvt at L = 0.35 and four times wider at equal density, which leaves
+  MNVC at least 82 mV beyond Vdsat.
+- **Reserved channel codes.** The register raised OBSERVE with no channel selected, and the top testbench read
+  630 nA into the pad at tt with channel 5 in observe mode. The decode now opens every switch and turns the
+  pull-down on for codes 4 to 7, and the same window reads 30 nA.
+- **Gate switches moved the bias lines.** The first core disabled the follower by switching the gates of M3 and M4,
+  which dumped the charge of those gates onto PBIAS and IBIAS, and B floated while disabled. Hi-Z to observe then
+  took 1132 ns at tt with 576 mV of overshoot (settle testbench, schematic). The gates now stay on their lines in
+  every mode, ME3 and ME4 cut the drains, and MPB holds B at VDD, which gives 582 ns and no overshoot at tt.
+- **M3's drain switch saturates at ss_cold.** At ss_cold and 1.62 V, B sits near 0.85 V, so the pfet drain switch
+  ME3 has only about 1.1 V of gate drive and runs saturated with 0.22 to 0.28 V across it at 20, 40 and 80 um
+  alike. M3 keeps about 0.4 V of margin there, and at ff_hot, where its margin is tight, ME3 drops 5.7 mV.
+- **Peaking at ss_cold_low came from BUS.** With passives low at ss, 1.62 V and -40 C the pad peaked by 1.13 dB
+  into 20 pF, while the transfer from BUS to the pad alone peaked by 0.47 dB and BUS itself by 1.04 dB near 8 MHz
+  (ac testbench, schematic). M1's gate capacitance, seen through the follower's negative input conductance,
+  resonates with the 10 kOhm source. The BUS shunt went from 0.5 to 0.8 pF and Cc from 16.6 to 14.5 pF, because
+  raising Cc alone (24.9 pF and up) took settling past 1000 ns.
+- **Falling steps settle last.** A falling 400 mV step slews at I4/CL while I3 charges Cc, so the pad undershoots
+  by about 60 mV and then follows a tail near 200 ns at ss_cold (settle testbench). Settling grows with Cc
+  (1377 ns at 24.9 pF) and with Rz, which bounds how far Cc can be raised for damping.
+- **Two follower changes that were dropped.** A replica precharge of B (an lvt diode fed from NBIAS) cut Hi-Z to
+  observe at ss_cold from 921 to 258 ns but slowed ff_hot from 547 to 716 ns and added 64 to 110 mV of overshoot.
+  Doubling M11 with I4 at 180 uA raised the 20 pF peaking to 1.46 dB and cut the 2 pF phase margin to 45 deg.
+- **The BUS shunt could not shrink.** The charge that a connection draws from the observed node rose from 1.22 to
+  1.57 pC at tt (1.94 to 2.33 pC at ss_cold) with the larger shunt. A 0.4 pF shunt gave 1.0 to 1.8 dB of peaking
+  into 2 pF and 36 to 56 deg of phase margin, so the 0.8 pF stays until BUS can rest nearer the input range.
+
 BUS pull-down control
 ---------------------
 
