@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG   := signoff/nouba.toml
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl stimulus test test-tcl signoff pending clean
+.PHONY: all netlist rtl stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl
@@ -25,6 +25,10 @@ build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
 # The stimulus files are committed; this target types them out again.
 stimulus:
 	tclsh bench/stimulus.tcl
+
+# Crossing runs outside CI, written to doc/crossings.rst whether met or not
+crossings: netlist rtl
+	tclsh tcl/crossings.tcl doc/crossings.rst
 
 test-tcl:
 	tclsh tests/all.tcl

@@ -157,3 +157,23 @@ write_stimulus $here/top_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $
     vupdate update_drive $update vreset rst_n_drive $reset vdrive force_enable $drive \
     vrelease source_release $release]
 write_windows $here/top_windows.txt $rows
+
+# SETTLE AT 1 MHZ
+# Crossing run with TCK at 1 MHz, outside CI: Hi-Z to observe on IN0 at 1.2 V, then IN0 to IN1 at 0.8 V and back.
+# TCK is parked low after every update, so each window holds the 500 ns gap before the switches close.
+set period 1e-6
+set tck [line_new 0]
+set tdi [line_new 0]
+set update [line_new 0]
+set reset [list {0 0}]
+line_set reset 200e-9 1
+set windows {}
+set start 300e-9
+foreach name {hiz_to_observe in0_to_in1 in1_to_in0} channel {0 1 0} {
+    set applied [shift_word $start [word_value observe $channel]]
+    lappend windows [format "%s %.6g %.6g" $name $applied [expr {$applied + 3e-6}]]
+    set start [expr {$applied + 3e-6}]
+}
+write_stimulus $here/settle_slow_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $tdi \
+    vupdate update_drive $update vreset rst_n_drive $reset]
+write_windows $here/settle_slow_windows.txt $windows

@@ -24,6 +24,16 @@ set crossings {
         "TCK at 1 MHz at the typical corner, parked low after each update"
     tck_1mhz_ss ss_cold {}        {settle_slow}
         "TCK at 1 MHz at ss_cold"
+    budget_ss_2p  ss_cold     {cload=2p}  {loop_budget}
+        "the capacitance budget of the drawn core on B, A, OUT and BUS, ss_cold, 2 pF"
+    budget_ss_20p ss_cold     {cload=20p} {loop_budget}
+        "the capacitance budget, ss_cold, 20 pF"
+    budget_low_2p ss_cold_low {cload=2p}  {loop_budget}
+        "the capacitance budget, ss_cold_low, 2 pF"
+    budget_tt_2p  tt          {cload=2p}  {loop_budget}
+        "the capacitance budget, tt, 2 pF"
+    budget_ff_2p  ff_hot      {cload=2p}  {loop_budget}
+        "the capacitance budget, ff_hot, 2 pF"
 }
 
 # RUN

@@ -18,12 +18,15 @@ set pad [lindex $columns 1]
 
 set windows {}
 set hiz ""
-foreach row [window_rows [file join [file dirname [info script]] .. .. bench settle_windows.txt]] {
+# The windows file may be given, as the 1 MHz crossing run does; paths are from the project's root.
+set windows_file [lindex $argv 0]
+if {$windows_file eq ""} { set windows_file [file join [file dirname [info script]] .. .. bench settle_windows.txt] }
+foreach row [window_rows $windows_file] {
     lassign $row name start stop
     lappend windows [list $start $stop]
     if {$name eq "hiz_to_observe"} { set hiz [list $start $stop] }
 }
-if {$hiz eq ""} { error "settle_windows.txt has no hiz_to_observe window" }
+if {$hiz eq ""} { error "$windows_file has no hiz_to_observe window" }
 
 figure settle_ns [expr {1e9 * [settle_worst $times $pad $windows 1e-3]}]
 figure hiz_settle_ns [expr {1e9 * [settle_worst $times $pad [list $hiz] 1e-3]}]

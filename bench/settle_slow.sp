@@ -1,0 +1,20 @@
+Nouba settle_slow: channel changes through the register with TCK at 1 MHz
+.include ../spice/nouba.spice
+.include fixture.inc
+.include register.inc
+.include settle_slow_stimulus.inc
+
+xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
+vin0 in0_source 0 1.2
+vin1 in1_source 0 0.8
+vin2 in2_source 0 1.0
+vsense sense_source 0 1.0
+
+.option num_threads=1
+.save v(pad)
+
+.control
+tran 1n 26u 0 2n
+wrdata settle.txt v(pad)
+.endc
+.end
