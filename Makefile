@@ -6,7 +6,7 @@ CONFIG   := signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl layout stimulus test test-tcl signoff pending clean
+.PHONY: all netlist rtl layout stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl
@@ -34,6 +34,10 @@ build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
 # The stimulus files are committed; this target types them out again.
 stimulus:
 	tclsh bench/stimulus.tcl
+
+# Crossing runs outside CI, written to doc/crossings.rst whether met or not
+crossings: netlist rtl
+	tclsh tcl/crossings.tcl doc/crossings.rst
 
 test-tcl:
 	tclsh tests/all.tcl

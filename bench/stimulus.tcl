@@ -76,17 +76,19 @@ proc write_windows {path rows} {
 set here [file dirname [file normalize [info script]]]
 
 # SETTLE
-# IN0 steps by 400 mV at its source, then the channel moves from IN0 at 1.2 V to IN1 at 0.8 V and back.
+# Observe on IN0 at 1.2 V is applied first, from the Hi-Z state that reset leaves with the pad discharged.
+# IN0 then steps by 400 mV at its source, and the channel moves from IN0 at 0.8 V to IN1 at 1.2 V and back.
 # Each window starts at its event (source step or applying edge) and its final value is taken at its end.
 set tck [line_new 0]
 set tdi [line_new 0]
 set update [line_new 0]
 set reset [list {0 0}]
 line_set reset 200e-9 1
-shift_word 300e-9 [word_value observe 0]
-set in0 [list {0 0.8}]
 set windows {}
-foreach {time level} {3e-6 1.2 5e-6 0.8 7e-6 1.2} {
+set applied [shift_word 300e-9 [word_value observe 0]]
+lappend windows [format "hiz_to_observe %.6g %.6g" $applied [expr {$applied + 2e-6}]]
+set in0 [list {0 1.2}]
+foreach {time level} {3e-6 0.8 5e-6 1.2 7e-6 0.8} {
     lappend in0 [list $time [lindex $in0 end 1]] [list [expr {$time + $edge}] $level]
     lappend windows [format "in0_step %.6g %.6g" $time [expr {$time + 2e-6}]]
 }
@@ -106,9 +108,10 @@ write_windows $here/settle_windows.txt $windows
 
 # TOP
 # Supply ramp with RST_N low, every channel in observe mode, force on IN0 and then on IN1 with the
-# tester still driving, Hi-Z, and a last update with TCK parked low. The sources of IN0 and IN1 are
-# released during force, so the forced node follows the pad alone. Rows: name, kind, time of the
-# reading, and the node that the pad is compared with (a gap row gives the gap's start and end).
+# tester still driving, Hi-Z, observe with a reserved channel code, and a last update with TCK parked
+# low. The sources of IN0 and IN1 are released during force, so the forced node follows the pad alone.
+# Rows: name, kind, time of the reading, and the node that the pad is compared with. A gap row gives
+# the gap's start and end, and a charge row the applying edge, the end of its integral and the node.
 set tck [line_new 0]
 set tdi [line_new 0]
 set update [line_new 0]
@@ -118,9 +121,11 @@ set release [line_new 0]
 line_set reset 1.5e-6 1
 set rows {}
 set start 1.6e-6
-foreach channel {0 1 2 3} node {in0_source in1_source in2_source sense_source} {
-    shift_word $start [word_value observe $channel]
-    lappend rows [format "observe_%d observe %.6g %s" $channel [expr {$start + 2.3e-6}] $node]
+foreach channel {0 1 2 3} node {in0 in1 in2 sense} {
+    set applied [shift_word $start [word_value observe $channel]]
+    set reading [expr {$start + 2.3e-6}]
+    lappend rows [format "observe_%d observe %.6g %s_source" $channel $reading $node]
+    lappend rows [format "charge_%d charge %.6g %.6g %s" $channel $applied $reading $node]
     set start [expr {$start + 2.4e-6}]
 }
 line_set release $start 1
@@ -136,11 +141,39 @@ line_set release $start 0
 shift_word [expr {$start + 0.2e-6}] [word_value hiz 0]
 lappend rows [format "hiz hiz %.6g pad" [expr {$start + 2.3e-6}]]
 set start [expr {$start + 2.4e-6}]
-shift_word $start [word_value observe 2]
-lappend rows [format "parked observe %.6g in2_source" [expr {$start + 2.3e-6}]]
+
+# Channel codes 4 to 7 are reserved and must leave the pad in Hi-Z, also in observe mode.
+shift_word $start [word_value observe 5]
+lappend rows [format "reserved reserved %.6g pad" [expr {$start + 2.3e-6}]]
+set start [expr {$start + 2.4e-6}]
+
+set applied [shift_word $start [word_value observe 2]]
+set reading [expr {$start + 2.3e-6}]
+lappend rows [format "parked observe %.6g in2_source" $reading]
+lappend rows [format "charge_parked charge %.6g %.6g in2" $applied $reading]
 lappend rows [format "end end %.6g none" [expr {$start + 2.4e-6}]]
 
 write_stimulus $here/top_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $tdi \
     vupdate update_drive $update vreset rst_n_drive $reset vdrive force_enable $drive \
     vrelease source_release $release]
 write_windows $here/top_windows.txt $rows
+
+# SETTLE AT 1 MHZ
+# Crossing run with TCK at 1 MHz, outside CI: Hi-Z to observe on IN0 at 1.2 V, then IN0 to IN1 at 0.8 V and back.
+# TCK is parked low after every update, so each window holds the 500 ns gap before the switches close.
+set period 1e-6
+set tck [line_new 0]
+set tdi [line_new 0]
+set update [line_new 0]
+set reset [list {0 0}]
+line_set reset 200e-9 1
+set windows {}
+set start 300e-9
+foreach name {hiz_to_observe in0_to_in1 in1_to_in0} channel {0 1 0} {
+    set applied [shift_word $start [word_value observe $channel]]
+    lappend windows [format "%s %.6g %.6g" $name $applied [expr {$applied + 3e-6}]]
+    set start [expr {$applied + 3e-6}]
+}
+write_stimulus $here/settle_slow_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $tdi \
+    vupdate update_drive $update vreset rst_n_drive $reset]
+write_windows $here/settle_slow_windows.txt $windows

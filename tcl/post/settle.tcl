@@ -1,12 +1,33 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# Largest excursion above the value at the window's end
+proc overshoot {times values start stop} {
+    set final [sample_at $times $values $stop]
+    set peak ""
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} continue
+        if {$peak eq "" || $v > $peak} { set peak $v }
+    }
+    if {$peak eq ""} { error "no sample between $start and $stop" }
+    return [expr {max(0.0, $peak - $final)}]
+}
+
 set columns [read_columns [run_file settle.txt]]
 set times [lindex $columns 0]
 set pad [lindex $columns 1]
 
 set windows {}
-foreach row [window_rows [file join [file dirname [info script]] .. .. bench settle_windows.txt]] {
+set hiz ""
+# The windows file may be given, as the 1 MHz crossing run does; paths are from the project's root.
+set windows_file [lindex $argv 0]
+if {$windows_file eq ""} { set windows_file [file join [file dirname [info script]] .. .. bench settle_windows.txt] }
+foreach row [window_rows $windows_file] {
     lassign $row name start stop
     lappend windows [list $start $stop]
+    if {$name eq "hiz_to_observe"} { set hiz [list $start $stop] }
 }
+if {$hiz eq ""} { error "$windows_file has no hiz_to_observe window" }
+
 figure settle_ns [expr {1e9 * [settle_worst $times $pad $windows 1e-3]}]
+figure hiz_settle_ns [expr {1e9 * [settle_worst $times $pad [list $hiz] 1e-3]}]
+figure hiz_overshoot_mv [expr {1e3 * [overshoot $times $pad {*}$hiz]}]
