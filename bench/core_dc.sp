@@ -2,7 +2,7 @@ Nouba core_dc: error of the follower and its bias alone over the sense range
 .include ../spice/core.spice
 
 * OUT is tied to PAD in place of the output switch, and B to G2 closes the loop at M2's gate.
-xdut vdd 0 ibias bus pad pad en b b core
+xdut vdd 0 ibias bus pad pad en b b a core
 
 * SUPPLY
 vsupply vdd_source 0 {vdd}

@@ -15,7 +15,7 @@ vsense sense_source 0 1.0
 * because a misspelt node would be a new node held at 0 V by the capacitor alone.
 .param budget_b=100f budget_a=150f budget_out=100f budget_bus=50f
 cbudget_b b 0 {budget_b}
-cbudget_a xdut.xcore.xfollower.a 0 {budget_a}
+cbudget_a xdut.a 0 {budget_a}
 cbudget_out xdut.out 0 {budget_out}
 cbudget_bus xdut.bus 0 {budget_bus}
 
@@ -25,11 +25,11 @@ vprobe g2 b dc 0 ac 1
 iprobe 0 g2 dc 0 ac 0
 
 .option num_threads=1
-.save v(b) v(g2) i(vprobe) v(xdut.xcore.xfollower.a) v(xdut.out) v(xdut.bus)
+.save v(b) v(g2) i(vprobe) v(xdut.a) v(xdut.out) v(xdut.bus)
 
 .control
 op
-let node_a = v(xdut.xcore.xfollower.a)
+let node_a = v(xdut.a)
 let node_out = v(xdut.out)
 let node_bus = v(xdut.bus)
 echo "node_a_v = $&node_a"

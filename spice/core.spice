@@ -1,7 +1,7 @@
 .include ../build/follower.spice
 .include ../build/bias.spice
 
-.subckt core VDD VSS IBIAS BUS OUT PAD EN B G2
-xfollower VDD VSS EN BUS B G2 OUT PAD IBIAS PBIAS follower
+.subckt core VDD VSS IBIAS BUS OUT PAD EN B G2 A
+xfollower VDD VSS EN BUS B G2 OUT PAD IBIAS PBIAS A follower
 xbias VDD VSS IBIAS PBIAS bias
 .ends core

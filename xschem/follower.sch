@@ -14,6 +14,7 @@ C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=OUT}
 C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=PAD}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=NBIAS}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=PBIAS}
+C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=A}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=3
 W=80
@@ -52,14 +53,6 @@ C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=PAD}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=A}
 T {level shift, same device as M1 (I11 = I1)} 470 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D1
-model=model__parasitic__diode_pw2dn
-area=1e-12
-perim=858.843
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l9 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
-T {p-well of M1 and M11 to deep n-well, 783 um2 and 146 um estimated until the core is drawn, bottom carried on the perimeter term} 870 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M2
 L=0.5
 W=48
