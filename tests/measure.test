@@ -268,4 +268,62 @@ test residual-5 {the residual is taken after correction} -body {
     residual_worst {0.8 1.2} [list [expr {0.9962 * 0.8 + 0.0073 + 1e-3}] [expr {0.9962 * 1.2 + 0.0073}]] 0.9962 0.0073
 } -match within -result [list [expr {1e-3 / 0.9962}] 1e-12]
 
+# VALUE_AT
+
+test value-1 {a value between samples is interpolated} -body {
+    value_at {0 1e-9 2e-9} {0.0 1.0 3.0} 1.5e-9
+} -match within -result {2.0 1e-12}
+
+test value-2 {a time outside the trace fails} -body {
+    value_at {0 1e-9} {0.0 1.0} 2e-9
+} -returnCodes error -match glob -result {*outside the simulated span}
+
+# OVERSHOOT
+
+test overshoot-1 {the peak above the final value of a step} -body {
+    lassign [case overshoot_step.txt] times values
+    overshoot $times $values 100e-9 1e-6
+} -match within -result {0.05 1e-9}
+
+test overshoot-2 {a window that holds only the settled part gives zero} -body {
+    lassign [case overshoot_step.txt] times values
+    overshoot $times $values 500e-9 1e-6
+} -match within -result {0.0 1e-12}
+
+test overshoot-3 {a falling step with no excursion below its end gives zero} -body {
+    lassign [case settle_fall.txt] times values
+    overshoot $times $values 1e-6 3e-6
+} -match within -result {0.0 1e-12}
+
+test overshoot-4 {a falling step that dips 50 mV below its end} -body {
+    lassign [case overshoot_step.txt] times values
+    overshoot $times [lmap v $values {expr {2.0 - $v}}] 100e-9 1e-6
+} -match within -result {0.05 1e-9}
+
+test overshoot-5 {a window with no samples fails} -body {
+    overshoot {0 1e-9} {0.0 1.0} 2e-9 3e-9
+} -returnCodes error -match glob -result {*outside the simulated span}
+
+# DRAWN_CHARGE
+
+test charge-1 {an RC recharge of 0.1 V through 10 kohm with tau 100 ns draws 1 pC} -body {
+    lassign [case charge_rc.txt] times source node
+    drawn_charge $times $source $node 10e3 0 2e-6
+} -match within -result {1e-12 5e-15}
+
+test charge-2 {a node at its source draws nothing} -body {
+    lassign [case charge_rc.txt] times source node
+    drawn_charge $times $source $source 10e3 0 2e-6
+} -match within -result {0.0 1e-20}
+
+test charge-3 {a resistance of zero fails} -body {
+    lassign [case charge_rc.txt] times source node
+    drawn_charge $times $source $node 0 0 2e-6
+} -returnCodes error -match glob -result {*not positive}
+
+test charge-4 {a garbled trace fails before any reading} -body {
+    lassign [case garbled.txt] times values
+    drawn_charge $times $values $values 10e3 0 1e-6
+} -returnCodes error -match glob -result {*is not a number}
+
 cleanupTests

@@ -2,7 +2,8 @@ package require Tcl 8.6
 
 namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
-        bandwidth phase_margin two_point correct residual_worst
+        bandwidth phase_margin two_point correct residual_worst \
+        value_at overshoot drawn_charge
 }
 
 # HELPERS
@@ -269,6 +270,78 @@ proc ::nouba::measure::residual_worst {xs ys gain offset} {
         }
     }
     return $worst
+}
+
+# TRANSIENT READINGS
+
+proc ::nouba::measure::value_at {times values time} {
+    CheckPair value_at $times $values
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "value_at: time $time is outside the simulated span"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [Interpolate $v0 $t0 $v1 $t1 $time]
+        }
+    }
+    return [lindex $values end]
+}
+
+# Largest excursion past the value at the window's end, in the direction of the step
+proc ::nouba::measure::overshoot {times values start stop} {
+    set initial [value_at $times $values $start]
+    set final [value_at $times $values $stop]
+    set sign [expr {$final >= $initial ? 1.0 : -1.0}]
+    set peak ""
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        set excursion [expr {$sign * ($v - $final)}]
+        if {$peak eq "" || $excursion > $peak} {
+            set peak $excursion
+        }
+    }
+    if {$peak eq ""} {
+        error "overshoot: no sample between $start and $stop"
+    }
+    return [expr {max(0.0, $peak)}]
+}
+
+# Charge that a source delivers through its resistance into a node from start to stop, less the
+# steady current at stop over the same span, in C
+proc ::nouba::measure::drawn_charge {times source node resistance start stop} {
+    CheckPair drawn_charge $times $source
+    CheckPair drawn_charge $times $node
+    if {$resistance <= 0} {
+        error "drawn_charge: resistance $resistance is not positive"
+    }
+    set steady [expr {([value_at $times $source $stop] - [value_at $times $node $stop]) / $resistance}]
+    set charge 0.0
+    set previous ""
+    foreach t $times vs $source vn $node {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        set current [expr {($vs - $vn) / $resistance - $steady}]
+        if {$previous ne ""} {
+            lassign $previous t0 i0
+            set charge [expr {$charge + 0.5 * ($current + $i0) * ($t - $t0)}]
+        }
+        set previous [list $t $current]
+    }
+    if {$previous eq ""} {
+        error "drawn_charge: no sample between $start and $stop"
+    }
+    return $charge
 }
 
 package provide nouba::measure 1.0

@@ -5,7 +5,7 @@ set inputs [lindex $columns 0]
 set pad [lindex $columns 1]
 
 foreach level {0.8 0.9 1.1 1.2} {
-    set reading($level) [sample_at $inputs $pad $level]
+    set reading($level) [value_at $inputs $pad $level]
 }
 lassign [two_point 0.8 $reading(0.8) 1.2 $reading(1.2)] gain offset
 figure gain $gain

@@ -1,17 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# Largest excursion above the value at the window's end
-proc overshoot {times values start stop} {
-    set final [sample_at $times $values $stop]
-    set peak ""
-    foreach t $times v $values {
-        if {$t < $start || $t > $stop} continue
-        if {$peak eq "" || $v > $peak} { set peak $v }
-    }
-    if {$peak eq ""} { error "no sample between $start and $stop" }
-    return [expr {max(0.0, $peak - $final)}]
-}
-
 set columns [read_columns [run_file settle.txt]]
 set times [lindex $columns 0]
 set pad [lindex $columns 1]

@@ -11,26 +11,6 @@ foreach name {pad in0_source in1_source in2_source sense_source in0 in1 in2 sens
 # Channel source resistance of the testbench fixture
 set source_ohm 10e3
 
-# Charge that a channel's source delivers into its node from the applying edge to the end of the
-# window, less the steady current over the same span, in C
-proc drawn_charge {times source node start stop} {
-    global source_ohm
-    set steady [expr {([sample_at $times $source $stop] - [sample_at $times $node $stop]) / $source_ohm}]
-    set charge 0.0
-    set previous ""
-    foreach t $times vs $source vn $node {
-        if {$t < $start || $t > $stop} continue
-        set current [expr {($vs - $vn) / $source_ohm - $steady}]
-        if {$previous ne ""} {
-            lassign $previous t0 i0
-            set charge [expr {$charge + 0.5 * ($current + $i0) * ($t - $t0)}]
-        }
-        set previous [list $t $current]
-    }
-    if {$previous eq ""} { error "no samples between $start and $stop" }
-    return $charge
-}
-
 # OBSERVE AND FORCE READINGS
 set worst 0.0
 set charge_worst 0.0
@@ -41,12 +21,12 @@ foreach row $rows {
     lassign $row name kind time node
     switch -- $kind {
         observe {
-            set error [expr {[sample_at $times $signal(pad) $time] - [sample_at $times $signal($node) $time]}]
+            set error [expr {[value_at $times $signal(pad) $time] - [value_at $times $signal($node) $time]}]
             puts [format "%s: pad minus %s %.3f mV" $name $node [expr {1e3 * $error}]]
             if {abs($error) > abs($worst)} { set worst $error }
         }
         force {
-            set error [expr {[sample_at $times $signal($node) $time] - [sample_at $times $signal(pad) $time]}]
+            set error [expr {[value_at $times $signal($node) $time] - [value_at $times $signal(pad) $time]}]
             puts [format "%s: %s minus pad %.3f mV" $name $node [expr {1e3 * $error}]]
             if {abs($error) > abs($force_worst)} { set force_worst $error }
         }
@@ -59,15 +39,15 @@ foreach row $rows {
         }
         charge {
             lassign [lrange $row 2 end] start stop node
-            set charge [drawn_charge $times $signal(${node}_source) $signal($node) $start $stop]
+            set charge [drawn_charge $times $signal(${node}_source) $signal($node) $source_ohm $start $stop]
             figure ${name}_pc [expr {1e12 * $charge}]
             if {abs($charge) > abs($charge_worst)} { set charge_worst $charge }
         }
         hiz {
-            set hiz_current [sample_at $times $signal(pad_current) $time]
+            set hiz_current [value_at $times $signal(pad_current) $time]
         }
         reserved {
-            set reserved_current [sample_at $times $signal(pad_current) $time]
+            set reserved_current [value_at $times $signal(pad_current) $time]
         }
         end {
             if {[lindex $times end] < $time} { error "the transient stopped at [lindex $times end] s" }

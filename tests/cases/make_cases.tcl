@@ -197,3 +197,30 @@ puts $channel " 1.000000000e-09"
 close $channel
 
 close [open [file join $folder empty.txt] w]
+
+# TRANSIENT READINGS
+
+# Step from 0.8 V that peaks at 1.25 V at 300 ns and ends at 1.2 V, so the overshoot is 50 mV
+set rows {}
+for {set i 0} {$i <= 1000} {incr i} {
+    set t [expr {$i * 1e-9}]
+    if {$i < 100} {
+        set v 0.8
+    } elseif {$i < 300} {
+        set v [expr {0.8 + 0.45 * ($i - 100) / 200.0}]
+    } elseif {$i < 400} {
+        set v [expr {1.25 - 0.05 * ($i - 300) / 100.0}]
+    } else {
+        set v 1.2
+    }
+    lappend rows [list $t $v]
+}
+write_case overshoot_step.txt $rows
+
+# A 1 V source behind 10 kohm recharging its node from 0.9 V with tau = 100 ns: 0.1 V x tau / R = 1 pC
+set rows {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 1e-9}]
+    lappend rows [list $t 1.0 [step_value $t 0 0.9 1.0 100e-9]]
+}
+write_case charge_rc.txt $rows
