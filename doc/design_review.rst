@@ -114,3 +114,107 @@ signoff/pending.
        only when the word selects neither a channel nor FORCE, and sequenced break-before-make with the others.
      - ``top``: force on IN0 and then on IN1 with the tester driving, force_gap 1.51 uA at tt and at most
        1.93 uA over the corners, a row of the project's own configuration (at most 10 uA)
+
+Review of the first landed circuit
+----------------------------------
+
+The first landed circuit met every row at tt, ss_cold and ff_hot, and its review then ran cases outside those
+corners. Each finding was fixed at its cause. The figures below are from the revised schematic, one
+``signoff run signoff/nouba.toml`` over the four corners of the project's configuration, with IBIAS rows at 8 and
+12 uA, and from the benches named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FR-1
+     - Hi-Z to observe took 1.12 to 1.3 us and overshot to 1.75 V; B floated while disabled, and the enable
+       switches dumped the gate charge of M4 and M3 onto IBIAS and PBIAS.
+     - high
+     - The bias gates stay on their lines in every mode. ME3 and ME4 cut the drains of M3 and M4, MH cuts M2,
+       and MPB holds B at VDD while disabled.
+     - ``settle`` has a Hi-Z to observe window applied by the register from Hi-Z, inside the settling row:
+       hiz_settle_ns 590 at tt, 829 at ss_cold, 615 at ff_hot, 343 at ss_cold_low; hiz_overshoot_mv 0 at tt
+       and ss_cold, 18.6 at ff_hot, 41.2 at ss_cold_low
+   * - FR-2
+     - Connecting a channel from Hi-Z draws 1.1 to 2.3 pC from the observed node.
+     - medium
+     - Not reduced. The BUS shunt had to grow from 0.5 to 0.8 pF for FR-4, and a 0.4 pF shunt gave 1.0 to 1.8 dB
+       of peaking into 2 pF. The charge goes into the datasheet.
+     - ``top`` prints the charge of each connection: charge_0_pc 1.47 and the connection after a parked TCK
+       1.79 pC at tt; worst 1.88 pC at ss_cold, 1.74 pC at ff_hot
+   * - FR-3
+     - A reserved channel code in observe or force raised OBSERVE or FORCE with no channel selected.
+     - medium
+     - Codes 4 to 7 open every switch and turn the pull-down on, as Hi-Z does.
+     - ``top`` applies channel 5 in observe mode: reserved_pad_na 28.1 at tt, 29.7 at ss_cold, 24.1 at ff_hot.
+       The logic bench is not built yet
+   * - FR-4
+     - Peaking of 1.17 to 1.19 dB at ss, 1.62 V, -40 C, passives low, into 20 pF.
+     - high
+     - Fourth corner ss_cold_low in signoff/nouba.toml; BUS shunt 0.8 pF, Cc eight 2.07 pF plates, Rz 6.8 kOhm
+       at tt.
+     - ``ac``: peaking 0.80 dB at ss_cold_low and 0.85 dB worst (ff_hot, 20 pF). ``loop``: 68.2 deg at
+       ss_cold_low, 60.8 deg worst (ss_cold, 2 pF)
+   * - FR-5
+     - Error 4.20 mV at ff_hot with IBIAS 10 % low; the mirror reference drains did not follow A and B.
+     - high
+     - M4's reference NR held near 0.2 V by a weak-inversion cascode, MNG's drain on PBIAS so its gds follows B,
+       a replica column for M3's reference at B. The fixture takes IBIAS as a parameter.
+     - project rows error_ibias and settling_ibias at 8 and 12 uA at every corner: 1.99 mV (ff_hot, 8 uA) and
+       842 ns (ss_cold, 8 uA)
+   * - FR-6
+     - Phase margin at ss_cold, 2 pF, falls about 6 deg per 100 fF on B.
+     - medium
+     - Rz from 7.9 to 6.8 kOhm, which moves the pole of Rz with B's capacitance up, and an eighth Cc plate to
+       keep the Rz Cc zero. The capacitance budget below is added in ``loop_budget``.
+     - ``loop_budget`` (crossing run): 53.1 deg at ss_cold, 2 pF, 1.0 V with the budget. After the core is drawn
+       the stability row covers it on the extracted core
+   * - FR-7
+     - The replica column did not fit at ss_cold and 1.62 V; MNRC in triode at ff_hot.
+     - low
+     - MCR and MPC lvt at L = 0.35, MNRC a weak-inversion cascode under MCD.
+     - ``dc`` prints the saturation margin of every bias device at 0.8 and 1.2 V (MHR is a triode header by
+       design): bias_margin_min_mv 127 at tt, 115 at ss_cold and ss_cold_low, 69 at ff_hot, 58 at ff_hot with
+       8 uA
+   * - FR-8
+     - Settling of 852 ns at ss_cold from the Rz Cc doublet tail.
+     - low
+     - Rz Cc of 7.9 kOhm by 14.5 pF, then 6.8 kOhm by 16.6 pF for FR-6. The 700 ns aim is not reached.
+     - ``settle`` with the Hi-Z window at every corner: 829 ns at ss_cold, 732 ns at tt, 619 ns at ff_hot,
+       590 ns at ss_cold_low
+
+Capacitance budget of the drawn core
+------------------------------------
+
+Before the core was drawn we budgeted the capacitance that its wiring and wells add beyond the schematic's
+junction and gate terms. ``loop_budget`` adds it to the schematic on the four nodes, and the run at ss_cold,
+2 pF and 1.0 V must keep 50 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Budget
+     - Where it comes from
+   * - B
+     - 100 fF
+     - M1's drain rail, Rz's head, ME3's and MPB's drains and M2's gate rail, spread over three groups
+   * - A
+     - 150 fF
+     - the pair's source rail and ME4's drain, on top of the p-well to deep n-well junction that the schematic
+       already carries
+   * - OUT
+     - 100 fF
+     - M11's and M2's drains and the run to the output switch
+   * - BUS
+     - 50 fF
+     - M1's gate rail and the BUS shunt's top plate
+
+With the budget the loop keeps 53.1 deg at ss_cold into 2 pF (``loop_budget``, schematic). B costs the most:
+without its 100 fF the same run reads 59.2 deg.

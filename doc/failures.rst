@@ -105,6 +105,15 @@ Core revision
 - **The BUS shunt could not shrink.** The charge that a connection draws from the observed node rose from 1.22 to
   1.57 pC at tt (1.94 to 2.33 pC at ss_cold) with the larger shunt. A 0.4 pF shunt gave 1.0 to 1.8 dB of peaking
   into 2 pF and 36 to 56 deg of phase margin, so the 0.8 pF stays until BUS can rest nearer the input range.
+- **Capacitance on B took the phase margin below 50 deg.** With the capacitance budget of the drawn core added
+  (``loop_budget``, ss_cold, 2 pF, schematic) the loop read 46.7 deg, and 53.5 deg without the 100 fF on B: Rz of
+  7.9 kOhm and B's own 0.3 pF or so make a pole near crossover. Rz alone at 6.8, 5.6 and 4.5 kOhm gave 52.9, 59.8
+  and 67.3 deg but 0.98, 1.18 and 1.47 dB of peaking into 20 pF (ac, ff_hot and ss_cold_low), because the Rz Cc
+  zero moved up. Rz of 6.8 kOhm with an eighth Cc plate keeps the zero, reads 53.1 deg and 0.85 dB, and costs the
+  bandwidth stretch (10.03 to 9.33 MHz at ff_hot).
+- **Overshoot read the start of a falling step.** The settle post-processing took the largest value in a window
+  less its final value, which for a falling step is the starting level. Its first known-answer test caught it
+  (0.4 V for a clean 1.2 to 0.8 V step). The reading now follows the step's direction.
 
 BUS pull-down control
 ---------------------

@@ -20,7 +20,7 @@ set crossings {
         "IBIAS 8 uA at the typical corner"
     ibias_12 tt       {ibias=12u} {dc settle idd}
         "IBIAS 12 uA at the typical corner"
-    tck_1mhz tt       {}          {settle_slow top_slow}
+    tck_1mhz tt       {}          {settle_slow}
         "TCK at 1 MHz at the typical corner, parked low after each update"
     tck_1mhz_ss ss_cold {}        {settle_slow}
         "TCK at 1 MHz at ss_cold"
@@ -54,7 +54,7 @@ proc run_bench {config bench corner at} {
     }
     if {$status eq "failed" || [llength $figures] == 0} {
         set status failed
-        set rows [list [lindex [split [string trim $output] \n] end]]
+        lappend rows [lindex [split [string trim $output] \n] end]
     }
     return [list $status $figures $rows]
 }

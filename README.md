@@ -24,31 +24,41 @@ test-control register sets channel and mode with break-before-make switching.
 
 ## Results
 
-Every figure comes from the `signoff run` of signoff/nouba.toml on the schematic netlists (xschem netlists of
-the leaf cells, with junction areas and estimated wire loads on BUS, OUT and PAD). Nothing is drawn yet, so no
-figure is extracted. The tt column is the typical corner (1.8 V, 27 C); the worst column covers tt, ss_cold
-(1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low).
+Every figure comes from one `signoff run` of signoff/nouba.toml on the schematic netlists (xschem netlists of
+the leaf cells, with junction areas and estimated wire loads on BUS, OUT and PAD). The core is not drawn yet, so
+no figure is extracted. The tt column is the typical corner (1.8 V, 27 C); the worst column covers tt, ss_cold
+(1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives
+low), and the IBIAS rows run every corner at 8 and 12 uA.
 
 | Row | Limit | tt | Worst (corner) | Testbench | Status |
 |---|---|---|---|---|---|
-| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | 1.47 mV | 3.76 mV (ff_hot) | bench/dc.sp | met |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.21 mV | tt only | bench/offset.sp | met |
-| residual after two-point correction | at most 1 mV | 0.37 mV | 0.55 mV (ss_cold) | bench/correction.sp | met |
-| settling (400 mV step and channel changes) | at most 1000 ns | 783 ns | 852 ns (ss_cold) | bench/settle.sp | met |
-| peaking into 2 pF | at most 1 dB | 0.02 dB | 0.16 dB (ff_hot) | bench/ac.sp | met |
-| peaking into 20 pF | at most 1 dB | 0.58 dB | 0.77 dB (ff_hot) | bench/ac.sp | met |
-| stability into 2 pF | at least 45 deg | 69.2 deg | 53.5 deg (ss_cold) | bench/loop.sp | met |
-| stability into 20 pF | at least 45 deg | 70.9 deg | 62.1 deg (ss_cold) | bench/loop.sp | met |
-| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | ff_hot only | 21.6 nA (ff_hot) | bench/leak.sp | met |
-| supply_current (observe) | at most 400 uA | 208 uA | tt only | bench/idd.sp | met |
-| function_typical (whole circuit) | at most 10 mV | 1.34 mV | tt only | bench/top.sp | met |
-| function (whole circuit) | at most 10 mV | 1.34 mV | 3.63 mV (ff_hot) | bench/top.sp | met |
-| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 31.0 uVrms | 35.6 uVrms (ff_hot) | bench/noise.sp | met |
-| bandwidth into 20 pF (stretch) | at least 10 MHz | 12.8 MHz | 10.9 MHz (ff_hot) | bench/ac.sp | met |
-| force_gap (project row) | at most 10 uA | 1.51 uA | 1.93 uA (ff_hot) | bench/top.sp | met |
+| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | -1.24 mV | 1.85 mV (ff_hot) | bench/dc.sp | met |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.20 mV | tt only | bench/offset.sp | met |
+| residual after two-point correction | at most 1 mV | 0.40 mV | 0.59 mV (ss_cold) | bench/correction.sp | met |
+| settling (400 mV step, channel changes, Hi-Z to observe) | at most 1000 ns | 732 ns | 829 ns (ss_cold) | bench/settle.sp | met, 17 % margin |
+| peaking into 2 pF | at most 1 dB | 0.02 dB | 0.08 dB (ff_hot) | bench/ac.sp | met |
+| peaking into 20 pF | at most 1 dB | 0.53 dB | 0.85 dB (ff_hot) | bench/ac.sp | met, 15 % margin |
+| stability into 2 pF | at least 45 deg | 74.6 deg | 61.0 deg (ss_cold) | bench/loop.sp | met |
+| stability into 20 pF | at least 45 deg | 74.2 deg | 68.1 deg (ss_cold_low) | bench/loop.sp | met |
+| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | ff_hot only | 20.9 nA (ff_hot) | bench/leak.sp | met |
+| supply_current (observe) | at most 400 uA | 214 uA | tt only | bench/idd.sp | met |
+| function_typical (whole circuit) | at most 10 mV | 0.77 mV | tt only | bench/top.sp | met |
+| function (whole circuit) | at most 10 mV | 0.77 mV | 1.72 mV (ff_hot) | bench/top.sp | met |
+| error_ibias (project row, 8 and 12 uA) | within +-4 mV | -1.69 mV (12 uA) | 1.99 mV (ff_hot, 8 uA) | bench/dc.sp | met |
+| settling_ibias (project row, 8 and 12 uA) | at most 1000 ns | 793 ns (8 uA) | 842 ns (ss_cold, 8 uA) | bench/settle.sp | met, 16 % margin |
+| force_gap (project row) | at most 10 uA | 1.51 uA | 1.87 uA (ff_hot) | bench/top.sp | met |
+| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 30.5 uVrms | 35.2 uVrms (ff_hot) | bench/noise.sp | met |
+| bandwidth into 20 pF (stretch) | at least 10 MHz | 10.6 MHz | 9.33 MHz (ff_hot) | bench/ac.sp | missed |
 | model | at most 1.5 mV | | | not built | pending |
 | logic_bench, logic_reset | 0 | | | not built | pending |
 | setup_slack, hold_slack, route_violations | | | | not built | pending |
+
+We aimed for 30 % margin on every row. Settling (829 ns against the 700 ns aim) and 20 pF peaking (0.85 dB
+against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet against peaking into 20 pF and
+the phase margin with the drawn core's capacitance on B. The bandwidth stretch was given up for that phase
+margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so settling from that edge reaches
+1279 ns at ss_cold (signoff/pending). The crossing runs outside CI (`make crossings`) are recorded in
+doc/crossings.rst, every figure with its run.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
 row belongs to the project's own configuration. It bounds the tester's current while a forced channel moves
