@@ -232,17 +232,18 @@ proc stack_straps {units roles gate_y full_span span_x1 span_x2} {
     return $rails
 }
 
-# Tap ring on the box's outline with contacts down both sides on m1, from y1 up to top_y
-proc tap_ring {x1 y1 x2 y2 top_y} {
+# Tap ring on the box's outline with contacts down both sides on m1, from y1 up to top_y.
+# The nwell guard also lays an n-well over the whole box.
+proc tap_ring {x1 y1 x2 y2 top_y {guard subconn_guard}} {
     setbox $x1 $y1 $x2 $y2
-    sky130::subconn_guard_draw
+    sky130::${guard}_draw
     foreach x [list $x1 $x2] {
         via mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
         rect m1 [expr {$x - 0.18}] [expr {$y1 + 0.3}] [expr {$x + 0.18}] $top_y
     }
 }
 
-# Deep n-well with its n-well ring, and the ring's bottom side on an m2 rail
+# Deep n-well with its n-well ring, and the ring's bottom side on an m2 rail as wide as the ring
 proc deep_nwell {x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     sky130::deep_nwell_draw
@@ -250,30 +251,33 @@ proc deep_nwell {x1 y1 x2 y2} {
     via mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
     rect m1 [expr {$x1 + 0.4}] [expr {$y - 0.18}] [expr {$x2 - 0.4}] [expr {$y + 0.18}]
     via via1 [expr {$x1 + 0.5}] [expr {$y - 0.13}] [expr {$x2 - 0.5}] [expr {$y + 0.13}]
-    rect m2 [expr {$x1 + 0.4}] [expr {$y - 0.3}] [expr {$x2 - 0.4}] [expr {$y + 0.3}]
-    return [list [expr {$x1 + 0.4}] [expr {$y - 0.3}] [expr {$x2 - 0.4}] [expr {$y + 0.3}]]
+    rect m2 [expr {$x1 - 0.4}] [expr {$y - 0.3}] [expr {$x2 + 0.4}] [expr {$y + 0.3}]
+    return [list [expr {$x1 - 0.4}] [expr {$y - 0.3}] [expr {$x2 + 0.4}] [expr {$y + 0.3}]]
 }
 
 # INPUT PAIR
 
 proc draw_pair {} {
-    global size pair_roles
+    global size pair_roles rails
     load pair -quiet
+
+    # The tap ring, the deep n-well and its n-well ring lie around the row, so the row starts inset
+    set ring [expr {$size(tap_clearance) + 0.085}]
+    set edge [expr {0.085 + $size(tap_to_nwell) + 1.03}]
+    set inset [expr {$ring + $edge + 0.4}]
     set units_per_device [expr {$size(pair_fingers) / $size(pair_unit_fingers)}]
     set order [interleave M1 M11 $units_per_device]
     set units [stack_row pair $size(pair_device) $order $size(pair_finger_w) $size(pair_l) \
-        $size(pair_unit_fingers) $size(pair_dummy_fingers) $size(stack_gap) 0 0]
+        $size(pair_unit_fingers) $size(pair_dummy_fingers) $size(stack_gap) $inset $inset]
     lassign [row_bbox $units] x1 y1 x2 y2
 
     # TAP RING
-    set ring [expr {$size(tap_clearance) + 0.085}]
     set tx1 [expr {$x1 - $ring}]
     set ty1 [expr {$y1 - $ring}]
     set tx2 [expr {$x2 + $ring}]
     set ty2 [expr {$y2 + $ring}]
 
     # DEEP N-WELL
-    set edge [expr {0.085 + $size(tap_to_nwell) + 1.03}]
     set dx1 [expr {$tx1 - $edge}]
     set dy1 [expr {$ty1 - $edge}]
     set dx2 [expr {$tx2 + $edge}]
@@ -283,25 +287,29 @@ proc draw_pair {} {
 
     # STRAPS
     set gate_y [expr {$dy2 + 0.8}]
-    set rails [stack_straps $units $pair_roles $gate_y {A} [expr {$tx1 - 0.18}] [expr {$tx2 + 0.18}]]
-    set tie [lindex [dict get $rails "gate A"] 3]
+    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT BUS PAD} \
+        [expr {$dx1 - 0.4}] [expr {$dx2 + 0.4}]]
+    set tie [lindex [dict get $rails_of "gate A"] 3]
     tap_ring $tx1 $ty1 $tx2 $ty2 $tie
     foreach x [list $tx1 $tx2] {
-        set rail [dict get $rails "sd A"]
+        set rail [dict get $rails_of "sd A"]
         via1_at $x [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
-        set rail [dict get $rails "gate A"]
+        set rail [dict get $rails_of "gate A"]
         via1_at $x [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
     }
 
     # LABELS
+    set rails(pair) [dict create]
     foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" BUS "gate BUS" PAD "gate PAD"} {
-        lassign [dict get $rails $key] rx1 ry1 rx2 ry2
+        lassign [dict get $rails_of $key] rx1 ry1 rx2 ry2
         pin $name m2 $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2
+        dict set rails(pair) $name [list $ry1 $ry2]
     }
     lassign $vdd vx1 vy1 vx2 vy2
     pin VDD m2 $vx1 $vy1 [expr {$vx1 + 0.5}] $vy2
-    dict set rails vdd $vdd
-    return $rails
+    dict set rails(pair) VDD [list $vy1 $vy2]
+    dict set rails_of vdd $vdd
+    return $rails_of
 }
 
 # CAPACITORS
