@@ -1,5 +1,6 @@
 # SIZES
-# Lengths in um. Counts follow xschem/follower.sch.
+# Lengths in um. Counts follow xschem/follower.sch. The implant of a p-tap ring reaches 0.215 um past the
+# ring's centre line in the GDS, 0.09 um more than Magic shows, so NMOS cells are inset by that much.
 array set size {
     pair_device        sky130_fd_pr__nfet_01v8_lvt
     pair_finger_w      10
@@ -9,10 +10,16 @@ array set size {
     pair_dummy_fingers 1
     stack_gap          0.5
     stack_rail_w       0.8
+    rail_w             0.5
+    rail_space         0.3
+    channel_margin     0.4
+    misc_gap           1.2
     gate_rail_w        0.5
     gate_rail_pitch    1.0
     gate_stub_w        0.5
     tap_clearance      0.4
+    nwell_edge         0.265
+    ptap_edge          0.215
     tap_to_nwell       0.6
     cc_count           8
     cc_columns         4
@@ -53,6 +60,11 @@ proc setbox {x1 y1 x2 y2} {
 proc rect {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     paint $layer
+}
+
+# A coordinate on the drawing grid, as Magic paints it
+proc grid {value} {
+    return [format %.3f [expr {[internal $value] * 0.005}]]
 }
 
 proc boxum {} {
@@ -303,11 +315,11 @@ proc draw_pair {} {
     foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" BUS "gate BUS" PAD "gate PAD"} {
         lassign [dict get $rails_of $key] rx1 ry1 rx2 ry2
         pin $name m2 $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2
-        dict set rails(pair) $name [list $ry1 $ry2]
+        dict set rails(pair) $name [list [grid $ry1] [grid $ry2]]
     }
     lassign $vdd vx1 vy1 vx2 vy2
     pin VDD m2 $vx1 $vy1 [expr {$vx1 + 0.5}] $vy2
-    dict set rails(pair) VDD [list $vy1 $vy2]
+    dict set rails(pair) VDD [list [grid $vy1] [grid $vy2]]
     dict set rails_of vdd $vdd
     return $rails_of
 }
@@ -379,6 +391,388 @@ proc draw_rz {} {
     pin VSS m1 [expr {$x - 0.145}] [expr {$middle - 1}] [expr {$x + 0.145}] [expr {$middle + 1}]
 }
 
+# FINGER ROWS
+
+# Model, finger width, length, fingers, then drain, gate and source, as in the follower's and the bias's schematics.
+# M4's gate is NBIAS in the follower, which the core ties to IBIAS.
+array set mos {
+    M3   {pfet_01v8     10   1.5  14 D3    PBIAS VDD}
+    M3R  {pfet_01v8     10   1.5  14 D3R   PBIAS VDD}
+    M2   {pfet_01v8_lvt 8    0.5  6  OUT   G2    S2}
+    M2R  {pfet_01v8_lvt 8    0.5  1  BR    BR    S2R}
+    MH   {pfet_01v8     8    0.5  6  S2    ENB   VDD}
+    MHR  {pfet_01v8     8    0.5  1  S2R   VSS   VDD}
+    M4   {nfet_01v8     10   4    48 D4    IBIAS VSS}
+    MNR  {nfet_01v8     10   4    4  NR    IBIAS VSS}
+    MNP  {nfet_01v8     10   4    4  PG    IBIAS VSS}
+    MNVC {nfet_01v8     10   4    4  VC    IBIAS VSS}
+    MNG  {nfet_01v8     9.95 4    24 PBIAS IBIAS VSS}
+    ME3  {pfet_01v8     10   0.15 4  B     ENB   D3}
+    MPB  {pfet_01v8     1    0.5  1  B     EN    VDD}
+    MIP  {pfet_01v8     2    0.15 1  ENB   EN    VDD}
+    MPV  {pfet_01v8     10   1    1  VCN   PG    VDD}
+    MP0  {pfet_01v8     10   1    1  PG    PG    VDD}
+    MCR  {pfet_01v8_lvt 8    0.35 4  VC    VC    BR}
+    MPC  {pfet_01v8_lvt 8    0.35 24 PBIAS VC    D3R}
+    ME4  {nfet_01v8     6    0.15 8  A     EN    D4}
+    MIN  {nfet_01v8     1    0.15 1  ENB   EN    VSS}
+    MNRC {nfet_01v8     10   1    4  IBIAS VCN   NR}
+    MCD  {nfet_01v8     2    2    1  VCN   VCN   VSS}
+}
+
+# Extent in um of one layer's paint inside a box, subcells included
+proc extent {layer box} {
+    setbox {*}$box
+    select clear
+    select area $layer
+    set result [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $result
+}
+
+# Nets of the source and drain columns under a list of fingers that share one diffusion, walked from the
+# first column's net. A dummy finger has every terminal on the body; dummy:M2 alone takes M2's size.
+proc finger_nets {fingers first body} {
+    global mos
+    set columns [list $first]
+    set gates {}
+    foreach finger $fingers {
+        if {[string match dummy* $finger]} {
+            lassign [list $body $body $body] drain gate source
+        } else {
+            lassign [lrange $mos($finger) 4 6] drain gate source
+        }
+        set left [lindex $columns end]
+        if {$left eq $source} {
+            lappend columns $drain
+        } elseif {$left eq $drain} {
+            lappend columns $source
+        } else {
+            error "$finger cannot follow a column on $left"
+        }
+        lappend gates $gate
+    }
+    return [list $columns $gates]
+}
+
+# One generator device for a list of fingers, gate contacts on top, or at the bottom with flip.
+# The lower left corner of its bounding box goes to x y. Returns a dict: bbox, diff and pad (y ranges),
+# half (half the width of a gate contact's m1), flip, columns and gates ({x net} lists).
+proc segment {name fingers first body x y flip args} {
+    global mos
+    set device [lindex [lsearch -inline -all -not -glob $fingers dummy*] 0]
+    if {$device eq ""} {set device [lindex [split [lindex $fingers 0] :] 1]}
+    lassign $mos($device) model w l
+    lassign [finger_nets $fingers $first $body] column_nets gate_nets
+    set nf [llength $gate_nets]
+    set contacts [expr {$flip ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set bbox [place sky130_fd_pr__$model $name $x $y w $w l $l nf $nf guard 0 {*}$contacts {*}$args]
+
+    lassign [extent [string index $model 0]diff $bbox] dx1 dy1 dx2 dy2
+    lassign [extent pc $bbox] px1 py1 px2 py2
+    set cover [expr {[dict exists $args polycov] ? [dict get $args polycov] : 100}]
+    set half [expr {max(0.17, ($l - 0.16) * $cover / 100.0) / 2.0 + 0.06}]
+    set pitch [expr {$l + 0.29}]
+    set center [expr {($dx1 + $dx2) / 2.0}]
+    set columns {}
+    set index 0
+    foreach net $column_nets {
+        lappend columns [list [expr {$center + ($index - $nf / 2.0) * $pitch}] $net]
+        incr index
+    }
+    set gates {}
+    set index 0
+    foreach net $gate_nets {
+        lappend gates [list [expr {$center + ($index - ($nf - 1) / 2.0) * $pitch}] $net]
+        incr index
+    }
+    return [dict create bbox $bbox diff [list $dy1 $dy2] pad [list [expr {$py1 - 0.03}] [expr {$py2 + 0.03}]] \
+        half $half flip $flip columns $columns gates $gates]
+}
+
+# Segments left to right from x, each spec {fingers first_net body ?gap?}. Diffusion tops line up on edge,
+# or bottoms with flip, so that the gate contacts of a row share one height.
+proc finger_row {prefix specs x edge gap flip args} {
+    set row {}
+    set index 0
+    foreach spec $specs {
+        lassign $spec fingers first body space
+        if {$space eq ""} {set space $gap}
+        set name ${prefix}_$index
+
+        # Placed once to find its diffusion, then again at the height that lines it up
+        set placed [segment $name $fingers $first $body $x 0 $flip {*}$args]
+        lassign [dict get $placed diff] y1 y2
+        set y [expr {$edge - ($flip ? $y1 : $y2)}]
+        select cell $name
+        delete
+        set placed [segment $name $fingers $first $body $x $y $flip {*}$args]
+        lappend row $placed
+        set x [expr {[lindex [dict get $placed bbox] 2] + $space}]
+        incr index
+    }
+    return $row
+}
+
+# Rails of the given nets stacked from y up at the rail pitch. Returns a dict of net and y range.
+proc stack_rails {nets y} {
+    global size
+    set rails {}
+    foreach net $nets {
+        dict set rails $net [list [grid $y] [grid [expr {$y + $size(rail_w)}]]]
+        set y [expr {$y + $size(rail_w) + $size(rail_space)}]
+    }
+    return $rails
+}
+
+# Rails of the given nets spread evenly over y1 to y2, as wide as the slot allows up to stack_rail_w
+proc spread_rails {nets y1 y2} {
+    global size
+    set slot [expr {($y2 - $y1) / [llength $nets]}]
+    set half [expr {min($size(stack_rail_w), $slot - 0.3) / 2.0}]
+    set rails {}
+    set k 0
+    foreach net $nets {
+        set y [expr {$y1 + ($k + 0.5) * $slot}]
+        dict set rails $net [list [grid [expr {$y - $half}]] [grid [expr {$y + $half}]]]
+        incr k
+    }
+    return $rails
+}
+
+proc middle {range} {
+    return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+}
+
+# Where a rail lies from a segment: over its diffusion, on the side of its gate contacts, or on the far side
+proc rail_side {segment rail} {
+    lassign [dict get $segment diff] y1 y2
+    set y [middle $rail]
+    if {$y > $y1 + 0.2 && $y < $y2 - 0.2} {return over}
+    set up [expr {$y > $y2}]
+    return [expr {$up != [dict get $segment flip] ? "pad" : "far"}]
+}
+
+# An m1 column from the diffusion's edge to y, at x
+proc column_to {segment x y} {
+    lassign [dict get $segment diff] y1 y2
+    set from [expr {$y > $y2 ? $y2 - 0.1 : $y1 + 0.1}]
+    rect m1 [expr {$x - 0.115}] [expr {min($from, $y)}] [expr {$x + 0.115}] [expr {max($from, $y)}]
+}
+
+# Straps a row onto its rails (a dict of net and y range). Source and drain columns run on m1 to their own
+# rail. A gate whose rail is on its contact side goes there by a stub. Other gates are joined by an m1 bar
+# over their contacts, which is tied to a column of the same net beside them, or else drops to the rail in
+# the gap to the right of the run.
+proc row_straps {row rails gap} {
+    global size
+
+    # GATE RUNS
+    set runs {}
+    set run {}
+    set index 0
+    foreach segment $row {
+        set finger 0
+        foreach gate [dict get $segment gates] {
+            lassign $gate x net
+            if {[llength $run] && [lindex $run end 2] ne $net} {
+                lappend runs $run
+                set run {}
+            }
+            lappend run [list $index $finger $net $x]
+            incr finger
+        }
+        incr index
+    }
+    lappend runs $run
+
+    set bars {}
+    foreach run $runs {
+        set net [lindex $run 0 2]
+        set rail [dict get $rails $net]
+        set y [middle $rail]
+        set first [lindex $row [lindex $run 0 0]]
+        if {[rail_side $first $rail] eq "pad"} {
+            foreach gate $run {
+                lassign $gate index finger net x
+                set segment [lindex $row $index]
+                lassign [dict get $segment pad] py1 py2
+                set stub [expr {min($size(gate_stub_w) / 2.0, [dict get $segment half])}]
+                rect m1 [expr {$x - $stub}] [expr {min($py1, $y)}] [expr {$x + $stub}] [expr {max($py2, $y)}]
+                via1_at $x $y
+            }
+            continue
+        }
+
+        # Bar over the run's contacts
+        lassign [dict get $first pad] py1 py2
+        set left [expr {[lindex $run 0 3] - [dict get $first half]}]
+        set last [lindex $row [lindex $run end 0]]
+        set right [expr {[lindex $run end 3] + [dict get $last half]}]
+        set tied 0
+        foreach gate $run {
+            lassign $gate index finger net x
+            set segment [lindex $row $index]
+            set columns [dict get $segment columns]
+            set gates [dict get $segment gates]
+            foreach {column other} [list $finger [expr {$finger - 1}] [expr {$finger + 1}] [expr {$finger + 1}]] {
+                lassign [lindex $columns $column] cx cnet
+                if {$cnet ne $net} continue
+                if {$other >= 0 && $other < [llength $gates] && [lindex $gates $other 1] ne $net} continue
+                column_to $segment $cx [expr {[dict get $segment flip] ? $py1 : $py2}]
+                set left [expr {min($left, $cx - 0.115)}]
+                set right [expr {max($right, $cx + 0.115)}]
+                set tied 1
+            }
+        }
+        if {!$tied} {
+            set drop [expr {[lindex [dict get $last bbox] 2] + $gap / 2.0}]
+            set right [expr {$drop + 0.15}]
+            rect m1 [expr {$drop - 0.15}] [expr {min($py1, $y)}] [expr {$drop + 0.15}] [expr {max($py2, $y)}]
+            via1_at $drop $y
+        }
+        rect m1 $left $py1 $right $py2
+        lappend bars [list $left $right]
+    }
+
+    # SOURCE AND DRAIN COLUMNS
+    foreach segment $row {
+        foreach column [dict get $segment columns] {
+            lassign $column x net
+            set rail [dict get $rails $net]
+            set y [middle $rail]
+            set side [rail_side $segment $rail]
+            if {$side eq "pad"} {
+                foreach bar $bars {
+                    if {$x > [lindex $bar 0] - 0.3 && $x < [lindex $bar 1] + 0.3} {
+                        error "column of $net at $x crosses a gate bar"
+                    }
+                }
+            }
+            if {$side ne "over"} {column_to $segment $x $y}
+            via1_at $x $y
+        }
+    }
+}
+
+# Rails across the cell from x1 to x2, each with its pin at the left end
+proc draw_rails {rails x1 x2} {
+    dict for {net range} $rails {
+        lassign $range y1 y2
+        rect m2 $x1 $y1 $x2 $y2
+        pin $net m2 $x1 $y1 [expr {$x1 + 0.5}] $y2
+    }
+}
+
+# Highest or lowest edge of a key's range over a row
+proc row_edge {row key which} {
+    set values {}
+    foreach segment $row {
+        lappend values {*}[dict get $segment $key]
+    }
+    return [tcl::mathfunc::$which {*}$values]
+}
+
+proc row_right {row} {
+    return [lindex [dict get [lindex $row end] bbox] 2]
+}
+
+proc row_top {row} {
+    return [tcl::mathfunc::max {*}[lmap segment $row {lindex [dict get $segment bbox] 3}]]
+}
+
+# A group of one row: rails of the far list below the row, of the over list across its diffusion, of the
+# pad list above its gate contacts, all inside a tap ring of the body. The lower left corner sits at 0 0.
+# Records the rails in rails(cell).
+proc draw_group {cell well body specs gap far over pad} {
+    global size mos rails
+    load $cell -quiet
+    set outside [expr {$well eq "n" ? $size(nwell_edge) : $size(ptap_edge)}]
+    set ring [expr {$size(tap_clearance) + 0.085}]
+    set x0 [expr {$outside + $ring}]
+
+    # Diffusion tops line up above the far rails, leaving room for the widest finger
+    set widest 0
+    foreach spec $specs {
+        set device [lindex [lsearch -inline -all -not -glob [lindex $spec 0] dummy*] 0]
+        if {$device eq ""} {set device [lindex [split [lindex $spec 0 0] :] 1]}
+        set widest [expr {max($widest, [lindex $mos($device) 1])}]
+    }
+    set y [expr {$x0 + 0.1}]
+    set far_rails [stack_rails $far $y]
+    if {[llength $far]} {
+        set y [expr {[lindex [dict get $far_rails [lindex $far end]] 1] + $size(channel_margin)}]
+    }
+    set edge [expr {$y + $widest}]
+    set row [finger_row $cell $specs $x0 $edge $gap 0]
+
+    set over_rails {}
+    if {[llength $over]} {
+        set over_rails [spread_rails $over [expr {$edge - $widest}] $edge]
+    }
+    set y [expr {[row_edge $row pad max] + $size(channel_margin)}]
+    set pad_rails [stack_rails $pad $y]
+    set all [dict merge $far_rails $over_rails $pad_rails]
+    row_straps $row $all $gap
+
+    # TAP RING
+    set top [expr {[row_edge $row pad max] + 0.1}]
+    foreach range [dict values $all] {set top [expr {max($top, [lindex $range 1] + 0.1)}]}
+    set x2 [expr {[row_right $row] + $ring}]
+    set y2 [expr {$top + $ring}]
+    set guard [expr {$well eq "n" ? "nwell" : "subconn_guard"}]
+    tap_ring $outside $outside $x2 $y2 [expr {$y2 - 0.3}] $guard
+    set y [middle [dict get $all $body]]
+    foreach x [list $outside $x2] {via1_at $x $y}
+
+    draw_rails $all 0 [expr {$x2 + $outside}]
+    set rails($cell) $all
+    return $row
+}
+
+# MATCHED GROUPS
+
+# Two fingers of a unit share a drain between two sources on the body, so units abut on the body's column
+proc unit_fingers {order} {
+    set fingers {}
+    foreach unit $order {lappend fingers $unit $unit}
+    return $fingers
+}
+
+proc draw_m3 {} {
+    global size
+    set fingers [list dummy {*}[unit_fingers [interleave M3 M3R 7]] dummy]
+    draw_group m3 n VDD [list [list $fingers VDD VDD]] $size(stack_gap) {} {VDD D3 D3R} {PBIAS}
+}
+
+# M2R and MHR have one finger and no net in common with their partner's columns, so each sits alone
+# between the halves of its partner
+proc draw_m2 {} {
+    global size
+    set specs {
+        {dummy:M2 VDD VDD}
+        {{M2 M2 M2} S2 VDD}
+        {M2R S2R VDD}
+        {{M2 M2 M2} OUT VDD}
+        {dummy:M2 VDD VDD}
+    }
+    draw_group m2 n VDD $specs $size(stack_gap) {} {VDD S2 OUT S2R BR} {G2}
+}
+
+proc draw_mh {} {
+    global size
+    set specs {
+        {{dummy MH MH MH} VDD VDD}
+        {MHR VDD VDD}
+        {{MH MH MH dummy} S2 VDD}
+    }
+    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R} {ENB VSS}
+}
+
+draw_m3
+draw_m2
+draw_mh
+
 # CORE
 
 proc instance {cell name x y} {
@@ -409,7 +803,7 @@ proc moved {cell placed box} {
 set pair_rails [draw_pair]
 draw_caps
 draw_rz
-foreach cell {pair cc cin rz} {measure $cell}
+foreach cell {pair cc cin rz m3 m2 mh} {measure $cell}
 
 load core -quiet
 set pair_box [instance pair pair_0 0 0]
