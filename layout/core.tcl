@@ -769,9 +769,69 @@ proc draw_mh {} {
     draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R} {ENB VSS}
 }
 
+# Units of one row cut into segments wherever the finger width changes, a dummy finger at each end
+proc unit_specs {order body} {
+    global mos
+    set specs {}
+    set fingers {}
+    set width ""
+    foreach unit $order {
+        set w [lindex $mos($unit) 1]
+        if {$width ne "" && $w != $width} {
+            lappend specs [list $fingers $body $body]
+            set fingers {}
+        }
+        if {![llength $specs] && ![llength $fingers]} {lappend fingers dummy}
+        lappend fingers $unit $unit
+        set width $w
+    }
+    lappend fingers dummy
+    lappend specs [list $fingers $body $body]
+    return $specs
+}
+
+# M4 and its mirrors in two rows with every rail in the channel between them. The upper row runs in the
+# reverse order, so each device's centroid is the array's centre. Segments stand half a finger pitch apart
+# and the upper row is shifted by a quarter pitch, so that columns and gate stubs of the two rows alternate
+# across the channel. Gate contacts are drawn at half width to let the columns pass them.
+proc draw_m4 {} {
+    global size mos rails
+    load m4 -quiet
+    set order {M4 MNG M4 M4 MNG M4 M4 MNG M4 MNP MNR MNVC M4 MNG M4 M4 MNG M4 M4 MNG M4}
+    lassign $mos(M4) model w l
+    set pitch [expr {$l + 0.29}]
+    set gap [expr {$pitch / 2.0 - 0.29}]
+    set contact {polycov 50 viagate 50}
+    set outside $size(ptap_edge)
+    set ring [expr {$size(tap_clearance) + 0.085}]
+    set x0 [expr {$outside + $ring}]
+
+    # ROWS AND CHANNEL
+    set edge [expr {$x0 + 0.1 + $w}]
+    set lower [finger_row m4_lower [unit_specs $order VSS] $x0 $edge $gap 0 {*}$contact]
+    set reach [expr {[row_edge $lower pad max] - $edge}]
+    set channel [stack_rails {VSS D4 NR PG VC PBIAS IBIAS} [expr {$edge + $reach + $size(channel_margin)}]]
+    set y [expr {[lindex [dict get $channel IBIAS] 1] + $size(channel_margin) + $reach}]
+    set upper [finger_row m4_upper [unit_specs [lreverse $order] VSS] [expr {$x0 + $pitch / 4.0}] $y $gap 1 \
+        {*}$contact]
+    row_straps $lower $channel $gap
+    row_straps $upper $channel $gap
+
+    # TAP RING
+    set x2 [expr {max([row_right $lower], [row_right $upper]) + $ring}]
+    set y2 [expr {[row_top $upper] + $ring}]
+    tap_ring $outside $outside $x2 $y2 [expr {$y2 - 0.3}]
+    set y [middle [dict get $channel VSS]]
+    foreach x [list $outside $x2] {via1_at $x $y}
+
+    draw_rails $channel 0 [expr {$x2 + $outside}]
+    set rails(m4) $channel
+}
+
 draw_m3
 draw_m2
 draw_mh
+draw_m4
 
 # CORE
 
@@ -803,7 +863,7 @@ proc moved {cell placed box} {
 set pair_rails [draw_pair]
 draw_caps
 draw_rz
-foreach cell {pair cc cin rz m3 m2 mh} {measure $cell}
+foreach cell {pair cc cin rz m3 m2 mh m4} {measure $cell}
 
 load core -quiet
 set pair_box [instance pair pair_0 0 0]
