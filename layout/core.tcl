@@ -828,10 +828,33 @@ proc draw_m4 {} {
     set rails(m4) $channel
 }
 
+# OTHER DEVICES
+# ME3 and ME4 are drawn as single fingers. At L = 0.15 the generator alternates gate contacts between
+# top and bottom, and the bottom ones would block the columns on their way to the rails.
+
+# ME3's gates drop to ENB in the wide gap after its last finger
+proc draw_pmisc {} {
+    global size
+    set specs {{MPB VDD VDD} {MIP VDD VDD}}
+    for {set i 0} {$i < 3} {incr i} {lappend specs {ME3 D3 VDD 0.5}}
+    lappend specs {ME3 D3 VDD} {MPV VDD VDD} {MP0 VDD VDD} [list [lrepeat 4 MCR] BR VDD] [list [lrepeat 24 MPC] D3R VDD]
+    draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS} {} {EN}
+}
+
+proc draw_nmisc {} {
+    global size
+    set specs {}
+    for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
+    lappend specs {ME4 D4 VSS} {MIN VSS VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
+    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB IBIAS NR VCN} {} {EN}
+}
+
 draw_m3
 draw_m2
 draw_mh
 draw_m4
+draw_pmisc
+draw_nmisc
 
 # CORE
 
@@ -863,7 +886,7 @@ proc moved {cell placed box} {
 set pair_rails [draw_pair]
 draw_caps
 draw_rz
-foreach cell {pair cc cin rz m3 m2 mh m4} {measure $cell}
+foreach cell {pair cc cin rz m3 m2 mh m4 pmisc nmisc} {measure $cell}
 
 load core -quiet
 set pair_box [instance pair pair_0 0 0]
