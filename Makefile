@@ -3,10 +3,11 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory;
 CELLS    := follower bias mux padsw
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG   := signoff/nouba.toml
+CONFIGS  := signoff/core.toml signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl layout stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl layout png stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl
@@ -26,6 +27,10 @@ build/layout/core.gds: layout/core.tcl | build
 	@grep -q '^AREA core ' build/layout.log || { tail -20 build/layout.log; exit 1; }
 	@grep '^AREA ' build/layout.log
 
+# The image is committed; this target renders it again from the GDS.
+png: layout
+	$(PYTHON_EXE) doc/render_layout.py
+
 rtl: build/nouba_ctrl.vvp
 
 build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
@@ -36,7 +41,7 @@ stimulus:
 	tclsh bench/stimulus.tcl
 
 # Crossing runs outside CI, written to doc/crossings.rst whether met or not
-crossings: netlist rtl
+crossings: netlist rtl layout
 	tclsh tcl/crossings.tcl doc/crossings.rst
 
 test-tcl:
@@ -46,10 +51,11 @@ pending:
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 
-signoff: netlist rtl
-	signoff run $(CONFIG)
+# Every configuration runs, and the target fails if any of them does.
+signoff: netlist rtl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist rtl test-tcl pending signoff
+test: netlist rtl layout test-tcl pending signoff
 
 build:
 	mkdir -p build $(HOME)/.xschem

@@ -26,10 +26,15 @@ array set size {
     cc_w               32
     cc_l               32
     cc_row_gap         3
-    cin_w              16
-    cin_l              16
-    rz_l               7
+    cin_w              20
+    cin_l              20
+    rz_l               6
     group_space        6
+    column_gap         4
+    trunk_w            0.6
+    supply_trunk_w     2.0
+    trunk_space        0.8
+    strap_w            1.2
 }
 
 # Per-device nets of the input pair, as in the follower's schematic
@@ -375,20 +380,35 @@ proc draw_caps {} {
 
 # ZERO RESISTOR
 
+# Vertical body with B at the top head and NZ at the bottom one. Rails for B, NZ and the guard ring's VSS run
+# across the cell on m2, as in the transistor groups.
 proc draw_rz {} {
-    global size
+    global size rails
     load rz -quiet
     lassign [place sky130_fd_pr__res_high_po_0p35 rz_0 0 0 l $size(rz_l)] x1 y1 x2 y2
     set center [expr {($x1 + $x2) / 2.0}]
     set middle [expr {($y1 + $y2) / 2.0}]
     set head [expr {$size(rz_l) / 2.0 + 0.3}]
-    pin B m1 [expr {$center - 0.125}] [expr {$middle + $head}] [expr {$center + 0.125}] [expr {$middle + $head + 0.5}]
-    pin NZ m1 [expr {$center - 0.125}] [expr {$middle - $head - 0.5}] [expr {$center + 0.125}] [expr {$middle - $head}]
+    set half [expr {$size(rail_w) / 2.0}]
+
+    set top [expr {$middle + $head + 0.25}]
+    set bottom [expr {$middle - $head - 0.25}]
+    rect m1 [expr {$center - 0.125}] [expr {$middle + $head}] [expr {$center + 0.125}] [expr {$middle + $head + 0.5}]
+    rect m1 [expr {$center - 0.125}] [expr {$middle - $head - 0.5}] [expr {$center + 0.125}] [expr {$middle - $head}]
+    via1_at $center $top
+    via1_at $center $bottom
 
     # Guard ring to VSS on its left side
     set x [expr {$center - 0.74}]
     via mcon [expr {$x - 0.085}] [expr {$middle - 1}] [expr {$x + 0.085}] [expr {$middle + 1}]
-    pin VSS m1 [expr {$x - 0.145}] [expr {$middle - 1}] [expr {$x + 0.145}] [expr {$middle + 1}]
+    rect m1 [expr {$x - 0.145}] [expr {$middle - 1}] [expr {$x + 0.145}] [expr {$middle + 1}]
+    via1_at $x $middle
+
+    set all [dict create B [list [expr {$top - $half}] [expr {$top + $half}]] \
+        VSS [list [expr {$middle - $half}] [expr {$middle + $half}]] \
+        NZ [list [expr {$bottom - $half}] [expr {$bottom + $half}]]]
+    draw_rails $all $x1 $x2
+    set rails(rz) $all
 }
 
 # FINGER ROWS
@@ -888,27 +908,96 @@ draw_caps
 draw_rz
 foreach cell {pair cc cin rz m3 m2 mh m4 pmisc nmisc} {measure $cell}
 
-load core -quiet
-set pair_box [instance pair pair_0 0 0]
-set x [expr {[lindex $pair_box 2] + $size(group_space)}]
-set cc_box [instance cc cc_0 $x 0]
-set x [expr {[lindex $cc_box 2] + $size(group_space)}]
-set cin_box [instance cin cin_0 $x 0]
-instance rz rz_0 $x [expr {[lindex $cin_box 3] + $size(group_space)}]
-
-# PINS
-# Pins lie on the input pair's rails. IBIAS, EN and G2 have no device drawn yet and get a stub at the left edge.
-foreach {name key layer} {BUS "gate BUS" m2 PAD "gate PAD" m2 OUT "sd OUT" m2 B "sd B" m2 VDD vdd m2} {
-    lassign [moved pair $pair_box [dict get $pair_rails $key]] x1 y1 x2 y2
-    pin $name $layer [expr {$x1 + 0.6}] $y1 [expr {$x1 + 1.1}] $y2
+# FLOORPLAN
+# Vertical m3 trunks, one per net, run up the left side. The groups sit in one column to their right, each
+# rail reaching the trunks by an m2 stub, and the capacitors sit right of the narrow groups above m4, reaching
+# the trunks by m4 straps that pass over the groups.
+set trunk_nets {VDD VSS A B G2 OUT BUS PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN}
+set x $size(trunk_space)
+foreach net $trunk_nets {
+    set width [expr {$net in {VDD VSS} ? $size(supply_trunk_w) : $size(trunk_w)}]
+    set trunk($net) [list $x [expr {$x + $width}]]
+    set x [expr {$x + $width + $size(trunk_space)}]
 }
-lassign $cin_box x1 y1 x2 y2
-pin VSS m3 [expr {$x1 + 3}] [expr {$y1 + 0.5}] [expr {$x1 + 4}] [expr {$y1 + 1.5}]
-set x [expr {[lindex $pair_box 0] - 4}]
-set y [lindex $pair_box 3]
-foreach name {IBIAS EN G2} {
-    set y [expr {$y - 2}]
-    pin $name m2 $x $y [expr {$x + 1}] [expr {$y + 0.5}]
+set column_x [expr {$x + 1.0}]
+
+load core -quiet
+set placed {}
+set y 0
+foreach cell {m4 nmisc pair m2 mh m3 pmisc rz} {
+    lassign $cell_box($cell) cx1 cy1 cx2 cy2
+    set gap [expr {$cell in {pair} ? $size(group_space) : $size(column_gap)}]
+    if {$cell eq "m2"} {set gap $size(group_space)}
+    if {$y > 0} {set y [expr {$y + $gap}]}
+    set box [instance $cell ${cell}_0 [expr {$column_x + $cx1}] [expr {$y + $cy1}]]
+    dict set placed $cell $box
+    set y [lindex $box 3]
+}
+set column_top $y
+
+# STUBS
+# Each rail of a group is joined to its net's trunk on m2, with a via2 onto the trunk.
+set reach [dict create]
+dict for {cell box} $placed {
+    lassign $box bx1 by1 bx2 by2
+    set dy [expr {$by1 - [lindex $cell_box($cell) 1]}]
+    dict for {net range} $rails($cell) {
+        if {![info exists trunk($net)]} {error "no trunk for net $net of $cell"}
+        lassign $range ry1 ry2
+        set ry1 [expr {$ry1 + $dy}]
+        set ry2 [expr {$ry2 + $dy}]
+        lassign $trunk($net) tx1 tx2
+        rect m2 $tx1 $ry1 [expr {$bx1 + 0.5}] $ry2
+        set middle [expr {($ry1 + $ry2) / 2.0}]
+        via via2 $tx1 [expr {$middle - 0.15}] $tx2 [expr {$middle + 0.15}]
+        dict lappend reach $net $middle
+    }
+}
+
+# CAPACITORS
+# The m3 sheet under each array gets a strip below it for via3s, and each plate net an m4 strap to its trunk.
+set cap_x [expr {$column_x + 6}]
+foreach cell {pair m2 mh m3 pmisc rz} {
+    set cap_x [expr {max($cap_x, [lindex [dict get $placed $cell] 2] + $size(group_space))}]
+}
+set cap_y [expr {[lindex [dict get $placed nmisc] 3] + $size(group_space) + 3}]
+set cc_box [instance cc cc_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cc) 0]}] [expr {$cap_y - [lindex $cell_box(cc) 1]}]]
+set cin_y [expr {[lindex $cc_box 3] + $size(group_space) + 3}]
+set cin_box [instance cin cin_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cin) 0]}] [expr {$cin_y - [lindex $cell_box(cin) 1]}]]
+
+proc strap {net x1 y1 x2 y2} {
+    global trunk reach
+    lassign $trunk($net) tx1 tx2
+    set half [expr {($y2 - $y1) / 2.0}]
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect m4 $tx1 $y1 $x2 $y2
+    via via3 $tx1 [expr {$middle - 0.2}] $tx2 [expr {$middle + 0.2}]
+    dict lappend reach $net $middle
+}
+
+# Plate nets, from the spine (m4, top plate) and from the sheet's strip (m3, bottom plate)
+foreach {cell box top_net bottom_net} [list cc $cc_box NZ VDD cin $cin_box BUS VSS] {
+    lassign $box bx1 by1 bx2 by2
+    set sheet_x1 [expr {$bx1 + 2.5}]
+    rect m3 $sheet_x1 [expr {$by1 - 2.6}] [expr {$sheet_x1 + 6}] [expr {$by1 + 0.5}]
+    strap $bottom_net $sheet_x1 [expr {$by1 - 2.4}] [expr {$sheet_x1 + 6}] [expr {$by1 - 1.0}]
+    set x [expr {$sheet_x1 + 3}]
+    via via3 [expr {$sheet_x1 + 1}] [expr {$by1 - 1.9}] [expr {$sheet_x1 + 5}] [expr {$by1 - 1.5}]
+    strap $top_net $bx1 [expr {$by1 + 1}] [expr {$bx1 + 2}] [expr {$by1 + 1 + $size(strap_w)}]
+}
+
+# TRUNKS
+# Each trunk spans its own stubs and straps; the port nets carry their pin on the trunk.
+foreach net $trunk_nets {
+    if {![dict exists $reach $net]} {error "net $net reaches no group"}
+    set ys [dict get $reach $net]
+    lassign $trunk($net) tx1 tx2
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+    rect m3 $tx1 $y1 $tx2 $y2
+    if {$net in {VDD VSS IBIAS BUS OUT PAD EN B G2 A}} {
+        pin $net m3 $tx1 $y1 $tx2 [expr {$y1 + 1}]
+    }
 }
 measure core
 
