@@ -13,7 +13,9 @@ vsense sense_source 0 1.0
 * Wiring, well and junction capacitance that the drawn core adds beyond the schematic, on the inner
 * nodes by their flattened names. The operating point check below fails the run if a name is wrong,
 * because a misspelt node would be a new node held at 0 V by the capacitor alone.
-.param budget_b=100f budget_a=150f budget_out=100f budget_bus=50f
+* A carries 150 fF of wiring and the p-well to deep n-well junction, 120 fF as Magic extracts it, which the
+* schematic leaves to the drawn core.
+.param budget_b=100f budget_a=270f budget_out=100f budget_bus=50f
 cbudget_b b 0 {budget_b}
 cbudget_a xdut.a 0 {budget_a}
 cbudget_out xdut.out 0 {budget_out}

@@ -17,10 +17,6 @@ cout out VSS 10f
 * PAD routing from the switches to the bond pad, about 300 um of wide metal
 cpad PAD VSS 60f
 
-* p-well of M1 and M11 to the deep n-well, 911.7 um2 and 164.4 um as drawn
-* The kit's diode divides its series resistance by the area, so it gets a token area and carries the
-* bottom junction on the perimeter term (0.91 um per um2). At the real area the operating point at A goes wrong.
-XD1 a VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-12 perim=994.047
 .ends nouba_open
 
 * CLOSED TOP

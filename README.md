@@ -24,41 +24,48 @@ test-control register sets channel and mode with break-before-make switching.
 
 ## Results
 
-Every figure comes from one `signoff run` of signoff/nouba.toml on the schematic netlists (xschem netlists of
-the leaf cells, with junction areas and estimated wire loads on BUS, OUT and PAD). The core is not drawn yet, so
-no figure is extracted. The tt column is the typical corner (1.8 V, 27 C); the worst column covers tt, ss_cold
-(1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives
-low), and the IBIAS rows run every corner at 8 and 12 uA.
+The core (follower and bias) is drawn in Magic and signed on its extracted netlist; the mux and the pad switches
+are still schematics, with estimated wire loads on BUS, OUT and PAD. Each row's worst figure over the corners is
+given twice. The extracted column comes from one `signoff run signoff/nouba.toml`, in which the core is Magic's
+extraction of build/layout/core.gds. The schematic column comes from `signoff sim signoff/nouba.toml` with
+`--schematic` over the same benches and corners, where the core is the xschem netlist without the p-well to deep
+n-well junction of the input pair, which only the extraction carries (122 fF on node A). The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low
+(1.62 V, -40 C, passives low); the IBIAS rows run every corner at 8 and 12 uA.
 
-| Row | Limit | tt | Worst (corner) | Testbench | Status |
+| Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Testbench | Status |
 |---|---|---|---|---|---|
-| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | -1.24 mV | 1.85 mV (ff_hot) | bench/dc.sp | met |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.20 mV | tt only | bench/offset.sp | met |
-| residual after two-point correction | at most 1 mV | 0.40 mV | 0.59 mV (ss_cold) | bench/correction.sp | met |
-| settling (400 mV step, channel changes, Hi-Z to observe) | at most 1000 ns | 732 ns | 829 ns (ss_cold) | bench/settle.sp | met, 17 % margin |
-| peaking into 2 pF | at most 1 dB | 0.02 dB | 0.08 dB (ff_hot) | bench/ac.sp | met |
-| peaking into 20 pF | at most 1 dB | 0.53 dB | 0.85 dB (ff_hot) | bench/ac.sp | met, 15 % margin |
-| stability into 2 pF | at least 45 deg | 74.6 deg | 61.0 deg (ss_cold) | bench/loop.sp | met |
-| stability into 20 pF | at least 45 deg | 74.2 deg | 68.1 deg (ss_cold_low) | bench/loop.sp | met |
-| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | ff_hot only | 20.9 nA (ff_hot) | bench/leak.sp | met |
-| supply_current (observe) | at most 400 uA | 214 uA | tt only | bench/idd.sp | met |
-| function_typical (whole circuit) | at most 10 mV | 0.77 mV | tt only | bench/top.sp | met |
-| function (whole circuit) | at most 10 mV | 0.77 mV | 1.72 mV (ff_hot) | bench/top.sp | met |
-| error_ibias (project row, 8 and 12 uA) | within +-4 mV | -1.69 mV (12 uA) | 1.99 mV (ff_hot, 8 uA) | bench/dc.sp | met |
-| settling_ibias (project row, 8 and 12 uA) | at most 1000 ns | 793 ns (8 uA) | 842 ns (ss_cold, 8 uA) | bench/settle.sp | met, 16 % margin |
-| force_gap (project row) | at most 10 uA | 1.51 uA | 1.87 uA (ff_hot) | bench/top.sp | met |
-| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 30.5 uVrms | 35.2 uVrms (ff_hot) | bench/noise.sp | met |
-| bandwidth into 20 pF (stretch) | at least 10 MHz | 10.6 MHz | 9.33 MHz (ff_hot) | bench/ac.sp | missed |
+| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | 1.85 mV (ff_hot) | 1.90 mV (ff_hot) | bench/dc.sp | met |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.43 mV (tt) | 1.25 mV (tt) | bench/offset.sp | met |
+| residual after two-point correction | at most 1 mV | 0.59 mV (ss_cold) | 0.58 mV (ss_cold) | bench/correction.sp | met |
+| settling (400 mV step, channel changes, Hi-Z to observe) | at most 1000 ns | 827 ns (ss_cold) | 869 ns (ss_cold) | bench/settle.sp | met, 13 % margin |
+| peaking into 2 and 20 pF | at most 1 dB | 0.83 dB (ff_hot, 20 pF) | 0.82 dB (ff_hot, 20 pF) | bench/ac.sp | met, 18 % margin |
+| stability into 2 and 20 pF | at least 45 deg | 62.3 deg (ss_cold, 2 pF) | 56.3 deg (ss_cold, 2 pF) | bench/loop.sp | met |
+| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 20.9 nA (ff_hot) | 21.1 nA (ff_hot) | bench/leak.sp | met |
+| supply_current (observe) | at most 400 uA | 213.6 uA (tt) | 213.6 uA (tt) | bench/idd.sp | met |
+| function_typical (whole circuit) | at most 10 mV | 0.77 mV (tt) | 0.78 mV (tt) | bench/top.sp | met |
+| function (whole circuit) | at most 10 mV | 1.72 mV (ff_hot) | 1.77 mV (ff_hot) | bench/top.sp | met |
+| error_ibias (project row, 8 and 12 uA) | within +-4 mV | 1.99 mV (ff_hot, 8 uA) | 2.03 mV (ff_hot, 8 uA) | bench/dc.sp | met |
+| settling_ibias (project row, 8 and 12 uA) | at most 1000 ns | 838 ns (ss_cold, 8 uA) | 868 ns (ss_cold, 8 uA) | bench/settle.sp | met, 13 % margin |
+| force_gap (project row) | at most 10 uA | 1.88 uA (ff_hot) | 1.81 uA (ff_hot) | bench/top.sp | met |
+| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 35.1 uVrms (ff_hot) | bench/noise.sp | met |
+| bandwidth into 20 pF (stretch) | at least 10 MHz | 9.27 MHz (ff_hot) | 9.13 MHz (ff_hot) | bench/ac.sp | missed |
+| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.90 mV (ff_hot) | bench/core_dc.sp | met |
 | model | at most 1.5 mV | | | not built | pending |
 | logic_bench, logic_reset | 0 | | | not built | pending |
 | setup_slack, hold_slack, route_violations | | | | not built | pending |
 
-We aimed for 30 % margin on every row. Settling (829 ns against the 700 ns aim) and 20 pF peaking (0.85 dB
-against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet against peaking into 20 pF and
-the phase margin with the drawn core's capacitance on B. The bandwidth stretch was given up for that phase
-margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so settling from that edge reaches
-1279 ns at ss_cold (signoff/pending). The crossing runs outside CI (`make crossings`) are recorded in
-doc/crossings.rst, every figure with its run.
+signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
+signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
+LVS match of the drawn core against spice/core.spice, and core_error on the extraction at tt, ss_cold and
+ff_hot.
+
+We aimed for 30 % margin on every row. Settling (869 ns extracted against the 700 ns aim) and 20 pF peaking
+(0.82 dB against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet against peaking into
+20 pF and the phase margin with the drawn core's capacitance on B. The bandwidth stretch was given up for that
+phase margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so settling from that edge
+passes 1 us (signoff/pending). The crossing runs outside CI (`make crossings`) are recorded in
+doc/crossings.rst, every figure with its run and netlist.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
 row belongs to the project's own configuration. It bounds the tester's current while a forced channel moves
@@ -97,25 +104,31 @@ edge. PULLDOWN holds BUS low only when the applied word selects neither a channe
 
 ## Area
 
-Nothing is drawn yet. The estimate is 2.5 times the gate area of every transistor with the MIM capacitors placed
-beside the devices: core about 19,500 um2 (4,400 um2 of gate, 8,400 um2 of MIM), mux and pad switches about
-1,600 um2, so about 0.021 mm2 in all. The plan's 12,000 um2 for the core assumed 11 pF of Cc and 41 um2
-input devices.
+The drawn core measures 43,255 um2 (core.area_um2 from `signoff run signoff/core.toml`), of which the Cc array
+takes about 9,950 um2 and M4's group with the bias sinks 6,140 um2. The mux and the pad switches are not drawn
+yet. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
+
+![Drawn core](doc/core_layout.png)
 
 ## Building and testing
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
-in signoff/nouba.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in
-SIGNOFF OPEN, because the model, the logic bench and the register's flow are not built yet.
+in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
+off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model,
+the logic bench and the register's flow are not built yet.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/, compiles the register for d_cosim and runs the whole-circuit testbench at tt, printing its figures |
-| `make test` | the Tcl package's known-answer tests, the pending list and the whole `signoff run` (what CI runs) |
+| `make layout` | runs layout/core.tcl in Magic with the kit's magicrc and writes build/layout/core.gds |
+| `make test` | the Tcl package's known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
+| `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
+| `make png` | renders the drawn core to doc/core_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
-Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Tcl 8.6 with
-tcllib and the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
+Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Magic with
+the kit's magicrc and Netgen (through signoff), KLayout's Python module for the layout image, Tcl 8.6 with tcllib
+and the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
 
-The xschem schematics in xschem/ are the sources of the leaf cells, and spice/core.spice and spice/nouba.spice
-are hand-written. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
+The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
+hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
 tests/cases/make_cases.tcl writes the known-answer cases of the measurement package.
