@@ -10,7 +10,7 @@ STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulu
 .PHONY: all netlist rtl layout png stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
-all: netlist rtl
+all: netlist rtl layout
 	signoff sim $(CONFIG) top --corner tt
 
 netlist: $(NETLISTS)
