@@ -9,11 +9,16 @@ vin1 in1_source 0 1.2
 vin2 in2_source 0 1.0
 vsense sense_source 0 1.0
 
+* TESTER FORCE DRIVER
+vforce force_supply 0 1.2
+sdrive force_supply pad force_enable 0 drive
+.model drive sw vt={vdd/2} vh=0.1 ron=50 roff=1e10
+
 .option num_threads=1
 .save v(pad)
 
 .control
-tran 1n 14.1u 0 1n
+tran 1n 18.7u 0 1n
 wrdata settle.txt v(pad)
 .endc
 .end

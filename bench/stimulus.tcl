@@ -77,7 +77,8 @@ set here [file dirname [file normalize [info script]]]
 
 # SETTLE
 # Observe on IN0 at 1.2 V is applied first, from the Hi-Z state that reset leaves with the pad discharged.
-# IN0 then steps by 400 mV at its source, and the channel moves from IN0 at 0.8 V to IN1 at 1.2 V and back.
+# IN0 then steps by 400 mV at its source, the channel moves from IN0 at 0.8 V to IN1 at 1.2 V and back,
+# and observe follows force.
 # Each window starts at its event (source step or applying edge) and its final value is taken at its end.
 set tck [line_new 0]
 set tdi [line_new 0]
@@ -97,8 +98,18 @@ lappend windows [format "in0_to_in1 %.6g %.6g" $applied [expr {$applied + 2e-6}]
 set applied [shift_word 11.5e-6 [word_value observe 0]]
 lappend windows [format "in1_to_in0 %.6g %.6g" $applied [expr {$applied + 2e-6}]]
 
+# The tester forces IN2 with the pad at 1.2 V, lets go 100 ns before the next applying edge, and observe
+# on IN0 at 0.8 V then has to pull the pad down by 400 mV from a disabled follower.
+set drive [line_new 0]
+set applied [shift_word 14e-6 [word_value force 2]]
+line_set drive [expr {$applied + 150e-9}] 1
+set next [expr {$applied + 1.5e-6}]
+set applied [shift_word $next [word_value observe 0]]
+line_set drive [expr {$applied - 100e-9}] 0
+lappend windows [format "force_to_observe %.6g %.6g" $applied [expr {$applied + 2e-6}]]
+
 write_stimulus $here/settle_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $tdi \
-    vupdate update_drive $update vreset rst_n_drive $reset]
+    vupdate update_drive $update vreset rst_n_drive $reset vdrive force_enable $drive]
 set points {}
 foreach corner $in0 { lappend points [format "%.3fn %s" [expr {[lindex $corner 0] * 1e9}] [lindex $corner 1]] }
 set out [open $here/settle_stimulus.inc a]

@@ -121,7 +121,7 @@ Review of the first landed circuit
 The first landed circuit met every row at tt, ss_cold and ff_hot, and its review then ran cases outside those
 corners. Each finding was fixed at its cause. The figures below are from the revised schematic, one
 ``signoff run signoff/nouba.toml`` over the four corners of the project's configuration, with IBIAS rows at 8 and
-12 uA, and from the benches named in each row.
+12 uA, and from the benches named in each row. The crossing runs are in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -137,30 +137,29 @@ corners. Each finding was fixed at its cause. The figures below are from the rev
        switches dumped the gate charge of M4 and M3 onto IBIAS and PBIAS.
      - high
      - The bias gates stay on their lines in every mode. ME3 and ME4 cut the drains of M3 and M4, MH cuts M2,
-       and MPB holds B at VDD while disabled.
+       and MPB with MNB park B at BR, the bias replica of B, while disabled (RR-1).
      - ``settle`` has a Hi-Z to observe window applied by the register from Hi-Z, inside the settling row:
-       hiz_settle_ns 590 at tt, 829 at ss_cold, 615 at ff_hot, 343 at ss_cold_low; hiz_overshoot_mv 0 at tt
-       and ss_cold, 18.6 at ff_hot, 41.2 at ss_cold_low
+       hiz_settle_ns 671 at tt, 655 at ss_cold, 678 at ff_hot, 546 at ss_cold_low; hiz_overshoot_mv 66, 73,
+       76 and 92
    * - FR-2
      - Connecting a channel from Hi-Z draws 1.1 to 2.3 pC from the observed node.
      - medium
      - Not reduced. The BUS shunt had to grow from 0.5 to 0.8 pF for FR-4, and a 0.4 pF shunt gave 1.0 to 1.8 dB
        of peaking into 2 pF. The charge goes into the datasheet.
-     - ``top`` prints the charge of each connection: charge_0_pc 1.47 and the connection after a parked TCK
-       1.79 pC at tt; worst 1.88 pC at ss_cold, 1.74 pC at ff_hot
+     - ``top`` prints the charge of each connection: charge_0_pc 1.46 and the connection after a parked TCK
+       1.78 pC at tt; worst 1.84 pC at ss_cold, 1.74 pC at ff_hot
    * - FR-3
      - A reserved channel code in observe or force raised OBSERVE or FORCE with no channel selected.
      - medium
      - Codes 4 to 7 open every switch and turn the pull-down on, as Hi-Z does.
-     - ``top`` applies channel 5 in observe mode: reserved_pad_na 28.1 at tt, 29.7 at ss_cold, 24.1 at ff_hot.
+     - ``top`` applies channel 5 in observe mode: reserved_pad_na 28.2 at tt, 30.2 at ss_cold, 24.1 at ff_hot.
        The logic bench is not built yet
    * - FR-4
      - Peaking of 1.17 to 1.19 dB at ss, 1.62 V, -40 C, passives low, into 20 pF.
      - high
      - Fourth corner ss_cold_low in signoff/nouba.toml; BUS shunt 0.8 pF, Cc eight 2.07 pF plates, Rz 6.8 kOhm
        at tt.
-     - ``ac``: peaking 0.80 dB at ss_cold_low and 0.85 dB worst (ff_hot, 20 pF). ``loop``: 68.2 deg at
-       ss_cold_low, 60.8 deg worst (ss_cold, 2 pF)
+     - ``ac``: peaking 0.85 dB worst (ff_hot, 20 pF). ``loop``: 60.7 deg worst (ss_cold, 2 pF)
    * - FR-5
      - Error 4.20 mV at ff_hot with IBIAS 10 % low; the mirror reference drains did not follow A and B.
      - high
@@ -173,21 +172,93 @@ corners. Each finding was fixed at its cause. The figures below are from the rev
      - medium
      - Rz from 7.9 to 6.8 kOhm, which moves the pole of Rz with B's capacitance up, and an eighth Cc plate to
        keep the Rz Cc zero. The capacitance budget below is added in ``loop_budget``.
-     - ``loop_budget`` (crossing run): 53.1 deg at ss_cold, 2 pF, 1.0 V with the budget. After the core is drawn
-       the stability row covers it on the extracted core
+     - ``loop_budget`` (crossing run, schematic): 52.9 deg at ss_cold, 2 pF, 1.0 V with the budget
    * - FR-7
      - The replica column did not fit at ss_cold and 1.62 V; MNRC in triode at ff_hot.
      - low
      - MCR and MPC lvt at L = 0.35, MNRC a weak-inversion cascode under MCD.
-     - ``dc`` prints the saturation margin of every bias device at 0.8 and 1.2 V (MHR is a triode header by
-       design): bias_margin_min_mv 127 at tt, 115 at ss_cold and ss_cold_low, 69 at ff_hot, 58 at ff_hot with
-       8 uA
+     - ``margins`` (split from ``dc``, because its device probes need the schematic) prints the saturation
+       margin of every device at 0.8 and 1.2 V; MHR is a triode header by design. bias_margin_min_mv is at
+       least 58 mV over the four corners, ss and ff at the other supply, and IBIAS of 8 to 12 uA (crossing
+       runs). The sf corner misses it (RR-2)
    * - FR-8
      - Settling of 852 ns at ss_cold from the Rz Cc doublet tail.
      - low
-     - Rz Cc of 7.9 kOhm by 14.5 pF, then 6.8 kOhm by 16.6 pF for FR-6. The 700 ns aim is not reached.
-     - ``settle`` with the Hi-Z window at every corner: 829 ns at ss_cold, 732 ns at tt, 619 ns at ff_hot,
-       590 ns at ss_cold_low
+     - Rz Cc of 6.8 kOhm by 16.6 pF, and B parked at BR while disabled. The 700 ns aim is not reached.
+     - ``settle`` with the Hi-Z and force windows at every corner: 781 ns at ss_cold, 732 ns at tt, 678 ns at
+       ff_hot, 590 ns at ss_cold_low
+
+Fresh review of the revised core
+--------------------------------
+
+A reviewer who had not seen the design was given the specification, the revised netlists, benches and their
+figures, and worked cases through them at the worst corners with the kit's sf and fs corners added. The figures
+in the failing-case column are the reviewer's, on the schematic before RR-1 was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR-1
+     - Force with the pad at 1.2 V, then observe on a 0.8 V channel: 975 ns at ss_cold and 1032 ns with 8 uA.
+       MPB parked B, and through Rz Cc's plate, at VDD, so at enable M11 drained the pad until B came down and
+       Cc then relaxed through Rz.
+     - high
+     - MPB and a new MNB park B at BR, the bias replica of B, while disabled.
+     - ``settle`` has a force to observe window: settling 781 ns at ss_cold and 842 ns with 8 uA (967 and
+       1022 ns before the fix)
+   * - RR-2
+     - At sf, 1.62 V, -40 C, MNVC keeps 22 mV at 10 uA and -2 mV at 12 uA, and M1 34 mV at 1.2 V input.
+     - medium
+     - Not fixed. MCR at 48 and 64 um raised MNVC's margin at sf by 9 and 20 mV but took the ff_hot minimum to
+       45 and 35 mV. The error (1.45 mV) and settling (842 ns) still hold at sf. Listed on signoff/pending.
+     - ``margins``, ``dc`` and ``settle`` at sf_cold_lv and fs_cold_lv (crossing runs)
+   * - RR-3
+     - Error of -3.44 mV at ss, 1.98 V, -40 C, 12 uA; about 6 mV/V of supply slope.
+     - medium
+     - Not changed. The error stays within the specification's 4 mV with 0.56 mV to spare, and the case stays a
+       crossing run.
+     - ``dc`` at ss_hv (crossing run)
+   * - RR-4
+     - The break-before-make gap is half a TCK period, so settling from the applying edge passes 1 us with TCK
+       at 1 MHz; TCK parked high after UPDATE keeps the gap open.
+     - medium
+     - Not changed in the register; settling counts from the closing edge in the datasheet, and TCK must
+       return low after UPDATE. Listed on signoff/pending.
+     - ``settle_slow`` (crossing run): 1183 ns at tt and 1231 ns at ss_cold from the applying edge
+   * - RR-5
+     - Node A and OUT float in Hi-Z and force and follow the pad through M11's gate; two of the reviewer's
+       transients that started in Hi-Z from ngspice's operating point stalled at fs and sf.
+     - medium
+     - Not fixed. A 1/0.15 pull-down on A gated by ENB took settling to 868 ns at ss_cold and 989 ns at
+       ff_hot with 8 uA, and leakage to 63 nA. Listed on signoff/pending.
+     - ``top`` starts from a supply ramp and keeps A below VDD at every corner
+   * - RR-6
+     - With the capacitance budget and a 0.5 pF load the phase margin falls to 48 deg.
+     - note
+     - None; the rows hold at 2 and 20 pF. The minimum load goes into the datasheet.
+     - ``loop_budget`` (crossing run): 52.9 deg at ss_cold, 2 pF
+   * - RR-7
+     - Peaking passes 1 dB above 20 pF (1.6 dB at 50 pF).
+     - note
+     - None; the maximum pad load goes into the datasheet.
+     - ``ac`` at 20 pF, every corner
+   * - RR-8
+     - No sf or fs corner and no stretch row in the record.
+     - note
+     - sf_cold_lv and fs_cold_lv are crossing corners; the stretch rows are printed by every signoff run.
+     - doc/crossings.rst
+   * - RR-9
+     - The p-well diode XD1 carries no bottom area.
+     - note
+     - The kit's diode divides its series resistance by the area, so the bottom junction rode on the perimeter
+       term. The drawn core's extraction carries the well as capacitance, and XD1 leaves with the layout.
+     - LVS and extraction of the drawn core
 
 Capacitance budget of the drawn core
 ------------------------------------
@@ -216,5 +287,5 @@ junction and gate terms. ``loop_budget`` adds it to the schematic on the four no
      - 50 fF
      - M1's gate rail and the BUS shunt's top plate
 
-With the budget the loop keeps 53.1 deg at ss_cold into 2 pF (``loop_budget``, schematic). B costs the most:
-without its 100 fF the same run reads 59.2 deg.
+With the budget the loop keeps 52.9 deg at ss_cold into 2 pF (``loop_budget``, schematic). B costs the most:
+without its 100 fF the same run read 59.2 deg before B was parked at BR.

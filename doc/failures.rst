@@ -114,6 +114,17 @@ Core revision
 - **Overshoot read the start of a falling step.** The settle post-processing took the largest value in a window
   less its final value, which for a falling step is the starting level. Its first known-answer test caught it
   (0.4 V for a clean 1.2 to 0.8 V step). The reading now follows the step's direction.
+- **Force to observe missed settling.** With the pad forced to 1.2 V and observe then applied on a 0.8 V
+  channel, the pad took 967 ns at ss_cold and 1022 ns with IBIAS at 8 uA (settle testbench, schematic). MPB held
+  B, and through Rz the plate of Cc, at VDD while disabled, so at enable M11 drained the pad until B came down and
+  Cc then relaxed through Rz. MPB and a new MNB now park B at BR, the bias replica of B, and the same windows
+  take 781 and 842 ns. Hi-Z to observe now overshoots by 66 to 92 mV, because M2 wakes at its operating point.
+- **A pull-down on A slowed the enable.** Parking node A at VSS in Hi-Z (1/0.15 nfet on ENB) took settling to
+  868 ns at ss_cold and 989 ns at ff_hot with 8 uA, and pad leakage to 63 nA, because A then has to climb to
+  its operating level at enable. It was dropped, and A still floats in Hi-Z.
+- **Margins at the sf corner.** At sf, 1.62 V and -40 C, MNVC keeps 22 mV at 10 uA and -2 mV at 12 uA (margins
+  testbench, crossing run). MCR at 48 and 64 um lowered its Vsg and gave MNVC 9 and 20 mV more there, but the
+  ff_hot minimum fell from 58 to 45 and 35 mV, so MCR stays at 32 um.
 
 BUS pull-down control
 ---------------------

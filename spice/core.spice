@@ -2,6 +2,6 @@
 .include ../build/bias.spice
 
 .subckt core VDD VSS IBIAS BUS OUT PAD EN B G2
-xfollower VDD VSS EN BUS B G2 OUT PAD IBIAS PBIAS follower
-xbias VDD VSS IBIAS PBIAS bias
+xfollower VDD VSS EN BUS B G2 OUT PAD IBIAS PBIAS BR follower
+xbias VDD VSS IBIAS PBIAS BR bias
 .ends core

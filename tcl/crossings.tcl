@@ -12,6 +12,10 @@ set crossings {
         "slow transistors, -40 C, passives high, 1.98 V"
     ff_lv    ff_lv    {}          {dc correction settle ac loop leak}
         "fast transistors, 105 C, passives low, 1.62 V"
+    sf_cold_lv sf_cold_lv {}      {dc correction settle ac loop}
+        "slow NMOS and fast PMOS, -40 C, passives high, 1.62 V"
+    fs_cold_lv fs_cold_lv {}      {dc correction settle ac loop}
+        "fast NMOS and slow PMOS, -40 C, passives high, 1.62 V"
     tt_high  tt_high  {}          {dc correction settle ac loop}
         "typical transistors, 27 C, 1.8 V, passives high"
     tt_low   tt_low   {}          {dc correction settle ac loop}
@@ -34,29 +38,73 @@ set crossings {
         "the capacitance budget, tt, 2 pF"
     budget_ff_2p  ff_hot      {cload=2p}  {loop_budget}
         "the capacitance budget, ff_hot, 2 pF"
+    margins_tt      tt          {ibias=8u,10u,12u} {margins}
+        "saturation margins at tt"
+    margins_ss      ss_cold     {ibias=8u,10u,12u} {margins}
+        "saturation margins at ss_cold"
+    margins_ff      ff_hot      {ibias=8u,10u,12u} {margins}
+        "saturation margins at ff_hot"
+    margins_low     ss_cold_low {ibias=8u,10u,12u} {margins}
+        "saturation margins at ss_cold_low"
+    margins_ss_hv   ss_hv       {ibias=8u,10u,12u} {margins}
+        "saturation margins at ss, 1.98 V, -40 C"
+    margins_ff_lv   ff_lv       {ibias=8u,10u,12u} {margins}
+        "saturation margins at ff, 1.62 V, 105 C"
+    margins_sf      sf_cold_lv  {ibias=8u,10u,12u} {margins}
+        "saturation margins at sf, 1.62 V, -40 C"
+    margins_fs      fs_cold_lv  {ibias=8u,10u,12u} {margins}
+        "saturation margins at fs, 1.62 V, -40 C"
 }
+
+# Two benches run on the schematic: margins probes devices by name, which extraction renumbers, and
+# loop_budget adds the drawn core's wiring as an estimate, which the extracted core carries itself.
+set schematic_benches {margins loop_budget}
 
 # RUN
 # Each bench runs once through signoff sim. A run that fails is written down as failed, never skipped.
 proc run_bench {config bench corner at} {
+    global schematic_benches
     set command [list signoff sim $config $bench --corner $corner]
+    if {$bench in $schematic_benches} { lappend command --schematic }
     if {$at ne ""} { lappend command --at $at }
     set status ok
     if {[catch {exec {*}$command 2>@1} output]} { set status failed }
-    set figures {}
     set rows {}
+    set netlist "netlist not stated"
     foreach line [split $output \n] {
-        if {[regexp "^$bench $corner\[^:\]*: (.*)$" $line -> values]} {
-            lappend figures [string map {", " "; "} $values]
-        } elseif {[string match "row *" $line]} {
+        if {[string match "row *" $line]} {
             lappend rows [string trim $line]
+        }
+        regexp {^Not a sign-off\. (.*); runs in} $line -> netlist
+    }
+    if {![string match "*core*" $netlist]} { set netlist "extracted core, [string tolower $netlist 0 0]" }
+
+    # Figures come from each run's own logs, because the summary line that signoff prints is shortened.
+    set figures {}
+    if {[regexp {runs in (\S+)} $output -> folder]} {
+        foreach run [lsort [glob -nocomplain -type d [file join $folder $bench *]]] {
+            set values {}
+            foreach log {run.log post.log} {
+                set path [file join $run $log]
+                if {![file exists $path]} continue
+                set handle [open $path r]
+                foreach line [split [read $handle] \n] {
+                    if {[regexp {^([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$} [string trim $line] -> name value]} {
+                        lappend values "$name=$value"
+                    }
+                }
+                close $handle
+            }
+            if {[llength $values]} {
+                lappend figures "[file tail $run]: [join $values {; }]"
+            }
         }
     }
     if {$status eq "failed" || [llength $figures] == 0} {
         set status failed
         lappend rows [lindex [split [string trim $output] \n] end]
     }
-    return [list $status $figures $rows]
+    return [list $status $figures $rows $netlist]
 }
 
 set records {}
@@ -64,12 +112,12 @@ set failures 0
 foreach {name corner at benches words} $crossings {
     foreach bench $benches {
         puts "crossing $name: $bench"
-        lassign [run_bench $config $bench $corner $at] status figures rows
+        lassign [run_bench $config $bench $corner $at] status figures rows netlist
         if {$status ne "ok"} { incr failures }
         foreach row $rows {
             if {[string match "*missed*" $row] || [string match "*fail*" $row]} { incr failures }
         }
-        lappend records [list $name $words $bench $status $figures $rows]
+        lappend records [list $name $words $bench $status $figures $rows $netlist]
     }
 }
 
@@ -83,14 +131,16 @@ puts $handle "Crossing runs"
 puts $handle "============="
 puts $handle ""
 puts $handle "Generated by tcl/crossings.tcl (make crossings); do not edit. Every figure below comes from one"
-puts $handle "signoff sim run of bench/crossings.toml on the schematic netlists, outside CI, with the row lines"
-puts $handle "as signoff printed them against the specification's limits. A failed run is listed as failed."
+puts $handle "signoff sim run of bench/crossings.toml outside CI, read from the logs of each run (named by its"
+puts $handle "corner and settings), with the row lines as signoff printed them against the specification's"
+puts $handle "limits. Each bench names the netlists it ran on, as signoff stated them. A failed run is listed"
+puts $handle "as failed."
 puts $handle ""
 puts $handle "Runs that failed or missed a row: $failures."
 puts $handle ""
 set current ""
 foreach record $records {
-    lassign $record name words bench status figures rows
+    lassign $record name words bench status figures rows netlist
     if {$name ne $current} {
         set current $name
         puts $handle $name
@@ -99,7 +149,7 @@ foreach record $records {
         puts $handle "[string toupper [string index $words 0]][string range $words 1 end]."
         puts $handle ""
     }
-    puts $handle "- $bench ($status)"
+    puts $handle "- $bench ($status; [string tolower [string index $netlist 0]][string range $netlist 1 end])"
     puts $handle ""
     foreach figure $figures { puts $handle "  - [cell $figure]" }
     foreach row $rows { puts $handle "  - [cell $row]" }

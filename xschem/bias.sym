@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 90 130 90 {}
-L 4 -130 -10 -130 90 {}
-L 4 130 -10 130 90 {}
+L 4 -130 110 130 110 {}
+L 4 -130 -10 -130 110 {}
+L 4 130 -10 130 110 {}
 T {@symname} -40 34 0 0 0.3 0.3 {}
 T {@name} 135 -28 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -25,3 +25,6 @@ T {IBIAS} -125 46 0 0 0.2 0.2 {}
 B 5 -152.5 67.5 -147.5 72.5 {name=PBIAS dir=out}
 L 4 -150 70 -130 70 {}
 T {PBIAS} -125 66 0 0 0.2 0.2 {}
+B 5 -152.5 87.5 -147.5 92.5 {name=BR dir=out}
+L 4 -150 90 -130 90 {}
+T {BR} -125 86 0 0 0.2 0.2 {}

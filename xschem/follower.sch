@@ -14,6 +14,7 @@ C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=OUT}
 C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=PAD}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=NBIAS}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=PBIAS}
+C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=BR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=3
 W=80
@@ -250,8 +251,8 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l86 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l87 sig_type=std_logic lab=VSS}
 T {M4 drain switch, 3.7 mV at 120 uA, taken from the margin of M4} 470 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPB
-L=0.5
-W=1
+L=0.15
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -263,8 +264,27 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -130 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l88 sig_type=std_logic lab=BR}
 C {devices/lab_pin.sym} 780 -100 0 1 {name=l89 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l90 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l91 sig_type=std_logic lab=VDD}
-T {holds B at VDD while disabled, so M2 starts off} 870 -80 0 0 0.2 0.2 {}
+T {with MNB, parks B and Cc at BR, the replica of B, while disabled, so the loop wakes at its operating point} 870 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MNB
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 0 {name=l92 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1580 -100 0 1 {name=l93 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1620 -70 0 0 {name=l94 sig_type=std_logic lab=BR}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {n side of the B park switch, conducts where B sits low at ss and 1.62 V} 1670 -80 0 0 0.2 0.2 {}

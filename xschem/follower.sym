@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 210 130 210 {}
-L 4 -130 -10 -130 210 {}
-L 4 130 -10 130 210 {}
+L 4 -130 230 130 230 {}
+L 4 -130 -10 -130 230 {}
+L 4 130 -10 130 230 {}
 T {@symname} -40 94 0 0 0.3 0.3 {}
 T {@name} 135 -28 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -43,3 +43,6 @@ T {NBIAS} -125 166 0 0 0.2 0.2 {}
 B 5 -152.5 187.5 -147.5 192.5 {name=PBIAS dir=in}
 L 4 -150 190 -130 190 {}
 T {PBIAS} -125 186 0 0 0.2 0.2 {}
+B 5 -152.5 207.5 -147.5 212.5 {name=BR dir=inout}
+L 4 -150 210 -130 210 {}
+T {BR} -125 206 0 0 0.2 0.2 {}

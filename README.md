@@ -33,14 +33,14 @@ low), and the IBIAS rows run every corner at 8 and 12 uA.
 | Row | Limit | tt | Worst (corner) | Testbench | Status |
 |---|---|---|---|---|---|
 | error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | -1.24 mV | 1.85 mV (ff_hot) | bench/dc.sp | met |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.20 mV | tt only | bench/offset.sp | met |
-| residual after two-point correction | at most 1 mV | 0.40 mV | 0.59 mV (ss_cold) | bench/correction.sp | met |
-| settling (400 mV step, channel changes, Hi-Z to observe) | at most 1000 ns | 732 ns | 829 ns (ss_cold) | bench/settle.sp | met, 17 % margin |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 0.99 mV | tt only | bench/offset.sp | met |
+| residual after two-point correction | at most 1 mV | 0.41 mV | 0.59 mV (ss_cold) | bench/correction.sp | met |
+| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 732 ns | 781 ns (ss_cold) | bench/settle.sp | met, 22 % margin |
 | peaking into 2 pF | at most 1 dB | 0.02 dB | 0.08 dB (ff_hot) | bench/ac.sp | met |
 | peaking into 20 pF | at most 1 dB | 0.53 dB | 0.85 dB (ff_hot) | bench/ac.sp | met, 15 % margin |
-| stability into 2 pF | at least 45 deg | 74.6 deg | 61.0 deg (ss_cold) | bench/loop.sp | met |
+| stability into 2 pF | at least 45 deg | 74.5 deg | 60.7 deg (ss_cold) | bench/loop.sp | met |
 | stability into 20 pF | at least 45 deg | 74.2 deg | 68.1 deg (ss_cold_low) | bench/loop.sp | met |
-| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | ff_hot only | 20.9 nA (ff_hot) | bench/leak.sp | met |
+| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | ff_hot only | 39.2 nA (ff_hot) | bench/leak.sp | met |
 | supply_current (observe) | at most 400 uA | 214 uA | tt only | bench/idd.sp | met |
 | function_typical (whole circuit) | at most 10 mV | 0.77 mV | tt only | bench/top.sp | met |
 | function (whole circuit) | at most 10 mV | 0.77 mV | 1.72 mV (ff_hot) | bench/top.sp | met |
@@ -53,12 +53,12 @@ low), and the IBIAS rows run every corner at 8 and 12 uA.
 | logic_bench, logic_reset | 0 | | | not built | pending |
 | setup_slack, hold_slack, route_violations | | | | not built | pending |
 
-We aimed for 30 % margin on every row. Settling (829 ns against the 700 ns aim) and 20 pF peaking (0.85 dB
-against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet against peaking into 20 pF and
-the phase margin with the drawn core's capacitance on B. The bandwidth stretch was given up for that phase
-margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so settling from that edge reaches
-1279 ns at ss_cold (signoff/pending). The crossing runs outside CI (`make crossings`) are recorded in
-doc/crossings.rst, every figure with its run.
+We aimed for 30 % margin on every row. Settling (781 ns against the 700 ns aim, 842 ns with IBIAS at 8 uA) and
+20 pF peaking (0.85 dB against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet against
+peaking into 20 pF and the phase margin with the drawn core's capacitance on B. The bandwidth stretch was given
+up for that phase margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so settling from
+that edge reaches 1231 ns at ss_cold (signoff/pending). The crossing runs outside CI (`make crossings`) are
+recorded in doc/crossings.rst, every figure with its run.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
 row belongs to the project's own configuration. It bounds the tester's current while a forced channel moves
