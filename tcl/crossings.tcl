@@ -12,6 +12,10 @@ set crossings {
         "slow transistors, -40 C, passives high, 1.98 V"
     ff_lv    ff_lv    {}          {dc correction settle ac loop leak}
         "fast transistors, 105 C, passives low, 1.62 V"
+    sf_cold_lv sf_cold_lv {}      {dc correction settle ac loop}
+        "slow NMOS and fast PMOS, -40 C, passives high, 1.62 V"
+    fs_cold_lv fs_cold_lv {}      {dc correction settle ac loop}
+        "fast NMOS and slow PMOS, -40 C, passives high, 1.62 V"
     tt_high  tt_high  {}          {dc correction settle ac loop}
         "typical transistors, 27 C, 1.8 V, passives high"
     tt_low   tt_low   {}          {dc correction settle ac loop}
@@ -46,6 +50,10 @@ set crossings {
         "saturation margins at ss, 1.98 V, -40 C"
     margins_ff_lv   ff_lv       {ibias=8u,10u,12u} {margins}
         "saturation margins at ff, 1.62 V, 105 C"
+    margins_sf      sf_cold_lv  {ibias=8u,10u,12u} {margins}
+        "saturation margins at sf, 1.62 V, -40 C"
+    margins_fs      fs_cold_lv  {ibias=8u,10u,12u} {margins}
+        "saturation margins at fs, 1.62 V, -40 C"
 }
 
 # Two benches run on the schematic: margins probes devices by name, which extraction renumbers, and
