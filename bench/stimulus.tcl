@@ -26,6 +26,16 @@ proc line_set {name time level} {
     lappend line [list $time $last] [list [expr {$time + $edge}] $level]
 }
 
+# Register lines at rest, with RST_N released at the given time
+proc lines_start {release} {
+    upvar 1 tck tck tdi tdi update update reset reset
+    set tck [line_new 0]
+    set tdi [line_new 0]
+    set update [line_new 0]
+    set reset [list {0 0}]
+    line_set reset $release 1
+}
+
 # SHIFT AND APPLY
 # Bits go out least significant first, TDI half a period ahead of each rising edge. The applying edge
 # comes one period after the fifth shift, and TCK is parked low after its falling edge.
@@ -80,11 +90,7 @@ set here [file dirname [file normalize [info script]]]
 # IN0 then steps by 400 mV at its source, the channel moves from IN0 at 0.8 V to IN1 at 1.2 V and back,
 # and observe follows force.
 # Each window starts at its event (source step or applying edge) and its final value is taken at its end.
-set tck [line_new 0]
-set tdi [line_new 0]
-set update [line_new 0]
-set reset [list {0 0}]
-line_set reset 200e-9 1
+lines_start 200e-9
 set windows {}
 set applied [shift_word 300e-9 [word_value observe 0]]
 lappend windows [format "hiz_to_observe %.6g %.6g" $applied [expr {$applied + 2e-6}]]
@@ -123,13 +129,9 @@ write_windows $here/settle_windows.txt $windows
 # low. The sources of IN0 and IN1 are released during force, so the forced node follows the pad alone.
 # Rows: name, kind, time of the reading, and the node that the pad is compared with. A gap row gives
 # the gap's start and end, and a charge row the applying edge, the end of its integral and the node.
-set tck [line_new 0]
-set tdi [line_new 0]
-set update [line_new 0]
-set reset [list {0 0}]
+lines_start 1.5e-6
 set drive [line_new 0]
 set release [line_new 0]
-line_set reset 1.5e-6 1
 set rows {}
 set start 1.6e-6
 foreach channel {0 1 2 3} node {in0 in1 in2 sense} {
@@ -173,11 +175,7 @@ write_windows $here/top_windows.txt $rows
 # Crossing run with TCK at 1 MHz, outside CI: Hi-Z to observe on IN0 at 1.2 V, then IN0 to IN1 at 0.8 V and back.
 # TCK is parked low after every update, so each window holds the 500 ns gap before the switches close.
 set period 1e-6
-set tck [line_new 0]
-set tdi [line_new 0]
-set update [line_new 0]
-set reset [list {0 0}]
-line_set reset 200e-9 1
+lines_start 200e-9
 set windows {}
 set start 300e-9
 foreach name {hiz_to_observe in0_to_in1 in1_to_in0} channel {0 1 0} {

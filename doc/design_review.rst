@@ -121,7 +121,8 @@ Review of the first landed circuit
 The first landed circuit met every row at tt, ss_cold and ff_hot, and its review then ran cases outside those
 corners. Each finding was fixed at its cause. The figures below are from the revised schematic, one
 ``signoff run signoff/nouba.toml`` over the four corners of the project's configuration, with IBIAS rows at 8 and
-12 uA, and from the benches named in each row. The crossing runs are in doc/crossings.rst.
+12 uA, and from the benches named in each row. The crossing runs are in doc/crossings.rst, and the figures of
+the drawn core are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +173,8 @@ corners. Each finding was fixed at its cause. The figures below are from the rev
      - medium
      - Rz from 7.9 to 6.8 kOhm, which moves the pole of Rz with B's capacitance up, and an eighth Cc plate to
        keep the Rz Cc zero. The capacitance budget below is added in ``loop_budget``.
-     - ``loop_budget`` (crossing run, schematic): 52.9 deg at ss_cold, 2 pF, 1.0 V with the budget
+     - ``loop_budget`` (crossing run, schematic): 53.4 deg at ss_cold, 2 pF, 1.0 V with the budget. ``loop`` on
+       the extracted core, stability row: 55.2 deg at ss_cold, 2 pF
    * - FR-7
      - The replica column did not fit at ss_cold and 1.62 V; MNRC in triode at ff_hot.
      - low
@@ -216,7 +218,9 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
      - At sf, 1.62 V, -40 C, MNVC keeps 22 mV at 10 uA and -2 mV at 12 uA, and M1 34 mV at 1.2 V input.
      - medium
      - Not fixed. MCR at 48 and 64 um raised MNVC's margin at sf by 9 and 20 mV but took the ff_hot minimum to
-       45 and 35 mV. The error (1.45 mV) and settling (842 ns) still hold at sf. Listed on signoff/pending.
+       45 and 35 mV. The error (1.45 mV) and settling (842 ns) hold at sf, but M1's small margin bends the
+       transfer near 1.2 V, and the residual after correction reads 0.995 mV on the schematic and 1.02 mV on
+       the extracted core against 1 mV. Listed on signoff/pending.
      - ``margins``, ``dc`` and ``settle`` at sf_cold_lv and fs_cold_lv (crossing runs)
    * - RR-3
      - Error of -3.44 mV at ss, 1.98 V, -40 C, 12 uA; about 6 mV/V of supply slope.
@@ -230,7 +234,8 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
      - medium
      - Not changed in the register; settling counts from the closing edge in the datasheet, and TCK must
        return low after UPDATE. Listed on signoff/pending.
-     - ``settle_slow`` (crossing run): 1183 ns at tt and 1231 ns at ss_cold from the applying edge
+     - ``settle_slow`` (crossing run, extracted core): 1211 ns at tt and 1254 ns at ss_cold from the applying
+       edge
    * - RR-5
      - Node A and OUT float in Hi-Z and force and follow the pad through M11's gate; two of the reviewer's
        transients that started in Hi-Z from ngspice's operating point stalled at fs and sf.
@@ -242,7 +247,7 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
      - With the capacitance budget and a 0.5 pF load the phase margin falls to 48 deg.
      - note
      - None; the rows hold at 2 and 20 pF. The minimum load goes into the datasheet.
-     - ``loop_budget`` (crossing run): 52.9 deg at ss_cold, 2 pF
+     - ``loop`` on the extracted core: 55.2 deg at ss_cold, 2 pF
    * - RR-7
      - Peaking passes 1 dB above 20 pF (1.6 dB at 50 pF).
      - note
@@ -257,8 +262,9 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
      - The p-well diode XD1 carries no bottom area.
      - note
      - The kit's diode divides its series resistance by the area, so the bottom junction rode on the perimeter
-       term. The drawn core's extraction carries the well as capacitance, and XD1 leaves with the layout.
-     - LVS and extraction of the drawn core
+       term. XD1 has left the schematic, and the drawn core's extraction carries the well as 122 fF from A to
+       VDD.
+     - ``signoff extract signoff/core.toml core`` and the LVS of the drawn core
 
 Capacitance budget of the drawn core
 ------------------------------------
@@ -277,9 +283,9 @@ junction and gate terms. ``loop_budget`` adds it to the schematic on the four no
      - 100 fF
      - M1's drain rail, Rz's head, ME3's and MPB's drains and M2's gate rail, spread over three groups
    * - A
-     - 150 fF
-     - the pair's source rail and ME4's drain, on top of the p-well to deep n-well junction that the schematic
-       already carries
+     - 270 fF
+     - the pair's source rail and ME4's drain (150 fF), and the p-well to deep n-well junction (120 fF), which
+       the extraction carries and the schematic no longer does
    * - OUT
      - 100 fF
      - M11's and M2's drains and the run to the output switch
@@ -287,5 +293,32 @@ junction and gate terms. ``loop_budget`` adds it to the schematic on the four no
      - 50 fF
      - M1's gate rail and the BUS shunt's top plate
 
-With the budget the loop keeps 52.9 deg at ss_cold into 2 pF (``loop_budget``, schematic). B costs the most:
-without its 100 fF the same run read 59.2 deg before B was parked at BR.
+With the budget the loop keeps 53.4 deg at ss_cold into 2 pF (``loop_budget``, schematic, crossing run). B
+costs the most: without its 100 fF the same run read 59.2 deg before B was parked at BR.
+
+The drawn core's extraction (``signoff extract signoff/core.toml core``, Magic, capacitance to every net summed
+per node) against that budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Budget
+     - Extracted
+   * - B
+     - 100 fF
+     - 88.3 fF
+   * - A
+     - 270 fF
+     - 220 fF, of which 122 fF is the p-well to deep n-well area
+   * - OUT
+     - 100 fF
+     - 44.4 fF
+   * - BUS
+     - 50 fF
+     - 109 fF
+
+BUS came out at twice its budget, because its m3 trunk runs the height of the core and its m4 strap from the
+BUS shunt crosses the column of groups. B, the node that costs phase margin, stays under its budget, and the
+stability row on the extracted core reads 55.2 deg at ss_cold into 2 pF (``loop``, signoff run of
+signoff/nouba.toml), against 61.9 deg on the schematic.

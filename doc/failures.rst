@@ -122,9 +122,48 @@ Core revision
 - **A pull-down on A slowed the enable.** Parking node A at VSS in Hi-Z (1/0.15 nfet on ENB) took settling to
   868 ns at ss_cold and 989 ns at ff_hot with 8 uA, and pad leakage to 63 nA, because A then has to climb to
   its operating level at enable. It was dropped, and A still floats in Hi-Z.
+- **Residual at the sf corner.** At sf, 1.62 V and -40 C the error bends down by 0.9 mV between 1.1 and 1.2 V
+  input, because M1 keeps only 48 mV beyond Vdsat there (Vds1 of 148 mV). The residual after correction reads
+  0.995 mV on the schematic and 1.02 mV on the extracted core (correction testbench, crossing runs). It stays on
+  signoff/pending; more headroom for M1 means a lower Vsg2, and a wider M2 loads B.
 - **Margins at the sf corner.** At sf, 1.62 V and -40 C, MNVC keeps 22 mV at 10 uA and -2 mV at 12 uA (margins
   testbench, crossing run). MCR at 48 and 64 um lowered its Vsg and gave MNVC 9 and 20 mV more there, but the
   ff_hot minimum fell from 58 to 45 and 35 mV, so MCR stays at 32 um.
+
+Core layout
+-----------
+
+- **The input pair came out at half width.** The first pair script drew M1 and M11 at half their width,
+  because the interleave took the finger count as the number of units. It now takes the fingers over the
+  unit's fingers, and LVS compares the widths.
+- **Guard ring contact of Rz.** The first contact to Rz's guard ring broke li spacing to the head contacts.
+  The ring is now contacted by one mcon column on its left side, at the body's middle.
+- **A second GDS write dropped the resistor's RPM layer.** Writing a group cell's GDS after the core's in the
+  same Magic session lost the RPM layer of the poly resistor, and DRC then failed on the resistor. The script
+  writes one GDS, which holds the core and every group as its own cell.
+- **The MIM generator caps its plates at 30 um.** The kit's generator clips w and l to wmax and lmax, 30 um by
+  default, so 32 um plates came out 30 um square until wmax and lmax are passed with the size.
+- **Finger gate contacts were left apart.** The generator draws a contact on each finger's gate but does not
+  join them, so every finger gets its own m1 stub up to its gate rail.
+- **Group cells missing from the GDS.** Magic writes only the top cell and what is placed in it, so the groups
+  were checked through a throwaway GDS until the core placed them.
+- **NMOS cells reached 0.09 um below their origin.** The implant of a p-tap ring extends 0.09 um past what
+  Magic shows, so the NMOS groups are inset by 0.215 um and their rails land on the GDS outline.
+- **Short switches could not reach the rails.** Below 0.26 um of gate length the generator puts every other
+  gate contact at the bottom, where it blocks the drain and source columns. ME3 and ME4 are drawn as
+  single-finger devices in parallel.
+- **No room beside a long gate's contact.** At L = 4 um a full-width gate contact left 0.05 um of m1 spacing to
+  the column beside it, so M4's group draws its gate contacts at half width.
+- **Replicas and dummies need their own diffusion.** M2R and MHR share no net with their partner's columns, and
+  a dummy beside M2's S2 column would be a real device from S2 to VDD. They sit on their own diffusion, and M2's
+  dummies are tied wholly to VDD. MNG's 9.95 um fingers also break M4's rows into pieces.
+- **BUS over its capacitance budget.** The extraction puts 109 fF on BUS against a budget of 50 fF, because its
+  m3 trunk runs the height of the core and the strap from the BUS shunt crosses the column of groups. The loop
+  barely depends on BUS (46.7 deg with and without its budget before the fix of FR-6), and the rows hold on the
+  extracted core.
+- **The dc testbench could not run on the extraction.** Its saturation margins probed devices by their
+  schematic names, which the extraction renumbers, so every dc run failed once the core had a layout. The
+  margins moved to their own testbench, run on the schematic in the crossing runs.
 
 BUS pull-down control
 ---------------------

@@ -428,7 +428,8 @@ array set mos {
     MNVC {nfet_01v8     10   4    4  VC    IBIAS VSS}
     MNG  {nfet_01v8     9.95 4    24 PBIAS IBIAS VSS}
     ME3  {pfet_01v8     10   0.15 4  B     ENB   D3}
-    MPB  {pfet_01v8     1    0.5  1  B     EN    VDD}
+    MPB  {pfet_01v8     4    0.15 1  B     EN    BR}
+    MNB  {nfet_01v8     4    0.15 1  B     ENB   BR}
     MIP  {pfet_01v8     2    0.15 1  ENB   EN    VDD}
     MPV  {pfet_01v8     10   1    1  VCN   PG    VDD}
     MP0  {pfet_01v8     10   1    1  PG    PG    VDD}
@@ -855,7 +856,7 @@ proc draw_m4 {} {
 # ME3's gates drop to ENB in the wide gap after its last finger
 proc draw_pmisc {} {
     global size
-    set specs {{MPB VDD VDD} {MIP VDD VDD}}
+    set specs {{MPB BR VDD} {MIP VDD VDD}}
     for {set i 0} {$i < 3} {incr i} {lappend specs {ME3 D3 VDD 0.5}}
     lappend specs {ME3 D3 VDD} {MPV VDD VDD} {MP0 VDD VDD} [list [lrepeat 4 MCR] BR VDD] [list [lrepeat 24 MPC] D3R VDD]
     draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS} {} {EN}
@@ -865,8 +866,8 @@ proc draw_nmisc {} {
     global size
     set specs {}
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
-    lappend specs {ME4 D4 VSS} {MIN VSS VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
-    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB IBIAS NR VCN} {} {EN}
+    lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
+    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB IBIAS NR VCN B BR} {} {EN}
 }
 
 draw_m3
