@@ -119,9 +119,10 @@ Review of the first landed circuit
 ----------------------------------
 
 The first landed circuit met every row at tt, ss_cold and ff_hot, and its review then ran cases outside those
-corners. Each finding was fixed at its cause. The figures below are from the revised schematic, one
-``signoff run signoff/nouba.toml`` over the four corners of the project's configuration, with IBIAS rows at 8 and
-12 uA, and from the benches named in each row. The crossing runs are in doc/crossings.rst, and the figures of
+corners. Each finding was fixed at its cause. The figures below are from the revised schematic as it now stands,
+``signoff sim signoff/nouba.toml`` with ``--schematic`` over the four corners of the project's configuration and
+IBIAS of 8 and 12 uA, without the p-well junction that only the extraction carries, and from the benches named
+in each row. The crossing runs are in doc/crossings.rst, and the figures of
 the drawn core are in the README's table of results.
 
 .. list-table::
@@ -140,55 +141,56 @@ the drawn core are in the README's table of results.
      - The bias gates stay on their lines in every mode. ME3 and ME4 cut the drains of M3 and M4, MH cuts M2,
        and MPB with MNB park B at BR, the bias replica of B, while disabled (RR-1).
      - ``settle`` has a Hi-Z to observe window applied by the register from Hi-Z, inside the settling row:
-       hiz_settle_ns 671 at tt, 655 at ss_cold, 678 at ff_hot, 546 at ss_cold_low; hiz_overshoot_mv 66, 73,
-       76 and 92
+       hiz_settle_ns 656 at tt, 628 at ss_cold, 670 at ff_hot, 530 at ss_cold_low; hiz_overshoot_mv 48, 64,
+       68 and 88
    * - FR-2
      - Connecting a channel from Hi-Z draws 1.1 to 2.3 pC from the observed node.
      - medium
      - Not reduced. The BUS shunt had to grow from 0.5 to 0.8 pF for FR-4, and a 0.4 pF shunt gave 1.0 to 1.8 dB
        of peaking into 2 pF. The charge goes into the datasheet.
-     - ``top`` prints the charge of each connection: charge_0_pc 1.46 and the connection after a parked TCK
-       1.78 pC at tt; worst 1.84 pC at ss_cold, 1.74 pC at ff_hot
+     - ``top`` prints the charge of each connection: charge_0_pc 1.28 and the connection after a parked TCK
+       1.75 pC at tt; worst 1.80 pC at ss_cold, 1.71 pC at ff_hot
    * - FR-3
      - A reserved channel code in observe or force raised OBSERVE or FORCE with no channel selected.
      - medium
      - Codes 4 to 7 open every switch and turn the pull-down on, as Hi-Z does.
-     - ``top`` applies channel 5 in observe mode: reserved_pad_na 28.2 at tt, 30.2 at ss_cold, 24.1 at ff_hot.
+     - ``top`` applies channel 5 in observe mode: reserved_pad_na 25.1 at tt, 25.9 at ss_cold, 21.9 at ff_hot.
        The logic bench is not built yet
    * - FR-4
      - Peaking of 1.17 to 1.19 dB at ss, 1.62 V, -40 C, passives low, into 20 pF.
      - high
      - Fourth corner ss_cold_low in signoff/nouba.toml; BUS shunt 0.8 pF, Cc eight 2.07 pF plates, Rz 6.8 kOhm
        at tt.
-     - ``ac``: peaking 0.85 dB worst (ff_hot, 20 pF). ``loop``: 60.7 deg worst (ss_cold, 2 pF)
+     - ``ac``: peaking 0.82 dB worst (ff_hot, 20 pF), 0.75 dB at ss_cold_low. ``loop``: 60.1 deg worst
+       (ss_cold, 2 pF)
    * - FR-5
      - Error 4.20 mV at ff_hot with IBIAS 10 % low; the mirror reference drains did not follow A and B.
      - high
      - M4's reference NR held near 0.2 V by a weak-inversion cascode, MNG's drain on PBIAS so its gds follows B,
        a replica column for M3's reference at B. The fixture takes IBIAS as a parameter.
-     - project rows error_ibias and settling_ibias at 8 and 12 uA at every corner: 1.99 mV (ff_hot, 8 uA) and
-       842 ns (ss_cold, 8 uA)
+     - project rows error_ibias and settling_ibias at 8 and 12 uA at every corner: 2.03 mV (ff_hot, 8 uA) and
+       835 ns (ss_cold, 8 uA)
    * - FR-6
      - Phase margin at ss_cold, 2 pF, falls about 6 deg per 100 fF on B.
      - medium
      - Rz from 7.9 to 6.8 kOhm, which moves the pole of Rz with B's capacitance up, and an eighth Cc plate to
        keep the Rz Cc zero. The capacitance budget below is added in ``loop_budget``.
-     - ``loop_budget`` (crossing run, schematic): 53.4 deg at ss_cold, 2 pF, 1.0 V with the budget. ``loop`` on
-       the extracted core, stability row: 55.2 deg at ss_cold, 2 pF
+     - ``loop_budget`` (crossing run, schematic): 51.3 deg at ss_cold, 2 pF, 1.0 V with the budget. ``loop`` on
+       the extracted core, stability row: 53.2 deg at ss_cold, 2 pF
    * - FR-7
      - The replica column did not fit at ss_cold and 1.62 V; MNRC in triode at ff_hot.
      - low
      - MCR and MPC lvt at L = 0.35, MNRC a weak-inversion cascode under MCD.
      - ``margins`` (split from ``dc``, because its device probes need the schematic) prints the saturation
        margin of every device at 0.8 and 1.2 V; MHR is a triode header by design. bias_margin_min_mv is at
-       least 58 mV over the four corners, ss and ff at the other supply, and IBIAS of 8 to 12 uA (crossing
+       least 57 mV over the four corners, ss and ff at the other supply, and IBIAS of 8 to 12 uA (crossing
        runs). The sf corner misses it (RR-2)
    * - FR-8
      - Settling of 852 ns at ss_cold from the Rz Cc doublet tail.
      - low
      - Rz Cc of 6.8 kOhm by 16.6 pF, and B parked at BR while disabled. The 700 ns aim is not reached.
-     - ``settle`` with the Hi-Z and force windows at every corner: 781 ns at ss_cold, 732 ns at tt, 678 ns at
-       ff_hot, 590 ns at ss_cold_low
+     - ``settle`` with the Hi-Z and force windows at every corner: 774 ns at ss_cold, 727 ns at tt, 670 ns at
+       ff_hot, 585 ns at ss_cold_low
 
 Fresh review of the revised core
 --------------------------------
@@ -212,16 +214,18 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
        Cc then relaxed through Rz.
      - high
      - MPB and a new MNB park B at BR, the bias replica of B, while disabled.
-     - ``settle`` has a force to observe window: settling 781 ns at ss_cold and 842 ns with 8 uA (967 and
+     - ``settle`` has a force to observe window: settling 774 ns at ss_cold and 835 ns with 8 uA (967 and
        1022 ns before the fix)
    * - RR-2
      - At sf, 1.62 V, -40 C, MNVC keeps 22 mV at 10 uA and -2 mV at 12 uA, and M1 34 mV at 1.2 V input.
      - medium
-     - Not fixed. MCR at 48 and 64 um raised MNVC's margin at sf by 9 and 20 mV but took the ff_hot minimum to
-       45 and 35 mV. The error (1.45 mV) and settling (842 ns) hold at sf, but M1's small margin bends the
-       transfer near 1.2 V, and the residual after correction reads 0.995 mV on the schematic and 1.02 mV on
-       the extracted core against 1 mV. Listed on signoff/pending.
-     - ``margins``, ``dc`` and ``settle`` at sf_cold_lv and fs_cold_lv (crossing runs)
+     - M1's small margin bent the transfer near 1.2 V, and the residual after correction read 1.02 mV on the
+       extracted core. MH went from six to eight fingers and MHR to 10.67 um, which lowers the header's drop,
+       and the residual now reads 0.91 mV there. MNVC is not fixed: MCR at 48 and 64 um raised its margin at sf
+       by 9 and 20 mV but took the ff_hot minimum to 45 and 35 mV. It keeps 27 mV at 10 uA and 2 mV at 12 uA,
+       and is listed on signoff/pending.
+     - ``margins``, ``correction``, ``dc`` and ``settle`` at sf_cold_lv and fs_cold_lv (crossing runs, extracted
+       core but for margins)
    * - RR-3
      - Error of -3.44 mV at ss, 1.98 V, -40 C, 12 uA; about 6 mV/V of supply slope.
      - medium
@@ -234,7 +238,7 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
      - medium
      - Not changed in the register; settling counts from the closing edge in the datasheet, and TCK must
        return low after UPDATE. Listed on signoff/pending.
-     - ``settle_slow`` (crossing run, extracted core): 1211 ns at tt and 1254 ns at ss_cold from the applying
+     - ``settle_slow`` (crossing run, extracted core): 1208 ns at tt and 1251 ns at ss_cold from the applying
        edge
    * - RR-5
      - Node A and OUT float in Hi-Z and force and follow the pad through M11's gate; two of the reviewer's
@@ -247,7 +251,7 @@ in the failing-case column are the reviewer's, on the schematic before RR-1 was 
      - With the capacitance budget and a 0.5 pF load the phase margin falls to 48 deg.
      - note
      - None; the rows hold at 2 and 20 pF. The minimum load goes into the datasheet.
-     - ``loop`` on the extracted core: 55.2 deg at ss_cold, 2 pF
+     - ``loop`` on the extracted core: 53.2 deg at ss_cold, 2 pF
    * - RR-7
      - Peaking passes 1 dB above 20 pF (1.6 dB at 50 pF).
      - note
@@ -293,7 +297,7 @@ junction and gate terms. ``loop_budget`` adds it to the schematic on the four no
      - 50 fF
      - M1's gate rail and the BUS shunt's top plate
 
-With the budget the loop keeps 53.4 deg at ss_cold into 2 pF (``loop_budget``, schematic, crossing run). B
+With the budget the loop keeps 51.3 deg at ss_cold into 2 pF (``loop_budget``, schematic, crossing run). B
 costs the most: without its 100 fF the same run read 59.2 deg before B was parked at BR.
 
 The drawn core's extraction (``signoff extract signoff/core.toml core``, Magic, capacitance to every net summed
@@ -307,7 +311,7 @@ per node) against that budget:
      - Extracted
    * - B
      - 100 fF
-     - 88.3 fF
+     - 88.6 fF
    * - A
      - 270 fF
      - 220 fF, of which 122 fF is the p-well to deep n-well area
@@ -316,9 +320,9 @@ per node) against that budget:
      - 44.4 fF
    * - BUS
      - 50 fF
-     - 109 fF
+     - 110 fF
 
 BUS came out at twice its budget, because its m3 trunk runs the height of the core and its m4 strap from the
 BUS shunt crosses the column of groups. B, the node that costs phase margin, stays under its budget, and the
-stability row on the extracted core reads 55.2 deg at ss_cold into 2 pF (``loop``, signoff run of
-signoff/nouba.toml), against 61.9 deg on the schematic.
+stability row on the extracted core reads 53.2 deg at ss_cold into 2 pF (``loop``, signoff run of
+signoff/nouba.toml), against 60.1 deg on the schematic.

@@ -122,13 +122,15 @@ Core revision
 - **A pull-down on A slowed the enable.** Parking node A at VSS in Hi-Z (1/0.15 nfet on ENB) took settling to
   868 ns at ss_cold and 989 ns at ff_hot with 8 uA, and pad leakage to 63 nA, because A then has to climb to
   its operating level at enable. It was dropped, and A still floats in Hi-Z.
-- **Residual at the sf corner.** At sf, 1.62 V and -40 C the error bends down by 0.9 mV between 1.1 and 1.2 V
-  input, because M1 keeps only 48 mV beyond Vdsat there (Vds1 of 148 mV). The residual after correction reads
-  0.995 mV on the schematic and 1.02 mV on the extracted core (correction testbench, crossing runs). It stays on
-  signoff/pending; more headroom for M1 means a lower Vsg2, and a wider M2 loads B.
+- **Residual at the sf corner.** At sf, 1.62 V and -40 C the error bent down by 0.9 mV between 1.1 and 1.2 V
+  input, because M1 kept only 48 mV beyond Vdsat there (Vds1 of 148 mV). The residual after correction read
+  0.995 mV on the schematic and 1.02 mV on the extracted core (correction testbench, crossing runs). Longer M1
+  and M11 (4 um) made it worse (1.09 mV). MH at 96 um gave 0.80 mV but took the budget loop to 49.2 deg through
+  S2's capacitance, so MH has eight fingers (64 um) and MHR 10.67 um to keep its density. The residual there is
+  now 0.91 mV, and the stability row on the extracted core went from 55.2 to 53.2 deg.
 - **Margins at the sf corner.** At sf, 1.62 V and -40 C, MNVC keeps 22 mV at 10 uA and -2 mV at 12 uA (margins
   testbench, crossing run). MCR at 48 and 64 um lowered its Vsg and gave MNVC 9 and 20 mV more there, but the
-  ff_hot minimum fell from 58 to 45 and 35 mV, so MCR stays at 32 um.
+  ff_hot minimum fell from 58 to 45 and 35 mV, so MCR stays at 32 um. With the wider MH it keeps 27 and 2 mV.
 
 Core layout
 -----------

@@ -420,8 +420,8 @@ array set mos {
     M3R  {pfet_01v8     10   1.5  14 D3R   PBIAS VDD}
     M2   {pfet_01v8_lvt 8    0.5  6  OUT   G2    S2}
     M2R  {pfet_01v8_lvt 8    0.5  1  BR    BR    S2R}
-    MH   {pfet_01v8     8    0.5  6  S2    ENB   VDD}
-    MHR  {pfet_01v8     8    0.5  1  S2R   VSS   VDD}
+    MH   {pfet_01v8     8    0.5  8  S2    ENB   VDD}
+    MHR  {pfet_01v8     10.67 0.5 1  S2R   VSS   VDD}
     M4   {nfet_01v8     10   4    48 D4    IBIAS VSS}
     MNR  {nfet_01v8     10   4    4  NR    IBIAS VSS}
     MNP  {nfet_01v8     10   4    4  PG    IBIAS VSS}
@@ -783,9 +783,9 @@ proc draw_m2 {} {
 proc draw_mh {} {
     global size
     set specs {
-        {{dummy MH MH MH} VDD VDD}
+        {{dummy MH MH MH MH} VDD VDD}
         {MHR VDD VDD}
-        {{MH MH MH dummy} S2 VDD}
+        {{MH MH MH MH dummy} VDD VDD}
     }
     draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R} {ENB VSS}
 }

@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 20 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {feeds MP0} 70 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MHR
 L=0.5
-W=8
+W=10.67
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 420 -370 0 0 {name=l25 sig_type=std_logic lab=S2R}
 C {devices/lab_pin.sym} 380 -400 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {one header finger, in triode as MH is} 470 -380 0 0 0.2 0.2 {}
+T {header at MH's density for M2R's current, in triode as MH is} 470 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=M2R
 L=0.5
 W=8

@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 20 -400 0 0 {name=l14 sig_type=std_logic lab=VDD}
 T {feedback device, six 8 um fingers, one matches M2R} 70 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MH
 L=0.5
-W=48
-nf=6
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 20 -670 0 0 {name=l15 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} -20 -700 0 1 {name=l16 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 20 -730 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -700 0 0 {name=l18 sig_type=std_logic lab=VDD}
-T {standard-Vt header, L = 0.5 keeps off leakage in the nA range at ff 105 C} 70 -680 0 0 0.2 0.2 {}
+T {standard-Vt header, L = 0.5 keeps off leakage in the nA range at ff 105 C; eight fingers leave M1 its headroom at 1.2 V at sf, 1.62 V, -40 C} 70 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M3
 L=1.5
 W=140

@@ -35,22 +35,22 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 
 | Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Testbench | Status |
 |---|---|---|---|---|---|
-| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | 1.85 mV (ff_hot) | 1.90 mV (ff_hot) | bench/dc.sp | met |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.55 mV (tt) | 1.12 mV (tt) | bench/offset.sp | met |
-| residual after two-point correction | at most 1 mV | 0.59 mV (ss_cold) | 0.58 mV (ss_cold) | bench/correction.sp | met |
-| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 777 ns (ss_cold) | 804 ns (ss_cold) | bench/settle.sp | met, 20 % margin |
-| peaking into 2 and 20 pF | at most 1 dB | 0.83 dB (ff_hot, 20 pF) | 0.82 dB (ff_hot, 20 pF) | bench/ac.sp | met, 18 % margin |
-| stability into 2 and 20 pF | at least 45 deg | 61.9 deg (ss_cold, 2 pF) | 55.2 deg (ss_cold, 2 pF) | bench/loop.sp | met |
-| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 39.3 nA (ff_hot) | 39.1 nA (ff_hot) | bench/leak.sp | met |
+| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | 1.89 mV (ff_hot) | 1.93 mV (ff_hot) | bench/dc.sp | met |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.55 mV (tt) | 1.42 mV (tt) | bench/offset.sp | met |
+| residual after two-point correction | at most 1 mV | 0.58 mV (ss_cold) | 0.58 mV (ss_cold) | bench/correction.sp | met |
+| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 774 ns (ss_cold) | 800 ns (ss_cold) | bench/settle.sp | met, 20 % margin |
+| peaking into 2 and 20 pF | at most 1 dB | 0.82 dB (ff_hot, 20 pF) | 0.81 dB (ff_hot, 20 pF) | bench/ac.sp | met, 19 % margin |
+| stability into 2 and 20 pF | at least 45 deg | 60.1 deg (ss_cold, 2 pF) | 53.2 deg (ss_cold, 2 pF) | bench/loop.sp | met |
+| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 38.5 nA (ff_hot) | 38.4 nA (ff_hot) | bench/leak.sp | met |
 | supply_current (observe) | at most 400 uA | 213.6 uA (tt) | 213.6 uA (tt) | bench/idd.sp | met |
-| function_typical (whole circuit) | at most 10 mV | 0.78 mV (tt) | 0.78 mV (tt) | bench/top.sp | met |
-| function (whole circuit) | at most 10 mV | 1.72 mV (ff_hot) | 1.77 mV (ff_hot) | bench/top.sp | met |
-| error_ibias (project row, 8 and 12 uA) | within +-4 mV | 1.99 mV (ff_hot, 8 uA) | 2.03 mV (ff_hot, 8 uA) | bench/dc.sp | met |
-| settling_ibias (project row, 8 and 12 uA) | at most 1000 ns | 838 ns (ss_cold, 8 uA) | 868 ns (ss_cold, 8 uA) | bench/settle.sp | met, 13 % margin |
+| function_typical (whole circuit) | at most 10 mV | 0.80 mV (tt) | 0.81 mV (tt) | bench/top.sp | met |
+| function (whole circuit) | at most 10 mV | 1.76 mV (ff_hot) | 1.81 mV (ff_hot) | bench/top.sp | met |
+| error_ibias (project row, 8 and 12 uA) | within +-4 mV | 2.03 mV (ff_hot, 8 uA) | 2.06 mV (ff_hot, 8 uA) | bench/dc.sp | met |
+| settling_ibias (project row, 8 and 12 uA) | at most 1000 ns | 835 ns (ss_cold, 8 uA) | 864 ns (ss_cold, 8 uA) | bench/settle.sp | met, 14 % margin |
 | force_gap (project row) | at most 10 uA | 1.89 uA (ff_hot) | 1.81 uA (ff_hot) | bench/top.sp | met |
 | noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 35.1 uVrms (ff_hot) | bench/noise.sp | met |
-| bandwidth into 20 pF (stretch) | at least 10 MHz | 9.28 MHz (ff_hot) | 9.15 MHz (ff_hot) | bench/ac.sp | missed |
-| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.90 mV (ff_hot) | bench/core_dc.sp | met |
+| bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
+| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
 | model | at most 1.5 mV | | | not built | pending |
 | logic_bench, logic_reset | 0 | | | not built | pending |
 | setup_slack, hold_slack, route_violations | | | | not built | pending |
@@ -60,12 +60,12 @@ signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout dec
 LVS match of the drawn core against spice/core.spice, core_error on the extraction at tt, ss_cold and ff_hot,
 and its planted fault (tests/faults/pwell_to_vss.patch, the p-well of M1 and M11 tapped to VSS) failing LVS.
 
-We aimed for 30 % margin on every row. Settling (804 ns extracted against the 700 ns aim, 868 ns with IBIAS at
-8 uA) and 20 pF peaking (0.82 dB against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet
+We aimed for 30 % margin on every row. Settling (800 ns extracted against the 700 ns aim, 864 ns with IBIAS at
+8 uA) and 20 pF peaking (0.81 dB against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet
 against peaking into 20 pF and the phase margin with the drawn core's capacitance on B. The bandwidth stretch
 was given up for that phase margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so
-settling from that edge passes 1 us (signoff/pending). At the sf crossing (1.62 V, -40 C) the residual after
-correction reads 1.02 mV on the extracted core, over its 1 mV (signoff/pending). The offset sigma of 50 fixed
+settling from that edge passes 1 us (signoff/pending). At the sf crossing (1.62 V, -40 C) the bias cascode MNVC
+keeps only 27 mV of saturation margin, and 2 mV at IBIAS 12 uA (signoff/pending). The offset sigma of 50 fixed
 seeds moves between 1.0 and 1.6 mV from one netlist to the next, because each netlist draws its devices'
 mismatch in another order. The crossing runs outside CI (`make crossings`) are recorded in doc/crossings.rst,
 every figure with its run and netlist.
@@ -107,7 +107,7 @@ edge. PULLDOWN holds BUS low only when the applied word selects neither a channe
 
 ## Area
 
-The drawn core measures 43,672 um2 (core.area_um2 from `signoff run signoff/core.toml`), of which the Cc array
+The drawn core measures 44,367 um2 (core.area_um2 from `signoff run signoff/core.toml`), of which the Cc array
 takes about 9,950 um2 and M4's group with the bias sinks 6,140 um2. The mux and the pad switches are not drawn
 yet. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
 
