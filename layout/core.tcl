@@ -133,29 +133,32 @@ proc stack_row {prefix device order w l unit_fingers dummy_fingers gap x y} {
     return $units
 }
 
-# Source and drain columns of one unit, even columns on the source
-proc unit_columns {unit} {
-    lassign [dict get $unit bbox] x1 y1 x2 y2
-    set nf [dict get $unit nf]
-    set pitch [expr {[dict get $unit l] + 0.29}]
-    set center [expr {($x1 + $x2) / 2.0}]
+# x of the nf + 1 source and drain columns and of the nf gates of a device centred on center
+proc finger_x {center l nf} {
+    set pitch [expr {$l + 0.29}]
     set columns {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend columns [expr {$center + ($i - $nf / 2.0) * $pitch}]
     }
-    return $columns
-}
-
-proc unit_gates {unit} {
-    lassign [dict get $unit bbox] x1 y1 x2 y2
-    set nf [dict get $unit nf]
-    set pitch [expr {[dict get $unit l] + 0.29}]
-    set center [expr {($x1 + $x2) / 2.0}]
     set gates {}
     for {set j 0} {$j < $nf} {incr j} {
         lappend gates [expr {$center + ($j - ($nf - 1) / 2.0) * $pitch}]
     }
-    return $gates
+    return [list $columns $gates]
+}
+
+proc unit_finger_x {unit} {
+    lassign [dict get $unit bbox] x1 y1 x2 y2
+    return [finger_x [expr {($x1 + $x2) / 2.0}] [dict get $unit l] [dict get $unit nf]]
+}
+
+# Source and drain columns of one unit, even columns on the source
+proc unit_columns {unit} {
+    return [lindex [unit_finger_x $unit] 0]
+}
+
+proc unit_gates {unit} {
+    return [lindex [unit_finger_x $unit] 1]
 }
 
 proc row_bbox {units} {
@@ -493,20 +496,9 @@ proc segment {name fingers first body x y flip args} {
     lassign [extent pc $bbox] px1 py1 px2 py2
     set cover [expr {[dict exists $args polycov] ? [dict get $args polycov] : 100}]
     set half [expr {max(0.17, ($l - 0.16) * $cover / 100.0) / 2.0 + 0.06}]
-    set pitch [expr {$l + 0.29}]
-    set center [expr {($dx1 + $dx2) / 2.0}]
-    set columns {}
-    set index 0
-    foreach net $column_nets {
-        lappend columns [list [expr {$center + ($index - $nf / 2.0) * $pitch}] $net]
-        incr index
-    }
-    set gates {}
-    set index 0
-    foreach net $gate_nets {
-        lappend gates [list [expr {$center + ($index - ($nf - 1) / 2.0) * $pitch}] $net]
-        incr index
-    }
+    lassign [finger_x [expr {($dx1 + $dx2) / 2.0}] $l $nf] column_x gate_x
+    set columns [lmap x $column_x net $column_nets {list $x $net}]
+    set gates [lmap x $gate_x net $gate_nets {list $x $net}]
     return [dict create bbox $bbox diff [list $dy1 $dy2] pad [list [expr {$py1 - 0.03}] [expr {$py2 + 0.03}]] \
         half $half flip $flip columns $columns gates $gates]
 }
@@ -895,15 +887,6 @@ proc measure {cell} {
     puts "AREA $cell [format %.1f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"
 }
 
-# Shifts a box of a group cell to where its instance sits
-proc moved {cell placed box} {
-    global cell_box
-    set dx [expr {[lindex $placed 0] - [lindex $cell_box($cell) 0]}]
-    set dy [expr {[lindex $placed 1] - [lindex $cell_box($cell) 1]}]
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
 set pair_rails [draw_pair]
 draw_caps
 draw_rz
@@ -927,14 +910,13 @@ set placed {}
 set y 0
 foreach cell {m4 nmisc pair m2 mh m3 pmisc rz} {
     lassign $cell_box($cell) cx1 cy1 cx2 cy2
-    set gap [expr {$cell in {pair} ? $size(group_space) : $size(column_gap)}]
-    if {$cell eq "m2"} {set gap $size(group_space)}
+    # The deep n-well of the pair keeps the wider space on both sides
+    set gap [expr {$cell in {pair m2} ? $size(group_space) : $size(column_gap)}]
     if {$y > 0} {set y [expr {$y + $gap}]}
     set box [instance $cell ${cell}_0 [expr {$column_x + $cx1}] [expr {$y + $cy1}]]
     dict set placed $cell $box
     set y [lindex $box 3]
 }
-set column_top $y
 
 # STUBS
 # Each rail of a group is joined to its net's trunk on m2, with a via2 onto the trunk.
@@ -966,10 +948,10 @@ set cc_box [instance cc cc_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cc) 0]}] [e
 set cin_y [expr {[lindex $cc_box 3] + $size(group_space) + 3}]
 set cin_box [instance cin cin_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cin) 0]}] [expr {$cin_y - [lindex $cell_box(cin) 1]}]]
 
-proc strap {net x1 y1 x2 y2} {
+# An m4 strap from the net's trunk to x2, with a via3 onto the trunk
+proc strap {net y1 x2 y2} {
     global trunk reach
     lassign $trunk($net) tx1 tx2
-    set half [expr {($y2 - $y1) / 2.0}]
     set middle [expr {($y1 + $y2) / 2.0}]
     rect m4 $tx1 $y1 $x2 $y2
     via via3 $tx1 [expr {$middle - 0.2}] $tx2 [expr {$middle + 0.2}]
@@ -981,10 +963,9 @@ foreach {cell box top_net bottom_net} [list cc $cc_box NZ VDD cin $cin_box BUS V
     lassign $box bx1 by1 bx2 by2
     set sheet_x1 [expr {$bx1 + 2.5}]
     rect m3 $sheet_x1 [expr {$by1 - 2.6}] [expr {$sheet_x1 + 6}] [expr {$by1 + 0.5}]
-    strap $bottom_net $sheet_x1 [expr {$by1 - 2.4}] [expr {$sheet_x1 + 6}] [expr {$by1 - 1.0}]
-    set x [expr {$sheet_x1 + 3}]
+    strap $bottom_net [expr {$by1 - 2.4}] [expr {$sheet_x1 + 6}] [expr {$by1 - 1.0}]
     via via3 [expr {$sheet_x1 + 1}] [expr {$by1 - 1.9}] [expr {$sheet_x1 + 5}] [expr {$by1 - 1.5}]
-    strap $top_net $bx1 [expr {$by1 + 1}] [expr {$bx1 + 2}] [expr {$by1 + 1 + $size(strap_w)}]
+    strap $top_net [expr {$by1 + 1}] [expr {$bx1 + 2}] [expr {$by1 + 1 + $size(strap_w)}]
 }
 
 # TRUNKS
