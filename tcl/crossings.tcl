@@ -75,9 +75,11 @@ proc run_bench {config bench corner at} {
         if {[string match "row *" $line]} {
             lappend rows [string trim $line]
         }
-        regexp {^Not a sign-off\. (.*); runs in} $line -> netlist
+        if {[regexp {^Not a sign-off\. (.*); runs in} $line -> stated]} {
+            set netlist [string tolower $stated 0 0]
+            if {![string match "*core*" $stated]} { set netlist "extracted core, $netlist" }
+        }
     }
-    if {![string match "*core*" $netlist]} { set netlist "extracted core, [string tolower $netlist 0 0]" }
 
     # Figures come from each run's own logs, because the summary line that signoff prints is shortened.
     set figures {}
@@ -113,10 +115,7 @@ foreach {name corner at benches words} $crossings {
     foreach bench $benches {
         puts "crossing $name: $bench"
         lassign [run_bench $config $bench $corner $at] status figures rows netlist
-        if {$status ne "ok"} { incr failures }
-        foreach row $rows {
-            if {[string match "*missed*" $row] || [string match "*fail*" $row]} { incr failures }
-        }
+        if {$status ne "ok" || [lsearch -regexp $rows {missed|fail}] >= 0} { incr failures }
         lappend records [list $name $words $bench $status $figures $rows $netlist]
     }
 }
@@ -149,7 +148,7 @@ foreach record $records {
         puts $handle "[string toupper [string index $words 0]][string range $words 1 end]."
         puts $handle ""
     }
-    puts $handle "- $bench ($status; [string tolower [string index $netlist 0]][string range $netlist 1 end])"
+    puts $handle "- $bench ($status; $netlist)"
     puts $handle ""
     foreach figure $figures { puts $handle "  - [cell $figure]" }
     foreach row $rows { puts $handle "  - [cell $row]" }
