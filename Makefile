@@ -7,10 +7,10 @@ CONFIGS  := signoff/core.toml signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl layout png stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl model layout png stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
-all: netlist rtl layout
+all: netlist rtl model layout
 	signoff sim $(CONFIG) top --corner tt
 
 netlist: $(NETLISTS)
@@ -33,6 +33,11 @@ png: layout
 
 rtl: build/nouba_ctrl.vvp
 
+model: build/buffer.osdi
+
+build/buffer.osdi: model/buffer.va | build
+	openvaf $< -o $@
+
 build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
 	iverilog -g2012 -s nouba_ctrl_cosim -o $@ $<
 
@@ -41,7 +46,7 @@ stimulus:
 	tclsh bench/stimulus.tcl
 
 # Crossing runs outside CI, written to doc/crossings.rst whether met or not
-crossings: netlist rtl layout
+crossings: netlist rtl model layout
 	tclsh tcl/crossings.tcl doc/crossings.rst
 
 test-tcl:
@@ -52,10 +57,10 @@ pending:
 	@cat signoff/pending
 
 # Every configuration runs, and the target fails if any of them does.
-signoff: netlist rtl layout
+signoff: netlist rtl model layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist rtl layout test-tcl pending signoff
+test: netlist rtl model layout test-tcl pending signoff
 
 build:
 	mkdir -p build $(HOME)/.xschem
