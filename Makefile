@@ -6,8 +6,10 @@ CONFIG   := signoff/nouba.toml
 CONFIGS  := signoff/core.toml signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_ODB  := $(FLOW_WORK)/results/sky130hd/nouba_ctrl/base/6_final.odb
 
-.PHONY: all netlist rtl model layout png stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl model layout flow png stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl model layout
@@ -27,11 +29,24 @@ build/layout/core.gds: layout/core.tcl | build
 	@grep -q '^AREA core ' build/layout.log || { tail -20 build/layout.log; exit 1; }
 	@grep '^AREA ' build/layout.log
 
-# The image is committed; this target renders it again from the GDS.
-png: layout
+# The images are committed; this target renders them again from the GDS files.
+png: layout flow
 	$(PYTHON_EXE) doc/render_layout.py
+	$(PYTHON_EXE) doc/render_register.py
 
 rtl: build/nouba_ctrl.vvp
+
+flow: $(FLOW_ODB)
+
+# The stock flow runs in build/flow and keeps its results, reports and logs there. The
+# tools are named because the flow otherwise looks for its own builds beside FLOW_HOME.
+$(FLOW_ODB): rtl/nouba_ctrl.sv flow/config.mk flow/nouba_ctrl.sdc
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk NOUBA_ROOT=$(CURDIR) WORK_HOME=$(FLOW_WORK) NUM_CORES=1 \
+		OPENROAD_EXE=$$(command -v openroad) OPENSTA_EXE=$$(command -v sta) YOSYS_EXE=$$(command -v yosys) \
+		finish drc > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; rm -f $@; exit 1; }
 
 model: build/buffer.osdi
 
@@ -57,10 +72,10 @@ pending:
 	@cat signoff/pending
 
 # Every configuration runs, and the target fails if any of them does.
-signoff: netlist rtl model layout
+signoff: netlist rtl model layout flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist rtl model layout test-tcl pending signoff
+test: netlist rtl model layout flow test-tcl pending signoff
 
 build:
 	mkdir -p build $(HOME)/.xschem

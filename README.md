@@ -53,7 +53,9 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
 | model | at most 1.5 mV | | | not built | pending |
 | logic_bench, logic_reset | 0 | | | not built | pending |
-| setup_slack, hold_slack, route_violations | | | | not built | pending |
+| setup_slack (routed register) | at least 0 ns | | 20.01 ns (fast Liberty) | flow/check.sh | met |
+| hold_slack (routed register) | at least 0 ns | | 0.107 ns (fast Liberty) | flow/check.sh | met |
+| route_violations (routed register) | 0 | | 0 | flow/check.sh | met |
 
 signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
@@ -113,24 +115,70 @@ yet. `make layout` writes build/layout/core.gds and `make png` renders it to doc
 
 ![Drawn core](doc/core_layout.png)
 
+## Register layout
+
+The test-control register (module nouba_ctrl in rtl/nouba_ctrl.sv) goes through the stock OpenROAD flow
+(OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd). The flow reads the SystemVerilog with Yosys's
+read_slang. `make flow` takes flow/config.mk and flow/nouba_ctrl.sdc, runs the flow to the final GDS and the
+platform's KLayout DRC in build/flow with one thread, and takes about 100 s.
+
+We time the register at two Liberty corners of the kit's sky130_fd_sc_hd library, both at -40 C, because at
+1.60 V the cells are slower cold than hot. The flow repairs both corners with a hold margin of 0.1 ns. The
+slacks below come from the flow bench on the routed register (`signoff sim signoff/nouba.toml flow`).
+
+| Corner | Liberty | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | ss, 1.60 V, -40 C | 20.38 ns | 0.895 ns |
+| fast | ff, 1.95 V, -40 C | 20.01 ns | 0.107 ns |
+
+The constraints are those of a slow test register. A 5 % derate is applied on every delay (late paths 1.05,
+early paths 0.95), and the flow repairs with the same derate because the SDC carries it.
+
+| Constraint | Value |
+|---|---|
+| TCK period | 100 ns (10 MHz), uncertainty 0.25 ns |
+| TDI, UPDATE, RST_N input delay | 30 ns max, 10 ns min, from rising TCK |
+| TDO output delay | 30 ns max, 0 ns min, 50 fF |
+| SEL[3:0], OBSERVE, FORCE, PULLDOWN output delay | 20 ns max, 0 ns min, 100 fF |
+
+The register is clocked on both TCK edges, so close_toggle and the lines it gates see half-period paths. The
+worst setup slack is the recovery of RST_N at close_toggle, the one falling-edge flop, and the worst hold slack
+is the load-enable loop of the applied word at the fast corner.
+
+The routed register has 107 cells without taps and fill, among them 19 flops, 26 buffers from timing repair
+and 4 clock buffers. They take 1,114 um2 of cell area in a block of 70 um by 70 um. The route has no DRC or
+antenna violation, and the KLayout deck finds nothing in the final GDS.
+
+The flow bench (flow/check.sh, flow/check.tcl) reads the final database with the Liberty of each corner, the
+SDC and the flow's OpenRCX SPEF, and prints the worst slack over both corners. Its violations figure is the sum
+of the detailed router's DRC count, the nets that check_antennas reports, the KLayout DRC items, the max slew
+and capacitance violations, and a constraint error from check_setup (an unconstrained endpoint or a missing
+clock). The bench fails when a report is missing, cannot be parsed, or is older than the RTL, the SDC or the
+configuration, so `make test` builds the flow before signoff. The flow's LVS target is not used, because it
+fails as installed.
+
+![Routed register](doc/register_layout.png)
+
 ## Building and testing
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
-off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model,
-the logic bench and the register's flow are not built yet.
+off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model
+and the logic bench are not built yet.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/, compiles the register for d_cosim and runs the whole-circuit testbench at tt, printing its figures |
 | `make layout` | runs layout/core.tcl in Magic with the kit's magicrc and writes build/layout/core.gds |
+| `make flow` | takes the register through the stock OpenROAD flow into build/flow |
 | `make test` | the Tcl package's known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
-| `make png` | renders the drawn core to doc/core_layout.png with KLayout's Python module ($PYTHON_EXE) |
+| `make png` | renders the drawn core to doc/core_layout.png and the routed register to doc/register_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
 Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Magic with
-the kit's magicrc and Netgen (through signoff), KLayout's Python module for the layout image, Tcl 8.6 with tcllib
-and the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
+the kit's magicrc and Netgen (through signoff), OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts in
+$FLOW_HOME, KLayout's Python module for the layout images, Tcl 8.6 with tcllib and the SKY130 kit under
+$PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
 
 The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
 hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
