@@ -7,7 +7,7 @@ CONFIGS  := signoff/core.toml signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl model layout png stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl model layout png datasheet stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl model layout
@@ -40,6 +40,10 @@ build/buffer.osdi: model/buffer.va | build
 
 build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
 	iverilog -g2012 -s nouba_ctrl_cosim -o $@ $<
+
+# The datasheet and its curves are committed; this target writes them again from the last signoff run.
+datasheet:
+	tclsh tcl/datasheet.tcl
 
 # The stimulus files are committed; this target types them out again.
 stimulus:

@@ -30,6 +30,7 @@ if found < 0
   quit 1
 end
 let error_peak_mv = 1000*error[found]
+wrdata dc.txt error
 echo "error_peak_mv = $&error_peak_mv"
 .endc
 .end

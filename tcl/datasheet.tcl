@@ -1,0 +1,422 @@
+lappend auto_path [file normalize [file join [file dirname [info script]]]]
+package require nouba::measure
+package require json
+namespace import ::nouba::measure::read_columns
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set run [file join $root build signoff nouba]
+set core_run [file join $root build signoff core]
+set output [file join $root doc]
+set work [file join $root build datasheet]
+foreach {option value} $argv {
+    switch -- $option {
+        -run { set run [file normalize $value] }
+        -core-run { set core_run [file normalize $value] }
+        -output { set output [file normalize $value] }
+        default { error "unknown option $option" }
+    }
+}
+file mkdir $output $work
+
+set corners {tt ss_cold ff_hot ss_cold_low}
+set corner_words {
+    tt          {typical, 1.8 V, 27 C}
+    ss_cold     {slow, 1.62 V, -40 C, passives high}
+    ff_hot      {fast, 1.98 V, 105 C, passives low}
+    ss_cold_low {slow, 1.62 V, -40 C, passives low}
+}
+
+# INPUTS
+
+proc slurp {path} {
+    if {![file exists $path]} { error "missing input $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Spec rows of a TOML file, in file order: name, figure, min, max, unit, about, stretch, corners
+proc spec_rows {path} {
+    set rows {}
+    set inside 0
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$inside} { lappend rows $current }
+            set inside [expr {$line eq {[[spec]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {[regexp {^"(.*)"$} $value -> text]} { set value $text }
+        dict set current $key $value
+    }
+    if {$inside} { lappend rows $current }
+    return $rows
+}
+
+# Rows of a Markdown table as lists of cells, header and rule dropped
+proc markdown_rows {path} {
+    set rows {}
+    foreach line [split [slurp $path] \n] {
+        if {![string match {|*|} [string trim $line]]} continue
+        lappend rows [lmap cell [lrange [split [string trim $line] |] 1 end-1] {string trim $cell}]
+    }
+    if {[llength $rows] < 3} { error "$path has no table rows" }
+    return [lrange $rows 2 end]
+}
+
+# values.csv as a dict from row name to a list of {where value unit netlist}
+proc csv_values {path} {
+    package require csv
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "$path: unexpected header" }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [::csv::split $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "$path: cannot read '$line'"
+        }
+        dict lappend values [lindex $fields 0] [lrange $fields 1 end]
+    }
+    return $values
+}
+
+# A figure printed as "name = number" in a log
+proc logged_figure {path name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" [slurp $path] -> value] || ![string is double -strict $value]} {
+        error "$path has no figure $name"
+    }
+    return $value
+}
+
+set specs [concat [spec_rows [file join $root signoff nouba.limits.toml]] \
+    [spec_rows [file join $root signoff nouba.toml]]]
+set table [markdown_rows [file join $run spec table.md]]
+set values [csv_values [file join $run spec values.csv]]
+if {[llength $table] != [llength $specs]} {
+    error "table.md has [llength $table] rows and the configuration [llength $specs]"
+}
+set report [::json::json2dict [slurp [file join $run report.json]]]
+set core_report [::json::json2dict [slurp [file join $core_run report.json]]]
+
+# Cells that the run simulated from their schematics, as its note says; the others were extracted.
+set schematic_cells {}
+foreach note [dict get $report checks spec notes] {
+    if {[regexp {^(.*): simulated from the SPICE netlist} $note -> cells]} {
+        set schematic_cells [split [string map {" " ""} $cells] ,]
+    }
+}
+
+# PLOTS
+
+proc gnuplot {script} {
+    global work
+    set path [file join $work plot.gp]
+    set handle [open $path w]
+    puts $handle $script
+    close $handle
+    if {[catch {exec gnuplot $path 2>@1} message]} { error "gnuplot: $message" }
+}
+
+proc write_data {name rows} {
+    global work
+    set path [file join $work $name]
+    set handle [open $path w]
+    foreach row $rows { puts $handle [join $row " "] }
+    close $handle
+    return $path
+}
+
+set style {
+set terminal pngcairo noenhanced size 720,440 font "Sans,10"
+set grid
+set key top left
+}
+
+# DC error against input at each corner
+set lines {}
+foreach corner $corners {
+    lassign [read_columns [file join $run spec dc $corner dc.txt]] inputs errors
+    set path [write_data dc_$corner.txt [lmap x $inputs y $errors {list $x [expr {1e3 * $y}]}]]
+    lappend lines "'$path' using 1:2 with lines linewidth 2 dashtype [expr {[llength $lines] + 1}] title '$corner'"
+}
+gnuplot "$style
+set output '[file join $output datasheet_dc_error.png]'
+set xlabel 'input (V)'
+set ylabel 'pad minus input (mV)'
+set yrange \[-4:4\]
+plot [join $lines {, }]"
+
+# Frequency response into 2 pF and 20 pF
+set panels {}
+foreach load {2p 20p} {
+    set lines {}
+    foreach corner $corners {
+        lassign [read_columns [file join $run spec ac ${corner}_cload_$load ac.txt]] freqs mags
+        set path [write_data ac_${corner}_$load.txt \
+            [lmap f $freqs m $mags {list [expr {$f / 1e6}] [expr {20 * log10($m)}]}]]
+        lappend lines "'$path' using 1:2 with lines linewidth 2 title '$corner'"
+    }
+    lappend panels "set title '[string map {p { pF}} $load] || 1 MOhm'\nplot [join $lines {, }]"
+}
+gnuplot "$style
+set terminal pngcairo noenhanced size 720,640 font 'Sans,10'
+set output '[file join $output datasheet_response.png]'
+set logscale x
+set xrange \[0.01:100\]
+set yrange \[-12:3\]
+set xlabel 'frequency (MHz)'
+set ylabel 'pad over input (dB)'
+set multiplot layout 2,1
+[join $panels \n]
+unset multiplot"
+
+# Settling after Hi-Z to observe, a 400 mV step and a channel change
+set windows {}
+foreach line [split [slurp [file join $root bench settle_windows.txt]] \n] {
+    if {[regexp {^(\w+)\s+(\S+)\s+(\S+)$} [string trim $line] -> name start stop]} {
+        lappend windows $name [list $start $stop]
+    }
+}
+set shown {hiz_to_observe {Hi-Z to observe} in0_step {400 mV step} in0_to_in1 {channel change}}
+set panels {}
+foreach {window title} $shown {
+    if {![dict exists $windows $window]} { error "settle_windows.txt has no $window window" }
+    lassign [dict get $windows $window] start stop
+    set lines {}
+    foreach corner {tt ss_cold ff_hot} {
+        lassign [read_columns [file join $run spec settle $corner settle.txt]] times pad
+        set rows {}
+        foreach t $times v $pad {
+            if {$t >= $start && $t <= $stop} { lappend rows [list [expr {1e9 * ($t - $start)}] $v] }
+        }
+        if {[llength $rows] < 10} { error "settle.txt at $corner has no samples in $window" }
+        set path [write_data settle_${corner}_$window.txt $rows]
+        lappend lines "'$path' using 1:2 with lines linewidth 2 title '$corner'"
+    }
+    lappend panels "set title '$title'\nplot [join $lines {, }]"
+}
+gnuplot "$style
+set terminal pngcairo noenhanced size 720,780 font 'Sans,10'
+set xrange \[0:1000\]
+set output '[file join $output datasheet_settling.png]'
+set xlabel 'time after the event (ns)'
+set ylabel 'pad (V)'
+set key bottom right
+set multiplot layout 3,1
+[join $panels \n]
+unset multiplot"
+
+# TEXT
+
+proc limit_words {spec} {
+    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    set low [expr {[dict exists $spec min] ? [dict get $spec min] : ""}]
+    set high [expr {[dict exists $spec max] ? [dict get $spec max] : ""}]
+    if {$low ne "" && $high ne "" && $low == -$high} { return "within +-$high$unit" }
+    if {$low ne "" && $high ne ""} { return "$low to $high$unit" }
+    if {$low ne ""} { return "at least $low$unit" }
+    return "at most $high$unit"
+}
+
+# Worst value of a row among the entries of one corner, judged against its limit
+proc corner_worst {spec entries corner} {
+    set worst ""
+    foreach entry $entries {
+        lassign $entry where value
+        if {[lindex [split $where " ,"] 0] ne $corner} continue
+        set score [expr {[dict exists $spec min] && ![dict exists $spec max] ? -$value : abs($value)}]
+        if {$worst eq "" || $score > [lindex $worst 0]} { set worst [list $score $value] }
+    }
+    return [expr {$worst eq "" ? "" : [lindex $worst 1]}]
+}
+
+proc number {value} {
+    if {$value eq ""} { return "" }
+    set magnitude [expr {abs($value)}]
+    if {$magnitude >= 100} { return [format %.0f $value] }
+    if {$magnitude >= 10} { return [format %.1f $value] }
+    return [format %.2f $value]
+}
+
+# One table row for each non-empty line of a text
+proc lines_of {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} { lappend rows [string trim $line] }
+    }
+    return $rows
+}
+
+proc rst_table {header rows} {
+    foreach row $rows { if {[llength $row] != [llength $header]} { error "table row has [llength $row] cells for [llength $header] columns: $row" } }
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    lappend lines [string trimright [join [lmap width $widths cell $header {format %-*s $width $cell}] "  "]]
+    lappend lines $rule
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+# Results table, one line a row
+set netlist_words [expr {[llength $schematic_cells] ? "extracted core, [join $schematic_cells {, }] schematic" : "extracted"}]
+set result_rows {}
+foreach spec $specs line $table {
+    set name [dict get $spec name]
+    lassign $line about limit worst unit where least greatest status
+    if {$about ne [dict get $spec about]} { error "table.md row '$about' does not follow $name" }
+    set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+    set cells [lmap corner $corners {number [corner_worst $spec $entries $corner]}]
+    switch -glob -- $name {
+        model { set source "model against $netlist_words" }
+        logic_* { set source "RTL, switches schematic, model" }
+        *_slack - route_violations { set source "routed register" }
+        default { set source $netlist_words }
+    }
+    set shown_status [string map [list " on the schematic" ""] $status]
+    lappend result_rows [list $name [limit_words $spec] {*}$cells $shown_status $source]
+}
+
+# Charge drawn from an observed node when its channel connects
+set charge_rows {}
+foreach corner $corners {
+    set log [file join $run spec top $corner post.log]
+    lappend charge_rows [list $corner {*}[lmap key {0 1 2 3 parked} {
+        number [logged_figure $log charge_${key}_pc]
+    }]]
+}
+
+set area [dict get $core_report figures core.area_um2]
+
+# DATASHEET
+
+set text [subst {Nouba test-access buffer
+========================
+
+Nouba brings one of three internal DC nodes of a 1.8 V SKY130 optical-link transceiver (IN0 to IN2), or the
+sense pad (SENSE), out to the test pad, where a tester reads it with 20 pF in parallel with 1 MOhm. The buffer
+is a shifted super-gm source follower. Its output sits one matched Vgs above the input device's source, so the
+input Vgs cancels without trim. A four-input transmission-gate mux selects the node, pad switches give Hi-Z and
+a direct force path from the pad to the selected node, and a serial test-control register sets channel and mode
+with break-before-make switching.
+
+This datasheet is written by tcl/datasheet.tcl (``make datasheet``) from the last ``signoff run`` of
+signoff/nouba.toml and signoff/core.toml and from the data that its testbenches wrote. Do not edit it by hand.
+
+Ports
+-----
+
+[rst_table {Port Direction Range Notes} [lines_of {
+    {VDD, VSS} supply {1.62 to 1.98 V} {one domain for the analog blocks and the register}
+    {IBIAS} input {10 uA into the pin} {from the tester; the rows also hold at 8 and 12 uA}
+    {IN0, IN1, IN2} input {0.8 to 1.2 V} {internal DC nodes}
+    {SENSE} input {0.8 to 1.2 V} {sense pad, driven by the tester}
+    {PAD} inout {0 to VDD} {test pad, 20 pF in parallel with 1 MOhm at the tester}
+    {TCK, TDI, UPDATE, RST_N} input {1.8 V logic} {TCK up to 10 MHz; RST_N asynchronous, active low}
+    {TDO} output {1.8 V logic} {last bit of the shift register}
+}]]
+
+Modes
+-----
+
+[rst_table {Mode {Switch lines} {Test pad}} [lines_of {
+    {observe (1)} {OBSERVE, one SEL line} {driven by the buffer from the selected channel}
+    {force (2)} {FORCE, one SEL line} {connected to the selected channel through the force switch}
+    {Hi-Z (0, 3)} {PULLDOWN} {open; BUS held low, buffer disabled}
+}]]
+
+Reset and channel codes 4 to 7 give Hi-Z in every mode.
+
+Control register
+----------------
+
+The register shifts a 5-bit word on rising TCK while UPDATE is low, least significant bit first. A rising TCK
+with UPDATE high applies it.
+
+[rst_table {Bits Field Values} [lines_of {
+    {2:0} channel {0 to 2 select IN0 to IN2, 3 selects SENSE, 4 to 7 are reserved}
+    {4:3} mode {0 Hi-Z, 1 observe, 2 force, 3 Hi-Z}
+}]]
+
+Every switch line that must open opens on the applying edge. The lines that must close follow on the next
+falling TCK edge, half a TCK period later, so no channel or mode is ever connected together with another. A
+line that keeps its state does not move, so a channel change in observe mode leaves the buffer and the output
+switch on. TCK must be parked low after the last update, so that its falling edge completes the sequence.
+
+TCK runs up to 10 MHz, where the gap is 50 ns. At lower rates the gap grows with the period, and the pad
+settles that much later after the applying edge: with TCK at 1 MHz it settles 1.21 us after that edge at tt
+and 1.25 us at ss_cold (settle_slow crossing run, extracted core), beyond the 1 us that the settling row counts
+from the closing edge.
+
+Tester's two-point procedure
+----------------------------
+
+The tester trims nothing on the die. It corrects the readings of each die with two points:
+
+1. Drive SENSE to 0.8 V, select it in observe mode and read the pad (P1).
+2. Drive SENSE to 1.2 V and read the pad again (P2).
+3. Take gain = (P2 - P1) / 0.4 V and offset = P1 - 0.8 V x gain.
+4. Correct every later reading P of that die as (P - offset) / gain.
+
+bench/correction.sp reproduces the procedure on the transistors at every corner and reports the largest error
+left at 0.9 V and 1.1 V (the residual row below).
+
+Results
+-------
+
+Each value is the worst of the row at that corner, over the loads or bias currents that the row names, from the
+signoff run. The
+mux and the pad switches are schematics with estimated wire loads; the core is the extraction of its drawn
+layout.
+
+[rst_table [list Row Limit {*}$corners Status Netlist] $result_rows]
+
+The corners are [join [lmap {corner words} $corner_words {string cat $corner " (" $words ")"}] {, }].
+
+Charge drawn at connection
+--------------------------
+
+When a channel connects, the mux and the follower's input draw charge from the observed node. The top
+testbench integrates the current of each channel's 10 kOhm source over the connection (pC). The last column is
+IN2 connected again by an update after which TCK stays parked low.
+
+[rst_table [list Corner IN0 IN1 IN2 SENSE {IN2, TCK parked}] $charge_rows]
+
+Curves
+------
+
+DC error at the pad against the input at each corner (dc testbench):
+
+.. image:: datasheet_dc_error.png
+
+Frequency response from the input to the pad into 2 pF and 20 pF (ac testbench):
+
+.. image:: datasheet_response.png
+
+Pad voltage after Hi-Z to observe, after a 400 mV step through 10 kOhm and after a channel change (settle
+testbench):
+
+.. image:: datasheet_settling.png
+
+Layout
+------
+
+The core (follower and bias) is drawn in Magic and covers [format %.0f $area] um2. The mux and the pad switches
+are not drawn yet.
+
+.. image:: core_layout.png
+}]
+
+set handle [open [file join $output datasheet.rst] w]
+puts -nonewline $handle $text
+close $handle
+puts "wrote [file join $output datasheet.rst]"
