@@ -9,7 +9,7 @@ STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulu
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_ODB  := $(FLOW_WORK)/results/sky130hd/nouba_ctrl/base/6_final.odb
 
-.PHONY: all netlist rtl model layout flow png stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl model layout flow png datasheet stimulus test test-tcl signoff pending crossings clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl model layout
@@ -55,6 +55,10 @@ build/buffer.osdi: model/buffer.va | build
 
 build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
 	iverilog -g2012 -s nouba_ctrl_cosim -o $@ $<
+
+# The datasheet and its curves are committed; this target writes them again from the last signoff run.
+datasheet:
+	tclsh tcl/datasheet.tcl
 
 # The stimulus files are committed; this target types them out again.
 stimulus:
