@@ -82,7 +82,9 @@ signoff/pending.
        could close two switches at power-up.
      - medium
      - Lines decoded from the applied word, the held lines and a gap flag; RST_N held low without a tester.
-     - logic bench and its planted fault, not built yet (signoff/pending)
+     - ``logic``: failures 0 at tt over 803 words from 9 preloads, at 10 MHz and 1 MHz, UPDATE held one and two
+       cycles; smallest gap 50.1 ns. A copy whose lines close on the applying edge gave failures = 1294. The
+       planted fault is not written yet (signoff/pending). ``logic`` reset test: reset_unknowns 0
    * - DR-12
      - A fault on M11's length cannot fail the model row, and a schematic-only patch misses a drawn core.
      - medium
@@ -155,7 +157,7 @@ the drawn core are in the README's table of results.
      - medium
      - Codes 4 to 7 open every switch and turn the pull-down on, as Hi-Z does.
      - ``top`` applies channel 5 in observe mode: reserved_pad_na 25.1 at tt, 25.9 at ss_cold, 21.9 at ff_hot.
-       The logic bench is not built yet
+       ``logic`` applies every reserved code from every switch state: hiz_failures 0 at tt
    * - FR-4
      - Peaking of 1.17 to 1.19 dB at ss, 1.62 V, -40 C, passives low, into 20 pF.
      - high

@@ -1,0 +1,217 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+lappend auto_path [file join $root tcl]
+package require nouba::logic
+namespace import ::nouba::logic::*
+
+proc setting {name} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc link_here {folder target} {
+    if {![file isfile $target]} {
+        error "$target is missing (make rtl model)"
+    }
+    set link [file join $folder [file tail $target]]
+    file delete $link
+    file link -symbolic $link $target
+}
+
+# MODEL PARAMETERS
+# Fixed typical values of the buffer model, used until the fitted tt parameters are available.
+proc model_parameters_standin {corner} {
+    return [dict create offset_mv -1.0 gain 0.998 rout_ohm 50 f0_mhz 8 q 0.8]
+}
+
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set vdd [setting SIGNOFF_VDD]
+set model [model_parameters_standin tt]
+
+# STIMULUS
+# Preloads cover every switch state: Hi-Z, observe and force on each channel. The 10 MHz run with
+# one UPDATE cycle takes every word from all nine, the others from fewer to keep the run short.
+set hiz 0
+set observe {8 9 10 11}
+set force {16 17 18 19}
+set fast 100e-9
+set slow 1e-6
+set segments {}
+set last $hiz
+foreach {period cycles preloads} [list \
+        $fast 1 [list $hiz {*}$observe {*}$force] \
+        $fast 2 [list 10 $hiz 17] \
+        $slow 1 [list 9] \
+        $slow 2 [list 18]] {
+    set words [cover_sequence $preloads $last]
+    lappend segments [list $period $cycles $words]
+    set last [lindex $words end]
+}
+set release 200e-9
+set stimulus [stimulus $segments $release 2e-9]
+set end [dict get $stimulus end]
+
+# DECK
+set pins [read_file [file join $root bench register.inc]]
+set control [read_file [file join $root bench ctrl.inc]]
+set pattern {\$ROOT/build/nouba_ctrl\.vvp}
+if {![regsub $pattern $control ./nouba_ctrl.vvp control]} {
+    error "bench/ctrl.inc does not load build/nouba_ctrl.vvp"
+}
+if {![regsub {(?m)^\.include ctrl\.inc$} $pins [string map {\\ \\\\ & \\&} $control] pins]} {
+    error "bench/register.inc does not include ctrl.inc"
+}
+link_here $folder [file join $root build nouba_ctrl.vvp]
+link_here $folder [file join $root build buffer.osdi]
+
+set sources {}
+foreach {name node} {vtck tck_drive vtdi tdi_drive vupdate update_drive vreset rst_n_drive} \
+    key {tck tdi update rst_n} {
+    lappend sources [pwl_lines $name $node [dict get $stimulus $key]]
+}
+
+set names {time tck update sel0 sel1 sel2 sel3 observe force pulldown pad in0 in1 in2 sense}
+set vectors {}
+foreach name [lrange $names 1 end] {
+    lappend vectors "v($name)"
+}
+set vectors [join $vectors]
+set sources [join $sources \n]
+set offset [expr {[dict get $model offset_mv] * 1e-3}]
+set gain [dict get $model gain]
+set rout [dict get $model rout_ohm]
+set f0 [expr {[dict get $model f0_mhz] * 1e6}]
+set q [dict get $model q]
+set stop [format %.6g $end]
+
+write_file [file join $folder logic.sp] [subst -nocommands {Nouba logic: register, switch cells and buffer model over every word
+.include "$header"
+.include "$netlist"
+
+$pins
+
+* SWITCH CELLS AND BUFFER MODEL
+xmux vdd 0 in0 in1 in2 sense bus sel0 sel1 sel2 sel3 pulldown mux
+xpadsw vdd 0 out pad bus observe force padsw
+nbuffer vdd 0 bus out observe buffer
+.model buffer nouba_buffer offset=$offset gain=$gain rout=$rout f0=$f0 q=$q
+
+* wire loads as in the top netlist
+cbus bus 0 30f
+cout out 0 10f
+cpadwire pad 0 60f
+
+* SUPPLY
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+csupply vdd 0 100n
+
+* CHANNEL SOURCES
+vin0 in0_source 0 0.85
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.15
+vsense sense_source 0 0.95
+rin0 in0_source in0 10k
+rin1 in1_source in1 10k
+rin2 in2_source in2 10k
+rsense sense_source sense 10k
+
+* TESTER LOAD
+cload pad 0 20p
+rload pad 0 1meg
+
+* REGISTER STIMULUS
+$sources
+
+.option num_threads=1
+.save $vectors
+
+.control
+pre_osdi buffer.osdi
+set wr_singlescale
+set wr_vecnames
+tran 20n $stop 0 20n
+wrdata logic.txt $vectors
+quit
+.endc
+.end
+}]
+
+# SIMULATION
+set started [clock milliseconds]
+set log [file join $folder logic.log]
+cd $folder
+if {[catch {exec ngspice -b logic.sp -o $log 2>@1} output]} {
+    error "ngspice failed: $output"
+}
+set text [read_file $log]
+if {[regexp -line {^.*(Error|error:|Timestep too small|aborted).*$} $text line]} {
+    error "ngspice: $line"
+}
+set simulated [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# CHECKS
+set traces [read_traces [file join $folder logic.txt] $names]
+set setup [dict merge $stimulus [dict create vdd $vdd release $release offset $offset gain $gain \
+    tolerance 1.5e-3 settle 5e-9]]
+set result [check_register $traces $setup]
+set messages [dict get $result messages]
+foreach message [lrange $messages 0 49] {
+    puts "logic: $message"
+}
+if {[llength $messages] > 50} {
+    puts "logic: [expr {[llength $messages] - 50}] more failures not listed"
+}
+
+# RESET TEST
+cd $root
+set bench [file join $here reset_tb.sv]
+set image [file join $folder reset.vvp]
+if {[catch {exec iverilog -g2012 -s reset_tb -o $image $bench [file join $root rtl nouba_ctrl.sv] 2>@1} output]} {
+    error "iverilog failed: $output"
+}
+if {[catch {exec vvp -n $image 2>@1} output]} {
+    error "vvp failed: $output"
+}
+puts $output
+if {![regexp -line {^reset_unknowns = (\d+)$} $output - unknowns]} {
+    error "the reset test printed no reset_unknowns"
+}
+
+# FIGURES
+figure failures [dict get $result failures]
+foreach name {exclusive gap late pad hiz decode} {
+    figure ${name}_failures [dict get $result $name]
+}
+figure words_applied [dict get $result words]
+figure applying_edges [dict get $result applied]
+figure pad_readings [dict get $result pad_readings]
+figure pad_error_worst_mv [expr {1e3 * [dict get $result pad_worst]}]
+if {[dict get $result gap_smallest] ne ""} {
+    figure gap_smallest_ns [expr {1e9 * [dict get $result gap_smallest]}]
+}
+figure simulated_us [expr {1e6 * $end}]
+figure simulation_s $simulated

@@ -52,7 +52,8 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
 | model | at most 1.5 mV | | | not built | pending |
-| logic_bench, logic_reset | 0 | | | not built | pending |
+| logic_bench (failures of the register over every word) | 0 | 0 (tt) | | bench/logic/logic.tcl | met, switch cells on the schematic, buffer model with typical stand-in parameters |
+| logic_reset (outputs unknown or not Hi-Z after reset) | 0 | 0 (tt, Icarus) | | bench/logic/reset_tb.sv | met |
 | setup_slack, hold_slack, route_violations | | | | not built | pending |
 
 signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
@@ -117,14 +118,14 @@ yet. `make layout` writes build/layout/core.gds and `make png` renders it to doc
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
-off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model,
-the logic bench and the register's flow are not built yet.
+off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model
+and the register's flow are not built yet.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/, compiles the register for d_cosim and runs the whole-circuit testbench at tt, printing its figures |
 | `make layout` | runs layout/core.tcl in Magic with the kit's magicrc and writes build/layout/core.gds |
-| `make test` | the Tcl package's known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
+| `make test` | the Tcl packages' known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
 | `make png` | renders the drawn core to doc/core_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
@@ -133,5 +134,7 @@ the kit's magicrc and Netgen (through signoff), KLayout's Python module for the 
 and the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
 
 The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
-hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
-tests/cases/make_cases.tcl writes the known-answer cases of the measurement package.
+hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches,
+tests/cases/make_cases.tcl writes the known-answer cases of the measurement package, and
+tests/cases/make_logic_cases.tcl those of the logic checks. The logic bench and its reset test are described in
+doc/logic.rst.
