@@ -52,7 +52,8 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
 | model | at most 1.5 mV | | | not built | pending |
-| logic_bench, logic_reset | 0 | | | not built | pending |
+| logic_bench (failures of the register over every word) | 0 | 0 (tt) | | bench/logic/logic.tcl | met, switch cells on the schematic, buffer model with typical stand-in parameters |
+| logic_reset (outputs unknown or not Hi-Z after reset) | 0 | 0 (tt, Icarus) | | bench/logic/reset_tb.sv | met |
 | setup_slack (routed register) | at least 0 ns | | 20.01 ns (fast Liberty) | flow/check.sh | met |
 | hold_slack (routed register) | at least 0 ns | | 0.107 ns (fast Liberty) | flow/check.sh | met |
 | route_violations (routed register) | 0 | | 0 | flow/check.sh | met |
@@ -164,14 +165,14 @@ fails as installed.
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
 off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model
-and the logic bench are not built yet.
+is not built yet.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/, compiles the register for d_cosim and runs the whole-circuit testbench at tt, printing its figures |
 | `make layout` | runs layout/core.tcl in Magic with the kit's magicrc and writes build/layout/core.gds |
 | `make flow` | takes the register through the stock OpenROAD flow into build/flow |
-| `make test` | the Tcl package's known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
+| `make test` | the Tcl packages' known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
 | `make png` | renders the drawn core to doc/core_layout.png and the routed register to doc/register_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
@@ -181,5 +182,7 @@ $FLOW_HOME, KLayout's Python module for the layout images, Tcl 8.6 with tcllib a
 $PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
 
 The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
-hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
-tests/cases/make_cases.tcl writes the known-answer cases of the measurement package.
+hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches,
+tests/cases/make_cases.tcl writes the known-answer cases of the measurement package, and
+tests/cases/make_logic_cases.tcl those of the logic checks. The logic bench and its reset test are described in
+doc/logic.rst.
