@@ -326,4 +326,128 @@ test charge-4 {a garbled trace fails before any reading} -body {
     drawn_charge $times $values $values 10e3 0 1e-6
 } -returnCodes error -match glob -result {*is not a number}
 
+# FIT_LINE
+
+test line-1 {a linear die gives its gain and offset} -body {
+    lassign [case dc_linear.txt] xs ys
+    fit_line $xs $ys
+} -match pairs -result {{0.9962 1e-12} {0.0073 1e-12}}
+
+# Curvature c (x - 1)^2 over 0.8 to 1.2 V in 10 mV steps adds c times its mean, 0.014 V^2, to the
+# offset and leaves the gain, because the inputs are symmetric about 1.0 V.
+test line-2 {a curved die keeps its gain and shifts its offset by the mean curvature} -body {
+    lassign [case dc_curved.txt] xs ys
+    fit_line $xs $ys
+} -match pairs -result {{0.9962 1e-12} {0.00751 1e-12}}
+
+test line-3 {an inverting line at uneven inputs} -body {
+    lassign [case line_inverting.txt] xs ys
+    fit_line $xs $ys
+} -match pairs -result {{-1.75 1e-12} {0.042 1e-12}}
+
+test line-4 {residuals of the curved die at 0.8, 1.0 and 1.2 V} -body {
+    lassign [case dc_curved.txt] xs ys
+    lassign [fit_line $xs $ys] gain offset
+    set residuals [line_residuals $xs $ys $gain $offset]
+    list [lindex $residuals 0] [lindex $residuals 20] [lindex $residuals end]
+} -match pairs -result {{0.00039 1e-12} {-0.00021 1e-12} {0.00039 1e-12}}
+
+test line-5 {a missing file fails} -body {
+    fit_line {*}[case absent.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test line-6 {a garbled file fails} -body {
+    fit_line {*}[case garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test line-7 {a garbled value fails} -body {
+    fit_line {0.8 1.0 1.2} {0.8 1.O 1.2}
+} -returnCodes error -match glob -result {fit_line: "1.O" is not a number}
+
+test line-8 {two points are too few} -body {
+    fit_line {0.8 1.2} {0.8 1.2}
+} -returnCodes error -match glob -result {*2 points, at least 3*}
+
+test line-9 {points at one input fail} -body {
+    fit_line {1.0 1.0 1.0} {0.9 1.0 1.1}
+} -returnCodes error -match glob -result {*every point is at x = 1.0}
+
+test line-10 {an empty file fails} -body {
+    fit_line {*}[case empty.txt]
+} -returnCodes error -match glob -result {*holds no data}
+
+# FIT_SECOND_ORDER
+
+# At f0 the response is (1 + j/Q) / (j/Q) = 1 - jQ.
+test second-1 {the response at f0} -body {
+    second_order 6.2e6 6.2e6 0.58
+} -match pairs -result {{1.0 1e-12} {-0.58 1e-12}}
+
+test second-2 {well above f0 the zero leaves a 20 dB per decade slope} -body {
+    lassign [second_order 6.2e9 6.2e6 0.58] re im
+    expr {hypot($re, $im)}
+} -match within -result [list [expr {1.0 / (1000.0 * 0.58)}] 1e-6]
+
+test fit-1 {magnitude alone, f0 = 1 MHz, Q = 0.43, gain 0.97} -body {
+    lassign [case follower_q043.txt] freqs mags
+    set fit [fit_second_order $freqs $mags]
+    list [dict get $fit f0] [dict get $fit q] [dict get $fit gain] [dict get $fit rms]
+} -match pairs -result {{1e6 10} {0.43 1e-5} {0.97 1e-6} {0.0 1e-6}}
+
+test fit-2 {a complex response, f0 = 6.2 MHz, Q = 0.58, gain 0.995} -body {
+    lassign [case follower_complex.txt] freqs re im
+    set fit [fit_second_order $freqs {*}[polar $re $im]]
+    list [dict get $fit f0] [dict get $fit q] [dict get $fit gain] [dict get $fit rms]
+} -match pairs -result {{6.2e6 62} {0.58 1e-5} {0.995 1e-6} {0.0 1e-6}}
+
+test fit-3 {magnitude and phase, f0 = 4.7 MHz, Q = 1.3} -body {
+    lassign [case follower_polar.txt] freqs mags - phases
+    set fit [fit_second_order $freqs $mags $phases]
+    list [dict get $fit f0] [dict get $fit q]
+} -match pairs -result {{4.7e6 47} {1.3 1e-5}}
+
+test fit-4 {a response with its phase negated does not fit} -body {
+    lassign [case follower_polar.txt] freqs mags - phases
+    if {[catch {fit_second_order $freqs $mags [lmap phase $phases {expr {-$phase}}]} fit]} {
+        return rejected
+    }
+    expr {[dict get $fit rms] > 0.1 ? "rejected" : "fitted"}
+} -result rejected
+
+test fit-5 {a first-order response has no second-order fit} -body {
+    lassign [case first_order.txt] freqs mags
+    fit_second_order $freqs $mags
+} -returnCodes error -match glob -result {*outside*}
+
+test fit-6 {a response that stays flat over the data fails} -body {
+    lassign [case flat.txt] freqs mags
+    fit_second_order $freqs $mags
+} -returnCodes error -match glob -result {*outside*}
+
+test fit-7 {four points are too few} -body {
+    lassign [case follower_q043.txt] freqs mags
+    fit_second_order [lrange $freqs 0 3] [lrange $mags 0 3]
+} -returnCodes error -match glob -result {*4 points, at least 5*}
+
+test fit-8 {a missing file fails} -body {
+    fit_second_order {*}[case absent.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test fit-9 {a garbled file fails} -body {
+    fit_second_order {*}[case garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test fit-10 {a garbled magnitude fails} -body {
+    fit_second_order {1e3 1e4 1e5 1e6 1e7} {1 1 nan 1 0.5}
+} -returnCodes error -match glob -result {*"nan" is not a number}
+
+test fit-11 {an empty file fails} -body {
+    fit_second_order {*}[case empty.txt]
+} -returnCodes error -match glob -result {*holds no data}
+
+test fit-12 {falling frequencies fail} -body {
+    lassign [case follower_q043.txt] freqs mags
+    fit_second_order [lreverse $freqs] [lreverse $mags]
+} -returnCodes error -match glob -result {*do not rise*}
+
 cleanupTests

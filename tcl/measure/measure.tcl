@@ -3,7 +3,8 @@ package require Tcl 8.6
 namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
-        value_at overshoot drawn_charge
+        value_at overshoot drawn_charge fit_line line_residuals polar \
+        second_order fit_second_order
 }
 
 # HELPERS
@@ -342,6 +343,219 @@ proc ::nouba::measure::drawn_charge {times source node resistance start stop} {
         error "drawn_charge: no sample between $start and $stop"
     }
     return $charge
+}
+
+# LINE FIT
+
+proc ::nouba::measure::CheckNumbers {name values} {
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "$name: \"$value\" is not a number"
+        }
+    }
+}
+
+# Least-squares straight line, returned as {gain offset} like two_point
+proc ::nouba::measure::fit_line {xs ys} {
+    CheckPair fit_line $xs $ys
+    CheckNumbers fit_line $xs
+    CheckNumbers fit_line $ys
+    set count [llength $xs]
+    if {$count < 3} {
+        error "fit_line: $count points, at least 3 are needed"
+    }
+
+    set meanX [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set meanY [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
+    }
+    if {$sxx == 0} {
+        error "fit_line: every point is at x = [lindex $xs 0]"
+    }
+    set gain [expr {$sxy / $sxx}]
+    return [list $gain [expr {$meanY - $gain * $meanX}]]
+}
+
+proc ::nouba::measure::line_residuals {xs ys gain offset} {
+    CheckPair line_residuals $xs $ys
+    return [lmap x $xs y $ys {expr {$y - $offset - $gain * $x}}]
+}
+
+# SECOND-ORDER FIT
+
+proc ::nouba::measure::polar {re im} {
+    CheckPair polar $re $im
+    set mags {}
+    set phases {}
+    foreach x $re y $im {
+        lappend mags [expr {hypot($x, $y)}]
+        lappend phases [expr {atan2($y, $x)}]
+    }
+    return [list $mags $phases]
+}
+
+# H(s) = (1 + s/(Q w0)) / (1 + s/(Q w0) + s^2/w0^2) at f, as {re im}
+proc ::nouba::measure::second_order {f f0 q} {
+    set x [expr {double($f) / $f0}]
+    set zero [expr {$x / $q}]
+    set real [expr {1.0 - $x * $x}]
+    set denominator [expr {$real * $real + $zero * $zero}]
+    return [list [expr {($real + $zero * $zero) / $denominator}] \
+        [expr {($zero * $real - $zero) / $denominator}]]
+}
+
+# Log-magnitude residuals in nepers, then phase residuals in radians. The gain that the data
+# carries is taken out as the mean of the log-magnitude error.
+proc ::nouba::measure::SecondOrderResiduals {freqs logMags phases f0 q} {
+    set pi [expr {acos(-1.0)}]
+    set magnitudeErrors {}
+    set phaseErrors {}
+    foreach f $freqs logMag $logMags phase $phases {
+        set zero [expr {$f / $f0 / $q}]
+        set real [expr {1.0 - ($f / $f0) ** 2}]
+        lappend magnitudeErrors [expr {
+            0.5 * log(1.0 + $zero * $zero) - 0.5 * log($real * $real + $zero * $zero) - $logMag
+        }]
+        if {$phase ne ""} {
+            set error [expr {atan($zero) - atan2($zero, $real) - $phase}]
+            lappend phaseErrors [expr {$error - 2.0 * $pi * round($error / (2.0 * $pi))}]
+        }
+    }
+    set scale [expr {[tcl::mathop::+ {*}$magnitudeErrors] / [llength $magnitudeErrors]}]
+    set residuals [lmap error $magnitudeErrors {expr {$error - $scale}}]
+    return [list [concat $residuals $phaseErrors] $scale]
+}
+
+proc ::nouba::measure::SumSquares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Solves the 2 x 2 system {{a b} {b d}} x = {e f}
+proc ::nouba::measure::Solve2 {a b d e f} {
+    set determinant [expr {$a * $d - $b * $b}]
+    if {$determinant == 0} {
+        return ""
+    }
+    return [list [expr {($d * $e - $b * $f) / $determinant}] [expr {($a * $f - $b * $e) / $determinant}]]
+}
+
+# Fits f0 and Q of the follower's response to magnitudes, or to magnitudes and phases in radians.
+# A grid over the data's span finds the start and Levenberg-Marquardt on log f0 and log Q refines it.
+proc ::nouba::measure::fit_second_order {freqs mags {phases {}}} {
+    CheckPair fit_second_order $freqs $mags
+    CheckNumbers fit_second_order $freqs
+    CheckNumbers fit_second_order $mags
+    CheckMagnitudes fit_second_order $freqs $mags
+    if {[llength $phases] > 0} {
+        CheckPair fit_second_order $freqs $phases
+        CheckNumbers fit_second_order $phases
+    } else {
+        set phases [lrepeat [llength $freqs] ""]
+    }
+    set count [llength $freqs]
+    if {$count < 5} {
+        error "fit_second_order: $count points, at least 5 are needed"
+    }
+    set previous 0.0
+    foreach f $freqs {
+        if {$f <= $previous} {
+            error "fit_second_order: frequencies do not rise at $f Hz"
+        }
+        set previous $f
+    }
+    set logMags [lmap m $mags {expr {log($m)}}]
+    set low [lindex $freqs 0]
+    set high [lindex $freqs end]
+
+    # COARSE GRID
+    # The grid sees about a hundred points to keep it fast; the refinement uses them all.
+    set stride [expr {max(1, $count / 100)}]
+    set gridFreqs {}
+    set gridMags {}
+    set gridPhases {}
+    for {set i 0} {$i < $count} {incr i $stride} {
+        lappend gridFreqs [lindex $freqs $i]
+        lappend gridMags [lindex $logMags $i]
+        lappend gridPhases [lindex $phases $i]
+    }
+    set best ""
+    set decades [expr {log10($high / $low)}]
+    set steps [expr {int(ceil(20 * $decades))}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set f0 [expr {$low * 10.0 ** ($decades * $i / $steps)}]
+        for {set j 0} {$j <= 40} {incr j} {
+            set q [expr {0.1 * 10.0 ** ($j / 20.0)}]
+            set cost [SumSquares [lindex [SecondOrderResiduals $gridFreqs $gridMags $gridPhases $f0 $q] 0]]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost [expr {log($f0)}] [expr {log($q)}]]
+            }
+        }
+    }
+
+    # REFINEMENT
+    lassign $best cost p1 p2
+    set cost [SumSquares [lindex [SecondOrderResiduals $freqs $logMags $phases \
+        [expr {exp($p1)}] [expr {exp($p2)}]] 0]]
+    set lambda 1e-3
+    set step 1e-6
+    for {set iteration 0} {$iteration < 200} {incr iteration} {
+        set residuals [lindex [SecondOrderResiduals $freqs $logMags $phases [expr {exp($p1)}] [expr {exp($p2)}]] 0]
+        set column1 [lindex [SecondOrderResiduals $freqs $logMags $phases [expr {exp($p1 + $step)}] [expr {exp($p2)}]] 0]
+        set column2 [lindex [SecondOrderResiduals $freqs $logMags $phases [expr {exp($p1)}] [expr {exp($p2 + $step)}]] 0]
+        set a 0.0; set b 0.0; set d 0.0; set e 0.0; set f 0.0
+        foreach r $residuals r1 $column1 r2 $column2 {
+            set j1 [expr {($r1 - $r) / $step}]
+            set j2 [expr {($r2 - $r) / $step}]
+            set a [expr {$a + $j1 * $j1}]
+            set b [expr {$b + $j1 * $j2}]
+            set d [expr {$d + $j2 * $j2}]
+            set e [expr {$e - $j1 * $r}]
+            set f [expr {$f - $j2 * $r}]
+        }
+        set accepted 0
+        for {set tries 0} {$tries < 30 && !$accepted} {incr tries} {
+            set delta [Solve2 [expr {$a * (1.0 + $lambda)}] $b [expr {$d * (1.0 + $lambda)}] $e $f]
+            if {$delta eq ""} {
+                break
+            }
+            lassign $delta d1 d2
+            set trial [SumSquares [lindex [SecondOrderResiduals $freqs $logMags $phases \
+                [expr {exp($p1 + $d1)}] [expr {exp($p2 + $d2)}]] 0]]
+            if {$trial <= $cost} {
+                set accepted 1
+                set p1 [expr {$p1 + $d1}]
+                set p2 [expr {$p2 + $d2}]
+                set improvement [expr {$cost - $trial}]
+                set cost $trial
+                set lambda [expr {max($lambda / 10.0, 1e-12)}]
+            } else {
+                set lambda [expr {$lambda * 10.0}]
+            }
+        }
+        if {!$accepted || (abs($d1) < 1e-12 && abs($d2) < 1e-12) || $improvement <= 1e-15 * $cost} {
+            break
+        }
+    }
+
+    set f0 [expr {exp($p1)}]
+    set q [expr {exp($p2)}]
+    if {$f0 <= $low || $f0 >= $high} {
+        error "fit_second_order: f0 of [format %.4g $f0] Hz lies outside the data ($low to $high Hz)"
+    }
+    if {$q < 0.1 || $q > 10.0} {
+        error "fit_second_order: Q of [format %.4g $q] lies outside 0.1 to 10"
+    }
+    lassign [SecondOrderResiduals $freqs $logMags $phases $f0 $q] residuals scale
+    return [dict create f0 $f0 q $q gain [expr {exp(-$scale)}] \
+        rms [expr {sqrt([SumSquares $residuals] / [llength $residuals])}]]
 }
 
 package provide nouba::measure 1.0

@@ -183,6 +183,39 @@ foreach {name curvature} {dc_linear.txt 0.0 dc_curved.txt 0.015} {
     write_case $name $rows
 }
 
+# Inverting line with gain -1.75 and offset 42 mV at uneven inputs
+set rows {}
+foreach x {-0.3 -0.12 0.05 0.2 0.21 0.5 0.9 1.4} {
+    lappend rows [list $x [expr {0.042 - 1.75 * $x}]]
+}
+write_case line_inverting.txt $rows
+
+# SECOND-ORDER FITS
+
+# Follower response as wrdata writes a complex vector (f re im), f0 = 6.2 MHz, Q = 0.58, gain 0.995
+proc follower_complex {f f0 q gain} {
+    set x [expr {$f / $f0}]
+    set zero [expr {$x / $q}]
+    set real [expr {1.0 - $x * $x}]
+    set denominator [expr {$real * $real + $zero * $zero}]
+    return [list [expr {$gain * ($real + $zero * $zero) / $denominator}] \
+        [expr {$gain * ($zero * $real - $zero) / $denominator}]]
+}
+
+set rows {}
+foreach f [log_grid 1e3 1e9 50] {
+    lappend rows [concat $f [follower_complex $f 6.2e6 0.58 0.995]]
+}
+write_case follower_complex.txt $rows
+
+# Magnitude and phase as wrdata writes mag() and ph() (f mag f ph), f0 = 4.7 MHz, Q = 1.3
+set rows {}
+foreach f [log_grid 1e4 1e8 40] {
+    lassign [follower_complex $f 4.7e6 1.3 1.0] re im
+    lappend rows [list $f [expr {hypot($re, $im)}] $f [expr {atan2($im, $re)}]]
+}
+write_case follower_polar.txt $rows
+
 # BROKEN FILES
 
 set channel [open [file join $folder garbled.txt] w]
