@@ -1,0 +1,29 @@
+lappend auto_path [file dirname [file normalize [info script]]]
+package require nouba::model
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    error "SIGNOFF_DIR is not set"
+}
+set folder $env(SIGNOFF_DIR)
+
+# TRANSISTORS
+set parameters [::nouba::model::characterise $folder]
+figure offset_mv [expr {1e3 * [dict get $parameters offset]}]
+figure gain [dict get $parameters gain]
+figure rout_ohm [dict get $parameters rout]
+figure f0_mhz [expr {1e-6 * [dict get $parameters f0]}]
+figure q [dict get $parameters q]
+foreach level {0.8 0.9 1.1 1.2} residual [::nouba::model::curvature $folder {0.8 0.9 1.1 1.2}] {
+    figure curvature_[string map {. v} $level]_uv [expr {1e6 * $residual}]
+}
+
+# MODEL
+set check [::nouba::model::compare $folder $parameters]
+figure dc_error_mv [expr {1e3 * [dict get $check dc_error]}]
+figure model_rout_ohm [dict get $check rout]
+figure model_f0_mhz [expr {1e-6 * [dict get $check f0]}]
+figure model_q [dict get $check q]

@@ -1,0 +1,248 @@
+package require Tcl 8.6
+package require nouba::measure 1.0
+
+namespace eval ::nouba::model {
+    namespace export characterise write_parameters compare curvature
+    namespace import ::nouba::measure::*
+
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable load_ohm 1e6         ;# tester load, as in bench/fixture.inc
+    variable load_farad 20e-12
+    variable dc_step 0.01         ;# V, DC sweep from 0.8 to 1.2 V
+    variable load_step 2e-6       ;# A, load current at the pad from -10 to 10 uA
+    variable fit_floor_db -3      ;# the f0 and Q fit stops where the response falls this far
+}
+
+# SIMULATION
+
+proc ::nouba::model::Environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc ::nouba::model::WriteFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::nouba::model::ReadFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs one deck in batch mode in the folder and fails on a non-zero exit or any error in its log.
+proc ::nouba::model::RunDeck {folder name text outputs} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    file delete $log
+    foreach output $outputs {
+        file delete [file join $folder $output]
+    }
+    WriteFile $deck $text
+    set status [catch {
+        exec sh -c {cd "$1" && exec ngspice -b "$2" -o "$3" </dev/null >/dev/null 2>&1} \
+            sh $folder [file tail $deck] [file tail $log]
+    } message]
+    if {![file exists $log]} {
+        error "$name: ngspice wrote no log ($message)"
+    }
+    set lines [split [ReadFile $log] \n]
+    set errors [lsearch -all -inline -regexp -nocase $lines {error|abort|singular|timestep too small|failed}]
+    if {$status != 0 || [llength $errors] > 0} {
+        error "$name: ngspice failed, see $log: [join [lrange $errors 0 2] {; }]"
+    }
+}
+
+# The subcircuits of the top without their includes, because the deck takes the cells from the netlist.
+proc ::nouba::model::TopSubcircuits {} {
+    variable root
+    set lines {}
+    foreach line [split [ReadFile [file join $root spice nouba.spice]] \n] {
+        if {![string match -nocase .include* [string trim $line]]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::nouba::model::Spiceinit {folder} {
+    WriteFile [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# Stimulus shared by the transistor and model decks; DUT is the line that places the buffer.
+proc ::nouba::model::Stimulus {dut prefix} {
+    variable root
+    variable dc_step
+    variable load_step
+    variable load_farad
+    set limit [expr {5 * $load_step}]
+    return [string map [list @FIXTURE@ [file join $root bench fixture.inc] @DUT@ $dut @PREFIX@ $prefix \
+        @DCSTEP@ $dc_step @LOADSTEP@ $load_step @LIMIT@ $limit @CLOAD@ $load_farad] {
+.include @FIXTURE@
+.param cload=@CLOAD@
+
+@DUT@
+xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+vin0 in0_source 0 1.0
+vin1 in1_source 0 1.0
+vin2 in2_source 0 1.0
+vsense sense_source 0 dc 1.0 ac 1
+iload pad 0 dc 0
+
+.option num_threads=1
+
+.control
+set wr_singlescale
+dc vsense 0.8 1.2 @DCSTEP@
+wrdata @PREFIX@dc.txt v(sense_source) v(bus) v(pad)
+dc iload -@LIMIT@ @LIMIT@ @LOADSTEP@
+wrdata @PREFIX@load.txt v(pad)
+ac dec 50 1k 1g
+let response = v(pad)/v(bus)
+wrdata @PREFIX@ac.txt response
+.endc
+.end
+}]
+}
+
+# FITS
+
+# Offset and gain of the unloaded source, rout, f0 and Q from the three result files of one run.
+proc ::nouba::model::Fit {folder prefix} {
+    variable load_ohm
+    variable load_farad
+    variable fit_floor_db
+
+    # OUTPUT RESISTANCE
+    # Positive load current is drawn out of the pad, so the pad falls by rout for each ampere.
+    lassign [read_columns [file join $folder ${prefix}load.txt]] currents pad
+    lassign [fit_line $currents $pad] slope
+    set loaded [expr {-$slope}]
+    if {$loaded <= 0 || $loaded >= $load_ohm} {
+        error "output resistance of $loaded Ohm at the pad is not credible"
+    }
+    set rout [expr {$loaded * $load_ohm / ($load_ohm - $loaded)}]
+
+    # STATIC LINE
+    # The pad is read across the 1 MOhm load, so the source line is scaled up by its divider.
+    lassign [read_columns [file join $folder ${prefix}dc.txt]] - - bus pad
+    lassign [fit_line $bus $pad] gain offset
+    set divider [expr {($load_ohm + $rout) / $load_ohm}]
+
+    # SECOND-ORDER RESPONSE
+    # The model's rout into the load adds a pole, so it is divided out before the fit. Only the
+    # magnitude is fitted, down to -3 dB. The transistors lag by more phase than the two-parameter
+    # shape allows, and a fit that includes the phase tripled the model's peaking.
+    lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
+    set pole [expr {2.0 * acos(-1.0) * $rout * $load_farad / $divider}]
+    set floor [expr {10.0 ** ($fit_floor_db / 20.0)}]
+    set reference [expr {hypot([lindex $re 0], [lindex $im 0])}]
+    set band {}
+    set bandRe {}
+    set bandIm {}
+    foreach f $freqs x $re y $im {
+        if {hypot($x, $y) < $floor * $reference} {
+            break
+        }
+        set w [expr {$pole * $f}]
+        lappend band $f
+        lappend bandRe [expr {$x - $y * $w}]
+        lappend bandIm [expr {$y + $x * $w}]
+    }
+    set fit [fit_second_order $band [lindex [polar $bandRe $bandIm] 0]]
+    if {[dict get $fit rms] > 0.02} {
+        error "the second-order fit leaves [format %.3g [dict get $fit rms]] Np rms"
+    }
+
+    return [dict create offset [expr {$offset * $divider}] gain [expr {$gain * $divider}] \
+        rout $rout f0 [dict get $fit f0] q [dict get $fit q] fit_rms [dict get $fit rms]]
+}
+
+# CHARACTERISATION
+
+proc ::nouba::model::characterise {folder {header ""} {netlist ""}} {
+    if {$header eq ""} { set header [Environment SIGNOFF_HEADER] }
+    if {$netlist eq ""} { set netlist [Environment SIGNOFF_NETLIST] }
+    set folder [file normalize $folder]
+    file mkdir $folder
+    Spiceinit $folder
+
+    set deck "Nouba model: transistors from BUS to the pad\n"
+    append deck ".include $header\n.include $netlist\n[TopSubcircuits]\n"
+    append deck [Stimulus \
+        "xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba" ""]
+    # The bus node sits inside the top, so the saved name is mapped back before the data is written.
+    set deck [string map {v(bus) v(xdut.xtop.bus)} $deck]
+    RunDeck $folder transistors $deck {dc.txt load.txt ac.txt}
+
+    set fit [Fit $folder ""]
+    return [dict filter $fit key offset gain rout f0 q]
+}
+
+proc ::nouba::model::write_parameters {path parameters {name nouba_fitted}} {
+    set card ".model $name nouba_buffer"
+    foreach key {offset gain rout f0 q} {
+        append card [format " %s=%.9g" $key [dict get $parameters $key]]
+    }
+    WriteFile $path "$card\n"
+    return $name
+}
+
+# MODEL AGAINST TRANSISTORS
+
+# Runs the compiled model with the parameters over the characterisation's inputs, in the same folder,
+# and returns the worst DC difference and the model's own fitted parameters.
+proc ::nouba::model::compare {folder parameters} {
+    variable root
+    set folder [file normalize $folder]
+    set osdi [file join $root build buffer.osdi]
+    if {![file isfile $osdi]} {
+        error "no compiled model at $osdi (make model)"
+    }
+    set vdd [Environment SIGNOFF_VDD]
+    set card [file join $folder parameters.inc]
+    set name [write_parameters $card $parameters]
+
+    set deck "Nouba model: fitted Verilog-A model from BUS to the pad\n"
+    append deck ".control\npre_osdi $osdi\n.endc\n"
+    append deck ".param vdd=$vdd\n.include $card\n"
+    # The model has no mux, so BUS is the sense node behind its 10 kOhm.
+    append deck [Stimulus "nbuffer vdd 0 sense pad observe $name" model_]
+    set deck [string map {v(bus) v(sense)} $deck]
+    RunDeck $folder model $deck {model_dc.txt model_load.txt model_ac.txt}
+
+    lassign [read_columns [file join $folder dc.txt]] - sourceTransistors - padTransistors
+    lassign [read_columns [file join $folder model_dc.txt]] - sourceModel - padModel
+    if {[llength $padModel] != [llength $padTransistors]} {
+        error "the model's sweep has [llength $padModel] points against [llength $padTransistors]"
+    }
+    set worst 0.0
+    foreach a $sourceTransistors b $sourceModel x $padTransistors y $padModel {
+        if {abs($a - $b) > 1e-9} {
+            error "the sweeps differ at $a V"
+        }
+        set worst [expr {max($worst, abs($y - $x))}]
+    }
+    set refit [Fit $folder model_]
+    return [dict create dc_error $worst rout [dict get $refit rout] \
+        f0 [dict get $refit f0] q [dict get $refit q] gain [dict get $refit gain] offset [dict get $refit offset]]
+}
+
+# Residuals of the transistors' line fit at the tester's inputs, in V
+proc ::nouba::model::curvature {folder levels} {
+    lassign [read_columns [file join $folder dc.txt]] - source bus pad
+    lassign [fit_line $bus $pad] gain offset
+    set residuals [line_residuals $bus $pad $gain $offset]
+    set result {}
+    foreach level $levels {
+        lappend result [value_at $source $residuals $level]
+    }
+    return $result
+}
+
+package provide nouba::model 1.0
