@@ -7,7 +7,7 @@ CONFIGS  := signoff/core.toml signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 
-.PHONY: all netlist rtl model layout png stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl model layout png stimulus test test-tcl signoff pending crossings residual-record clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl model layout
@@ -48,6 +48,10 @@ stimulus:
 # Crossing runs outside CI, written to doc/crossings.rst whether met or not
 crossings: netlist rtl model layout
 	tclsh tcl/crossings.tcl doc/crossings.rst
+
+# Residual after the two-point correction over model dies, outside CI, written to doc/residual_record.csv
+residual-record: netlist model layout
+	tclsh tcl/residual_record.tcl doc/residual_record.csv
 
 test-tcl:
 	tclsh tests/all.tcl

@@ -27,3 +27,10 @@ figure dc_error_mv [expr {1e3 * [dict get $check dc_error]}]
 figure model_rout_ohm [dict get $check rout]
 figure model_f0_mhz [expr {1e-6 * [dict get $check f0]}]
 figure model_q [dict get $check q]
+
+# RESPONSE FROM BUS TO THE PAD
+foreach {prefix name} {"" "" model_ model_} {
+    lassign [::nouba::model::response $folder $prefix] peaking bandwidth
+    figure ${name}peaking_db $peaking
+    figure ${name}bw_mhz [expr {1e-6 * $bandwidth}]
+}

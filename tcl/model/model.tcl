@@ -2,7 +2,7 @@ package require Tcl 8.6
 package require nouba::measure 1.0
 
 namespace eval ::nouba::model {
-    namespace export characterise write_parameters compare curvature
+    namespace export characterise write_parameters compare curvature response fit_results
     namespace import ::nouba::measure::*
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -113,7 +113,7 @@ wrdata @PREFIX@ac.txt response
 # FITS
 
 # Offset and gain of the unloaded source, rout, f0 and Q from the three result files of one run.
-proc ::nouba::model::Fit {folder prefix} {
+proc ::nouba::model::fit_results {folder prefix} {
     variable load_ohm
     variable load_farad
     variable fit_floor_db
@@ -180,7 +180,7 @@ proc ::nouba::model::characterise {folder {header ""} {netlist ""}} {
     set deck [string map {v(bus) v(xdut.xtop.bus)} $deck]
     RunDeck $folder transistors $deck {dc.txt load.txt ac.txt}
 
-    set fit [Fit $folder ""]
+    set fit [fit_results $folder ""]
     return [dict filter $fit key offset gain rout f0 q]
 }
 
@@ -228,9 +228,16 @@ proc ::nouba::model::compare {folder parameters} {
         }
         set worst [expr {max($worst, abs($y - $x))}]
     }
-    set refit [Fit $folder model_]
+    set refit [fit_results $folder model_]
     return [dict create dc_error $worst rout [dict get $refit rout] \
         f0 [dict get $refit f0] q [dict get $refit q] gain [dict get $refit gain] offset [dict get $refit offset]]
+}
+
+# Peaking in dB and -3 dB bandwidth in Hz of the response from BUS to the pad, with its load
+proc ::nouba::model::response {folder {prefix ""}} {
+    lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
+    set mags [lindex [polar $re $im] 0]
+    return [list [peaking_db $freqs $mags] [bandwidth $freqs $mags]]
 }
 
 # Residuals of the transistors' line fit at the tester's inputs, in V

@@ -216,6 +216,46 @@ foreach f [log_grid 1e4 1e8 40] {
 }
 write_case follower_polar.txt $rows
 
+# MODEL FIT
+
+# Results of a model run as tcl/model writes them: a source of offset -4 mV, gain 1.0046 and rout
+# 25 Ohm, with the response f0 = 5 MHz, Q = 0.3, read across 1 MOhm and 20 pF
+set rout 25.0
+set divider [expr {1.0 + $rout / 1e6}]
+set rows {}
+for {set i 0} {$i <= 40} {incr i} {
+    set x [expr {0.8 + 0.01 * $i}]
+    lappend rows [list $x $x $x [expr {(-0.004 + 1.0046 * $x) / $divider}]]
+}
+write_case fit_dc.txt $rows
+
+set rows {}
+for {set i -5} {$i <= 5} {incr i} {
+    set current [expr {2e-6 * $i}]
+    lappend rows [list $current [expr {(-0.004 + 1.0046 - $rout * $current) / $divider}]]
+}
+write_case fit_load.txt $rows
+
+set rows {}
+foreach f [log_grid 1e3 1e9 50] {
+    lassign [follower_complex $f 5e6 0.3 1.0046] re im
+    set w [expr {2.0 * $pi * $f * $rout * 20e-12}]
+    set denominator [expr {$divider * $divider + $w * $w}]
+    lappend rows [list $f [expr {($re * $divider + $im * $w) / $denominator}] \
+        [expr {($im * $divider - $re * $w) / $denominator}]]
+}
+write_case fit_ac.txt $rows
+
+# The same source with the load current's sign turned round
+set rows {}
+for {set i -5} {$i <= 5} {incr i} {
+    set current [expr {2e-6 * $i}]
+    lappend rows [list $current [expr {(-0.004 + 1.0046 + $rout * $current) / $divider}]]
+}
+write_case fit_reversed_load.txt $rows
+file copy -force [file join $folder fit_dc.txt] [file join $folder fit_reversed_dc.txt]
+file copy -force [file join $folder fit_ac.txt] [file join $folder fit_reversed_ac.txt]
+
 # BROKEN FILES
 
 set channel [open [file join $folder garbled.txt] w]

@@ -1,0 +1,64 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require nouba::model
+
+set cases [file join $root tests cases]
+
+proc pairs_within {expected actual} {
+    foreach want $expected got $actual {
+        lassign $want value tolerance
+        if {$got eq "" || abs($got - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return [expr {[llength $expected] == [llength $actual]}]
+}
+customMatch pairs pairs_within
+
+# FIT_RESULTS
+
+# The source has offset -4 mV, gain 1.0046, rout 25 Ohm, f0 = 5 MHz and Q = 0.3, and is read across
+# 1 MOhm and 20 pF, so the fit must take out the divider and the pole that the load adds.
+test results-1 {a source read across the tester load} -body {
+    set fit [::nouba::model::fit_results $cases fit_]
+    lmap key {offset gain rout f0 q} {dict get $fit $key}
+} -match pairs -result {{-0.004 1e-9} {1.0046 1e-9} {25.0 1e-3} {5e6 50} {0.3 1e-5}}
+
+test results-2 {a load step that raises the pad fails} -body {
+    ::nouba::model::fit_results $cases fit_reversed_
+} -returnCodes error -match glob -result {*not credible}
+
+test results-3 {missing result files fail} -body {
+    ::nouba::model::fit_results $cases absent_
+} -returnCodes error -match glob -result {*no such file*}
+
+# WRITE_PARAMETERS
+
+test card-1 {the parameters become a model card} -setup {
+    set path [makeFile {} card.inc]
+} -body {
+    ::nouba::model::write_parameters $path {offset -0.004 gain 1.0046 rout 25 f0 5e6 q 0.3 fit_rms 0}
+    string trim [viewFile card.inc]
+} -cleanup {
+    removeFile card.inc
+} -result {.model nouba_fitted nouba_buffer offset=-0.004 gain=1.0046 rout=25 f0=5000000 q=0.3}
+
+test card-2 {a missing parameter fails} -body {
+    ::nouba::model::write_parameters [file join [temporaryDirectory] card.inc] {offset 0 gain 1 rout 25 f0 5e6}
+} -returnCodes error -match glob -result {*key "q" not known*}
+
+# CHARACTERISE
+
+test characterise-1 {without the simulator's files the characterisation fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+} -body {
+    ::nouba::model::characterise [file join [temporaryDirectory] characterise]
+} -cleanup {
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_HEADER is not set}
+
+cleanupTests
