@@ -1,0 +1,156 @@
+Behavioural model
+=================
+
+model/buffer.va (module ``nouba_buffer``) models the buffer in observe mode from BUS to the test pad. It is a
+static line, the follower's second-order response H(s) = (1 + s/(Q w0)) / (1 + s/(Q w0) + s^2/w0^2) and a
+Thevenin output that opens when EN is low. ``make model`` compiles it with OpenVAF to build/buffer.osdi.
+
++--------+-----------+-------------------------------------------+
+| Port   | Direction | Notes                                     |
++========+===========+===========================================+
+| VDD    | supply    | sets the enable threshold at VDD/2        |
++--------+-----------+-------------------------------------------+
+| VSS    | supply    | reference of every voltage in the model   |
++--------+-----------+-------------------------------------------+
+| IN     | input     | BUS, draws no current                     |
++--------+-----------+-------------------------------------------+
+| OUT    | output    | the test pad                              |
++--------+-----------+-------------------------------------------+
+| EN     | input     | OBSERVE                                   |
++--------+-----------+-------------------------------------------+
+
++-----------+------+------------------------------------------------------+
+| Parameter | Unit | Meaning                                              |
++===========+======+======================================================+
+| offset    | V    | output of the unloaded source at zero input          |
++-----------+------+------------------------------------------------------+
+| gain      |      | slope of the unloaded source                         |
++-----------+------+------------------------------------------------------+
+| rout      | Ohm  | output resistance seen at the pad                    |
++-----------+------+------------------------------------------------------+
+| f0        | Hz   | natural frequency of H(s)                            |
++-----------+------+------------------------------------------------------+
+| q         |      | quality factor of H(s), which also places its zero   |
++-----------+------+------------------------------------------------------+
+
+Characterisation
+----------------
+
+The model bench (``model`` in signoff/nouba.toml, tcl/model.tcl) runs at every corner. It simulates the whole
+top through signoff's header and cell netlist, with SENSE selected in observe mode and the tester's 20 pF and
+1 MOhm on the pad. One ngspice deck holds three analyses:
+
+- a DC sweep of the sense source from 0.8 V to 1.2 V in 10 mV steps, read at BUS and at the pad;
+- a DC load step at the pad from -10 uA to 10 uA in 2 uA steps, with the input at 1.0 V;
+- an AC analysis from 1 kHz to 1 GHz of the pad voltage over the BUS voltage.
+
+The fits are in the measurement package and the model package (tcl/model):
+
+- rout is the slope of the load step, less the 1 MOhm that sits in parallel with it;
+- offset and gain are the least-squares line of pad against BUS, scaled up by the divider that rout forms
+  with the 1 MOhm, so that the model reads the same line across the same load;
+- f0 and Q are fitted to the magnitude of the response down to -3 dB, after the pole of rout into 20 pF is
+  divided out, because the model adds that pole again.
+
+Only the magnitude is fitted. The transistors lag by more phase than the two-parameter shape allows, and a
+fit to magnitude and phase down to -10 dB gave 1.16 dB of peaking against the transistors' 0.40 dB at tt. At Q
+near 0.25 the zero nearly cancels the lower pole, so f0 and Q trade against each other in the fit, and the
+figures to compare are the peaking and bandwidth in the results below.
+
+The bench then writes the parameters as a model card, runs the compiled model with them over the same three
+inputs, and prints the largest DC difference as ``dc_error_mv``. It also fits the model's own results again,
+which must return the same parameters, and prints the peaking and bandwidth of both responses. Any failed
+simulation, an error in an ngspice log, or a fit that leaves more than 0.02 Np rms fails the bench.
+
+Another bench can characterise at its own corner with the same procedure:
+
+.. code-block:: tcl
+
+   lappend auto_path tcl
+   package require nouba::model
+   set parameters [::nouba::model::characterise $folder]
+   ::nouba::model::write_parameters [file join $folder parameters.inc] $parameters
+
+``characterise`` reads SIGNOFF_HEADER and SIGNOFF_NETLIST unless they are given as arguments, works in the
+folder, and returns a dict of offset, gain, rout, f0 and q. ``compare`` also reads SIGNOFF_VDD.
+
+Results
+-------
+
+Each column is one ``signoff sim signoff/nouba.toml model --corner C`` on the extracted core, with the mux
+and the pad switches as schematics. The bench takes 12 s to 16 s per corner.
+
++---------------------------+---------+---------+---------+-------------+
+| Figure                    | tt      | ss_cold | ff_hot  | ss_cold_low |
++===========================+=========+=========+=========+=============+
+| offset_mv                 | -4.805  | -4.013  | -3.251  | -4.013      |
++---------------------------+---------+---------+---------+-------------+
+| gain                      | 1.00497 | 1.00460 | 1.00450 | 1.00460     |
++---------------------------+---------+---------+---------+-------------+
+| rout_ohm                  | 19.07   | 22.18   | 41.64   | 22.18       |
++---------------------------+---------+---------+---------+-------------+
+| f0_mhz                    | 4.148   | 6.773   | 3.433   | 5.870       |
++---------------------------+---------+---------+---------+-------------+
+| q                         | 0.2574  | 0.2249  | 0.3296  | 0.2985      |
++---------------------------+---------+---------+---------+-------------+
+| dc_error_mv               | 0.362   | 0.517   | 0.291   | 0.517       |
++---------------------------+---------+---------+---------+-------------+
+| peaking_db, transistors   | 0.40    | 0.25    | 0.62    | 0.52        |
++---------------------------+---------+---------+---------+-------------+
+| peaking_db, model         | 0.42    | 0.33    | 0.64    | 0.54        |
++---------------------------+---------+---------+---------+-------------+
+| bw_mhz, transistors       | 16.7    | 27.4    | 11.4    | 20.6        |
++---------------------------+---------+---------+---------+-------------+
+| bw_mhz, model             | 17.2    | 31.4    | 11.5    | 21.3        |
++---------------------------+---------+---------+---------+-------------+
+
+On the schematic core (``--schematic``) dc_error_mv reads 0.364, 0.520, 0.292 and 0.520 mV at the same
+corners. The whole DC error is the transistors' curvature about their line, which the model does not carry.
+Its largest point is at 0.8 V (-517 uV at ss_cold). The bandwidth here is from BUS, so it is higher than the
+ac bench's figure from the sense source, which also carries the 10 kOhm source and the capacitance on BUS.
+
+Note the limits of the model:
+
+- the input draws no current and has no capacitance, so the mux and the capacitance on BUS are not modelled;
+- only observe mode is modelled, and a disabled output keeps 1 pS to VSS;
+- the model is linear and noiseless.
+
+Residual record
+---------------
+
+``make residual-record`` runs tcl/residual_record.tcl outside CI and writes doc/residual_record.csv. It takes
+the spread of offset and gain from the model bench at tt with 30 fixed-seed mismatch samples (seeds 1 to 30),
+the curvature and noise from ff_hot, and draws 3000 model dies with seed 1. Each die is read at 0.8, 0.9, 1.1
+and 1.2 V by the compiled model in one ngspice operating point, and the tester's two-point correction from the
+0.8 V and 1.2 V readings gives the residual at 0.9 V and 1.1 V.
+
+A purely linear die leaves no residual after a two-point correction, so every reading also carries what a
+tester sees:
+
+- the transistors' curvature at ff_hot, the residual of the model bench's line fit at that input;
+- the buffer's own noise as an independent Gaussian of 35.1 uVrms (the noise bench's .noise figure from
+  10 Hz to 1 MHz at ff_hot, input-referred).
+
+Both are referred to the input. Taking the whole .noise band for every reading is pessimistic for a tester that
+averages.
+
++------------------------+---------------+---------------+
+| Figure (uV)            | at 0.9 V      | at 1.1 V      |
++========================+===============+===============+
+| mean                   | 322.7         | 203.9         |
++------------------------+---------------+---------------+
+| sigma                  | 45.1          | 45.1          |
++------------------------+---------------+---------------+
+| 1st percentile         | 219.5         | 102.3         |
++------------------------+---------------+---------------+
+| median                 | 322.6         | 203.8         |
++------------------------+---------------+---------------+
+| 99th percentile        | 428.5         | 307.6         |
++------------------------+---------------+---------------+
+| largest                | 494.2         | 366.2         |
++------------------------+---------------+---------------+
+
+The sampled offset is -4.38 mV with a sigma of 1.42 mV, and the gain 1.00496 with a sigma of 6.9e-5, with a
+correlation of -0.95 between them. The spread itself cancels in the correction. The mean residual is the
+curvature, and its sigma is the noise of three readings (1.28 times 35.1 uV at 0.9 V). The curvature at
+ss_cold gives about 1.8 times the mean at 0.9 V (581 uV), which agrees with the correction bench's 0.58 mV at ss_cold.

@@ -51,11 +51,13 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 35.1 uVrms (ff_hot) | bench/noise.sp | met |
 | bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
-| model | at most 1.5 mV | | | not built | pending |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.52 mV (ss_cold_low) | 0.52 mV (ss_cold) | tcl/model.tcl | met |
 | logic_bench, logic_reset | 0 | | | not built | pending |
 | setup_slack, hold_slack, route_violations | | | | not built | pending |
 
 signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
+The model row was added after the last whole run, so both of its figures come from `signoff sim` at each
+corner. The model, its fit and the residual record are described in doc/model.rst.
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
 LVS match of the drawn core against spice/core.spice, core_error on the extraction at tt, ss_cold and ff_hot,
 and its planted fault (tests/faults/pwell_to_vss.patch, the p-well of M1 and M11 tapped to VSS) failing LVS.
@@ -117,8 +119,8 @@ yet. `make layout` writes build/layout/core.gds and `make png` renders it to doc
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
-off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model,
-the logic bench and the register's flow are not built yet.
+off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the logic
+bench and the register's flow are not built yet.
 
 | Command | What it does |
 |---|---|
@@ -126,6 +128,7 @@ the logic bench and the register's flow are not built yet.
 | `make layout` | runs layout/core.tcl in Magic with the kit's magicrc and writes build/layout/core.gds |
 | `make test` | the Tcl package's known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
+| `make residual-record` | the residual after the two-point correction over 3000 model dies, outside CI, written to doc/residual_record.csv |
 | `make png` | renders the drawn core to doc/core_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
 Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Magic with
@@ -134,4 +137,6 @@ and the SKY130 kit under $PDK_ROOT. `.ci/run` installs the Debian packages and r
 
 The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
 hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches, and
-tests/cases/make_cases.tcl writes the known-answer cases of the measurement package.
+tests/cases/make_cases.tcl writes the known-answer cases of the measurement package. model/buffer.va is the
+Verilog-A model, which `make model` compiles with OpenVAF, and tcl/residual_record.tcl writes
+doc/residual_record.csv.
