@@ -74,7 +74,7 @@ proc ::nouba::model::Spiceinit {folder} {
     WriteFile [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 }
 
-# Stimulus shared by the transistor and model decks; DUT is the line that places the buffer.
+# Stimulus shared by the transistor and model decks around the line that places the buffer
 proc ::nouba::model::Stimulus {dut prefix} {
     variable root
     variable dc_step
@@ -137,7 +137,7 @@ proc ::nouba::model::fit_results {folder prefix} {
     # SECOND-ORDER RESPONSE
     # The model's rout into the load adds a pole, so it is divided out before the fit. Only the
     # magnitude is fitted, down to -3 dB. The transistors lag by more phase than the two-parameter
-    # shape allows, and a fit that includes the phase tripled the model's peaking.
+    # shape allows, and a fit that included the phase gave the model nearly three times their peaking.
     lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
     set pole [expr {2.0 * acos(-1.0) * $rout * $load_farad / $divider}]
     set floor [expr {10.0 ** ($fit_floor_db / 20.0)}]
