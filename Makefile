@@ -9,7 +9,7 @@ STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulu
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_ODB  := $(FLOW_WORK)/results/sky130hd/nouba_ctrl/base/6_final.odb
 
-.PHONY: all netlist rtl model layout flow png datasheet stimulus test test-tcl signoff pending crossings clean
+.PHONY: all netlist rtl model layout flow png datasheet stimulus test test-tcl signoff pending crossings residual-record clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl model layout
@@ -67,6 +67,10 @@ stimulus:
 # Crossing runs outside CI, written to doc/crossings.rst whether met or not
 crossings: netlist rtl model layout
 	tclsh tcl/crossings.tcl doc/crossings.rst
+
+# Residual after the two-point correction over model dies, outside CI, written to doc/residual_record.csv
+residual-record: netlist model layout
+	tclsh tcl/residual_record.tcl doc/residual_record.csv
 
 test-tcl:
 	tclsh tests/all.tcl

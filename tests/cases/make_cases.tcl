@@ -183,6 +183,79 @@ foreach {name curvature} {dc_linear.txt 0.0 dc_curved.txt 0.015} {
     write_case $name $rows
 }
 
+# Inverting line with gain -1.75 and offset 42 mV at uneven inputs
+set rows {}
+foreach x {-0.3 -0.12 0.05 0.2 0.21 0.5 0.9 1.4} {
+    lappend rows [list $x [expr {0.042 - 1.75 * $x}]]
+}
+write_case line_inverting.txt $rows
+
+# SECOND-ORDER FITS
+
+# Follower response as wrdata writes a complex vector (f re im), f0 = 6.2 MHz, Q = 0.58, gain 0.995
+proc follower_complex {f f0 q gain} {
+    set x [expr {$f / $f0}]
+    set zero [expr {$x / $q}]
+    set real [expr {1.0 - $x * $x}]
+    set denominator [expr {$real * $real + $zero * $zero}]
+    return [list [expr {$gain * ($real + $zero * $zero) / $denominator}] \
+        [expr {$gain * ($zero * $real - $zero) / $denominator}]]
+}
+
+set rows {}
+foreach f [log_grid 1e3 1e9 50] {
+    lappend rows [concat $f [follower_complex $f 6.2e6 0.58 0.995]]
+}
+write_case follower_complex.txt $rows
+
+# Magnitude and phase as wrdata writes mag() and ph() (f mag f ph), f0 = 4.7 MHz, Q = 1.3
+set rows {}
+foreach f [log_grid 1e4 1e8 40] {
+    lassign [follower_complex $f 4.7e6 1.3 1.0] re im
+    lappend rows [list $f [expr {hypot($re, $im)}] $f [expr {atan2($im, $re)}]]
+}
+write_case follower_polar.txt $rows
+
+# MODEL FIT
+
+# Results of a model run as tcl/model writes them: a source of offset -4 mV, gain 1.0046 and rout
+# 25 Ohm, with the response f0 = 5 MHz, Q = 0.3, read across 1 MOhm and 20 pF
+set rout 25.0
+set divider [expr {1.0 + $rout / 1e6}]
+set rows {}
+for {set i 0} {$i <= 40} {incr i} {
+    set x [expr {0.8 + 0.01 * $i}]
+    lappend rows [list $x $x $x [expr {(-0.004 + 1.0046 * $x) / $divider}]]
+}
+write_case fit_dc.txt $rows
+
+set rows {}
+for {set i -5} {$i <= 5} {incr i} {
+    set current [expr {2e-6 * $i}]
+    lappend rows [list $current [expr {(-0.004 + 1.0046 - $rout * $current) / $divider}]]
+}
+write_case fit_load.txt $rows
+
+set rows {}
+foreach f [log_grid 1e3 1e9 50] {
+    lassign [follower_complex $f 5e6 0.3 1.0046] re im
+    set w [expr {2.0 * $pi * $f * $rout * 20e-12}]
+    set denominator [expr {$divider * $divider + $w * $w}]
+    lappend rows [list $f [expr {($re * $divider + $im * $w) / $denominator}] \
+        [expr {($im * $divider - $re * $w) / $denominator}]]
+}
+write_case fit_ac.txt $rows
+
+# The same source with the load current's sign turned round
+set rows {}
+for {set i -5} {$i <= 5} {incr i} {
+    set current [expr {2e-6 * $i}]
+    lappend rows [list $current [expr {(-0.004 + 1.0046 + $rout * $current) / $divider}]]
+}
+write_case fit_reversed_load.txt $rows
+file copy -force [file join $folder fit_dc.txt] [file join $folder fit_reversed_dc.txt]
+file copy -force [file join $folder fit_ac.txt] [file join $folder fit_reversed_ac.txt]
+
 # BROKEN FILES
 
 set channel [open [file join $folder garbled.txt] w]

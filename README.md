@@ -51,7 +51,7 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 35.1 uVrms (ff_hot) | bench/noise.sp | met |
 | bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
-| model | at most 1.5 mV | | | not built | pending |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.52 mV (ss_cold_low) | 0.52 mV (ss_cold) | tcl/model.tcl | met |
 | logic_bench (failures of the register over every word) | 0 | 0 (tt) | | bench/logic/logic.tcl | met, switch cells on the schematic, buffer model with typical stand-in parameters |
 | logic_reset (outputs unknown or not Hi-Z after reset) | 0 | 0 (tt, Icarus) | | bench/logic/reset_tb.sv | met |
 | setup_slack (routed register) | at least 0 ns | | 20.01 ns (fast Liberty) | flow/check.sh | met |
@@ -59,6 +59,8 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | route_violations (routed register) | 0 | | 0 | flow/check.sh | met |
 
 signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
+The model row was added after the last whole run, so both of its figures come from `signoff sim` at each
+corner. The model, its fit and the residual record are described in doc/model.rst.
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
 LVS match of the drawn core against spice/core.spice, core_error on the extraction at tt, ss_cold and ff_hot,
 and its planted fault (tests/faults/pwell_to_vss.patch, the p-well of M1 and M11 tapped to VSS) failing LVS.
@@ -164,8 +166,8 @@ fails as installed.
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
-off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because the model
-is not built yet.
+off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because of the
+rows in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -174,6 +176,7 @@ is not built yet.
 | `make flow` | takes the register through the stock OpenROAD flow into build/flow |
 | `make test` | the Tcl packages' known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
+| `make residual-record` | the residual after the two-point correction over 3000 model dies, outside CI, written to doc/residual_record.csv |
 | `make png` | renders the drawn core to doc/core_layout.png and the routed register to doc/register_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
 Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Magic with
@@ -185,4 +188,5 @@ The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.s
 hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches,
 tests/cases/make_cases.tcl writes the known-answer cases of the measurement package, and
 tests/cases/make_logic_cases.tcl those of the logic checks. The logic bench and its reset test are described in
-doc/logic.rst.
+doc/logic.rst. model/buffer.va is the Verilog-A model, which `make model` compiles with OpenVAF, and
+tcl/residual_record.tcl writes doc/residual_record.csv.
