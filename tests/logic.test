@@ -86,6 +86,15 @@ test stimulus-1 {applying edges come after five shift cycles, one per UPDATE cyc
     list $times [format %.1f [expr {[dict get $stimulus end] * 1e9}]]
 } -result {{850.0 9 950.0 9 1550.0 18 1650.0 18} 2700.0}
 
+test stimulus-dwell {TCK rests for the dwell after an observe word only} -body {
+    set stimulus [stimulus {{100e-9 1 {9 18 17}}} 200e-9 2e-9 1e-6]
+    set times {}
+    foreach edge [dict get $stimulus edges] {
+        lappend times [format %.1f [expr {[lindex $edge 0] * 1e9}]]
+    }
+    set times
+} -result {850.0 2450.0 3050.0}
+
 test stimulus-2 {TDI carries the word least significant bit first} -body {
     set stimulus [stimulus {{100e-9 1 {9}}} 200e-9 2e-9]
     set rises {}

@@ -40,16 +40,14 @@ proc link_here {folder target} {
 }
 
 # MODEL PARAMETERS
-# Fixed typical values of the buffer model, used until the fitted tt parameters are available.
-proc model_parameters_standin {corner} {
-    return [dict create offset_mv -1.0 gain 0.998 rout_ohm 50 f0_mhz 8 q 0.8]
-}
+# The model takes the parameters that the transistors give at this corner, fitted in a folder of its own.
+package require nouba::model
 
 set folder [setting SIGNOFF_DIR]
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set vdd [setting SIGNOFF_VDD]
-set model [model_parameters_standin tt]
+set model [::nouba::model::characterise [file join $folder model] $header $netlist]
 
 # STIMULUS
 # Preloads cover every switch state: Hi-Z, observe and force on each channel. The 10 MHz run with
@@ -71,7 +69,8 @@ foreach {period cycles preloads} [list \
     set last [lindex $words end]
 }
 set release 200e-9
-set stimulus [stimulus $segments $release 2e-9]
+# An observed pad is read no sooner than the settling row's 1 us after its closing edge.
+set stimulus [stimulus $segments $release 2e-9 1e-6]
 set end [dict get $stimulus end]
 
 # DECK
@@ -100,11 +99,7 @@ foreach name [lrange $names 1 end] {
 }
 set vectors [join $vectors]
 set sources [join $sources \n]
-set offset [expr {[dict get $model offset_mv] * 1e-3}]
-set gain [dict get $model gain]
-set rout [dict get $model rout_ohm]
-set f0 [expr {[dict get $model f0_mhz] * 1e6}]
-set q [dict get $model q]
+dict with model {}
 set stop [format %.6g $end]
 
 write_file [file join $folder logic.sp] [subst -nocommands {Nouba logic: register, switch cells and buffer model over every word

@@ -103,7 +103,9 @@ proc ::nouba::logic::cover_sequence {preloads start} {
 # TCK cycles. RST_N is released at release and the first word starts one period later. Returns a
 # dict with the PWL corners of each input (tck tdi update rst_n), every applying edge as
 # {time word period} (edges), every applied word as {time word period cycles} (words) and the end.
-proc ::nouba::logic::stimulus {segments release edge} {
+# After a word that observes a channel, TCK stays low for dwell, so that the pad can settle before
+# the next word is shifted in and read.
+proc ::nouba::logic::stimulus {segments release edge {dwell 0}} {
     if {$edge <= 0} {
         error "stimulus: edge time $edge is not positive"
     }
@@ -154,6 +156,9 @@ proc ::nouba::logic::stimulus {segments release edge} {
             }
             set time [expr {$t + $cycles * $period}]
             Toggle corners level update [expr {$time + $quarter}] 0 $edge
+            if {$word >> 3 == 1 && ($word & 7) < 4} {
+                set time [expr {$time + $dwell}]
+            }
         }
     }
     if {[llength $words] == 0} {
