@@ -15,8 +15,18 @@ set parameters [::nouba::model::characterise $folder]
 figure offset_mv [expr {1e3 * [dict get $parameters offset]}]
 figure gain [dict get $parameters gain]
 figure rout_ohm [dict get $parameters rout]
-figure f0_mhz [expr {1e-6 * [dict get $parameters f0]}]
-figure q [dict get $parameters q]
+# DYNAMICS
+# The fit counts only when the two-parameter shape follows the magnitude to 0.02 Np rms.
+set fitted 0
+if {[dict get $parameters dynamics] eq ""} {
+    figure f0_mhz [expr {1e-6 * [dict get $parameters f0]}]
+    figure q [dict get $parameters q]
+    figure fit_rms_np [dict get $parameters fit_rms]
+    set fitted [expr {[dict get $parameters fit_rms] <= 0.02}]
+} else {
+    puts "model: no second-order fit: [dict get $parameters dynamics]"
+}
+figure dynamics_fitted $fitted
 foreach level {0.8 0.9 1.1 1.2} residual [::nouba::model::curvature $folder {0.8 0.9 1.1 1.2}] {
     figure curvature_[string map {. v} $level]_uv [expr {1e6 * $residual}]
 }
@@ -24,6 +34,9 @@ foreach level {0.8 0.9 1.1 1.2} residual [::nouba::model::curvature $folder {0.8
 # MODEL
 set check [::nouba::model::compare $folder $parameters]
 figure dc_error_mv [expr {1e3 * [dict get $check dc_error]}]
+if {![dict exists $check f0]} {
+    exit 0
+}
 figure model_rout_ohm [dict get $check rout]
 figure model_f0_mhz [expr {1e-6 * [dict get $check f0]}]
 figure model_q [dict get $check q]

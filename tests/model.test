@@ -31,6 +31,16 @@ test results-2 {a load step that raises the pad fails} -body {
     ::nouba::model::fit_results $cases fit_reversed_
 } -returnCodes error -match glob -result {*not credible}
 
+test results-4 {a single-pole response keeps the static fit and reports the dynamics unfitted} -body {
+    set fit [::nouba::model::fit_results $cases fit_first_order_]
+    list {*}[lmap key {offset gain rout} {format %.6g [dict get $fit $key]}] [dict exists $fit f0] \
+        [string match "*lies outside*" [dict get $fit dynamics]]
+} -result {-0.004 1.0046 25 0 1}
+
+test results-5 {a fitted response reports no dynamics message} -body {
+    dict get [::nouba::model::fit_results $cases fit_] dynamics
+} -result {}
+
 test results-3 {missing result files fail} -body {
     ::nouba::model::fit_results $cases absent_
 } -returnCodes error -match glob -result {*no such file*}

@@ -48,6 +48,9 @@ set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set vdd [setting SIGNOFF_VDD]
 set model [::nouba::model::characterise [file join $folder model] $header $netlist]
+if {[dict get $model dynamics] ne ""} {
+    error "the model has no second-order fit at this corner: [dict get $model dynamics]"
+}
 
 # STIMULUS
 # Preloads cover every switch state: Hi-Z, observe and force on each channel. The 10 MHz run with

@@ -138,6 +138,7 @@ proc ::nouba::model::fit_results {folder prefix} {
     # The model's rout into the load adds a pole, so it is divided out before the fit. Only the
     # magnitude is fitted, down to -3 dB. The transistors lag by more phase than the two-parameter
     # shape allows, and a fit that included the phase gave the model nearly three times their peaking.
+    # The static line carries the gain, so the response is fitted relative to its low-frequency value.
     lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
     set pole [expr {2.0 * acos(-1.0) * $rout * $load_farad / $divider}]
     set floor [expr {10.0 ** ($fit_floor_db / 20.0)}]
@@ -151,16 +152,22 @@ proc ::nouba::model::fit_results {folder prefix} {
         }
         set w [expr {$pole * $f}]
         lappend band $f
-        lappend bandRe [expr {$x - $y * $w}]
-        lappend bandIm [expr {$y + $x * $w}]
+        lappend bandRe [expr {($x - $y * $w) / $reference}]
+        lappend bandIm [expr {($y + $x * $w) / $reference}]
     }
-    set fit [fit_second_order $band [lindex [polar $bandRe $bandIm] 0]]
-    if {[dict get $fit rms] > 0.02} {
-        error "the second-order fit leaves [format %.3g [dict get $fit rms]] Np rms"
+    # A response that the shape cannot follow is a result, reported under dynamics, and the static
+    # parameters still stand. Any other failure of the fit stops the bench.
+    set result [dict create offset [expr {$offset * $divider}] gain [expr {$gain * $divider}] rout $rout]
+    try {
+        set fit [fit_second_order $band [lindex [polar $bandRe $bandIm] 0]]
+    } trap NONE message {
+        if {![string match "*lies outside*" $message]} {
+            error $message
+        }
+        return [dict set result dynamics $message]
     }
-
-    return [dict create offset [expr {$offset * $divider}] gain [expr {$gain * $divider}] \
-        rout $rout f0 [dict get $fit f0] q [dict get $fit q] fit_rms [dict get $fit rms]]
+    return [dict merge $result [dict create f0 [dict get $fit f0] q [dict get $fit q] \
+        fit_rms [dict get $fit rms] dynamics ""]]
 }
 
 # CHARACTERISATION
@@ -181,12 +188,12 @@ proc ::nouba::model::characterise {folder {header ""} {netlist ""}} {
     RunDeck $folder transistors $deck {dc.txt load.txt ac.txt}
 
     set fit [fit_results $folder ""]
-    return [dict filter $fit key offset gain rout f0 q]
+    return [dict filter $fit key offset gain rout f0 q fit_rms dynamics]
 }
 
-proc ::nouba::model::write_parameters {path parameters {name nouba_fitted}} {
+proc ::nouba::model::write_parameters {path parameters {name nouba_fitted} {keys {offset gain rout f0 q}}} {
     set card ".model $name nouba_buffer"
-    foreach key {offset gain rout f0 q} {
+    foreach key $keys {
         append card [format " %s=%.9g" $key [dict get $parameters $key]]
     }
     WriteFile $path "$card\n"
@@ -205,8 +212,10 @@ proc ::nouba::model::compare {folder parameters} {
         error "no compiled model at $osdi (make model)"
     }
     set vdd [Environment SIGNOFF_VDD]
+    # Without a fitted f0 and Q only the static parameters are written, which is all that DC reads.
+    set keys [expr {[dict exists $parameters f0] ? {offset gain rout f0 q} : {offset gain rout}}]
     set card [file join $folder parameters.inc]
-    set name [write_parameters $card $parameters]
+    set name [write_parameters $card $parameters nouba_fitted $keys]
 
     set deck "Nouba model: fitted Verilog-A model from BUS to the pad\n"
     append deck ".control\npre_osdi $osdi\n.endc\n"
@@ -228,7 +237,13 @@ proc ::nouba::model::compare {folder parameters} {
         }
         set worst [expr {max($worst, abs($y - $x))}]
     }
+    if {![dict exists $parameters f0]} {
+        return [dict create dc_error $worst]
+    }
     set refit [fit_results $folder model_]
+    if {[dict get $refit dynamics] ne ""} {
+        error "the model's own response has no second-order fit: [dict get $refit dynamics]"
+    }
     return [dict create dc_error $worst rout [dict get $refit rout] \
         f0 [dict get $refit f0] q [dict get $refit q] gain [dict get $refit gain] offset [dict get $refit offset]]
 }

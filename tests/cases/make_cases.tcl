@@ -256,6 +256,17 @@ write_case fit_reversed_load.txt $rows
 file copy -force [file join $folder fit_dc.txt] [file join $folder fit_reversed_dc.txt]
 file copy -force [file join $folder fit_ac.txt] [file join $folder fit_reversed_ac.txt]
 
+# The same source behind a single pole at 3 MHz, which the second-order shape cannot follow
+set rows {}
+foreach f [log_grid 1e3 1e9 50] {
+    set x [expr {$f / 3e6}]
+    set denominator [expr {1.0 + $x * $x}]
+    lappend rows [list $f [expr {1.0046 / $denominator / $divider}] [expr {-1.0046 * $x / $denominator / $divider}]]
+}
+write_case fit_first_order_ac.txt $rows
+file copy -force [file join $folder fit_dc.txt] [file join $folder fit_first_order_dc.txt]
+file copy -force [file join $folder fit_load.txt] [file join $folder fit_first_order_load.txt]
+
 # BROKEN FILES
 
 set channel [open [file join $folder garbled.txt] w]
