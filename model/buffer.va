@@ -8,8 +8,8 @@ module nouba_buffer(VDD, VSS, IN, OUT, EN);
     electrical VDD, VSS, IN, OUT, EN;
     electrical position, velocity;    // state of the second-order response, velocity scaled by 1/w0
 
-    parameter real offset = 0.0 from [-0.1:0.1];        // V
-    parameter real gain = 1.0 from (0.5:1.5);
+    parameter real offset = 0.0 from [-1.0:1.0];        // V
+    parameter real gain = 1.0 from (0.0:2.0);
     parameter real rout = 100.0 from (0:inf);           // Ohm, seen at the pad
     parameter real f0 = 10e6 from (0:inf);              // Hz
     parameter real q = 0.7 from (0:inf);
