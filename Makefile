@@ -9,7 +9,7 @@ STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulu
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_ODB  := $(FLOW_WORK)/results/sky130hd/nouba_ctrl/base/6_final.odb
 
-.PHONY: all netlist rtl model layout flow png datasheet stimulus test test-tcl signoff pending crossings residual-record clean
+.PHONY: all netlist rtl model layout flow png datasheet datasheet-check stimulus test test-tcl signoff pending crossings residual-record clean
 
 # Whole-circuit testbench at the typical corner
 all: netlist rtl model layout
@@ -60,6 +60,10 @@ build/nouba_ctrl.vvp: rtl/nouba_ctrl.sv | build
 datasheet:
 	tclsh tcl/datasheet.tcl
 
+# CI writes the datasheet from its own run into build/, so the generator is exercised without touching doc/.
+datasheet-check:
+	tclsh tcl/datasheet.tcl -output build/datasheet/check
+
 # The stimulus files are committed; this target types them out again.
 stimulus:
 	tclsh bench/stimulus.tcl
@@ -83,7 +87,7 @@ pending:
 signoff: netlist rtl model layout flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist rtl model layout flow test-tcl pending signoff
+test: netlist rtl model layout flow test-tcl pending signoff datasheet-check
 
 build:
 	mkdir -p build $(HOME)/.xschem

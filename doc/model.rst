@@ -120,16 +120,16 @@ Residual record
 
 ``make residual-record`` runs tcl/residual_record.tcl outside CI and writes doc/residual_record.csv. It takes
 the spread of offset and gain from the model bench at tt with 30 fixed-seed mismatch samples (seeds 1 to 30),
-the curvature and noise from ff_hot, and draws 3000 model dies with seed 1. Each die is read at 0.8, 0.9, 1.1
+the curvature and noise from the same corner, and draws 3000 model dies with seed 1. Each die is read at 0.8, 0.9, 1.1
 and 1.2 V by the compiled model in one ngspice operating point, and the tester's two-point correction from the
 0.8 V and 1.2 V readings gives the residual at 0.9 V and 1.1 V.
 
 A purely linear die leaves no residual after a two-point correction, so every reading also carries what a
 tester sees:
 
-- the transistors' curvature at ff_hot, the residual of the model bench's line fit at that input;
-- the buffer's own noise as an independent Gaussian of 35.1 uVrms (the noise bench's .noise figure from
-  10 Hz to 1 MHz at ff_hot, input-referred).
+- the transistors' curvature at tt, the residual of the model bench's line fit at that input;
+- the buffer's own noise as an independent Gaussian of 30.5 uVrms (the noise bench's .noise figure from
+  10 Hz to 1 MHz at tt, input-referred).
 
 Both are referred to the input. Taking the whole .noise band for every reading is pessimistic for a tester that
 averages.
@@ -137,20 +137,21 @@ averages.
 +------------------------+---------------+---------------+
 | Figure (uV)            | at 0.9 V      | at 1.1 V      |
 +========================+===============+===============+
-| mean                   | 322.7         | 203.9         |
+| mean                   | 401.1         | 246.4         |
 +------------------------+---------------+---------------+
-| sigma                  | 45.1          | 45.1          |
+| sigma                  | 39.2          | 39.1          |
 +------------------------+---------------+---------------+
-| 1st percentile         | 219.5         | 102.3         |
+| 1st percentile         | 311.6         | 158.3         |
 +------------------------+---------------+---------------+
-| median                 | 322.6         | 203.8         |
+| median                 | 401.0         | 246.4         |
 +------------------------+---------------+---------------+
-| 99th percentile        | 428.5         | 307.6         |
+| 99th percentile        | 493.0         | 336.5         |
 +------------------------+---------------+---------------+
-| largest                | 494.2         | 366.2         |
+| largest                | 550.0         | 387.3         |
 +------------------------+---------------+---------------+
 
 The sampled offset is -4.38 mV with a sigma of 1.42 mV, and the gain 1.00496 with a sigma of 6.9e-5, with a
 correlation of -0.95 between them. The spread itself cancels in the correction. The mean residual is the
-curvature, and its sigma is the noise of three readings (1.28 times 35.1 uV at 0.9 V). The curvature at
-ss_cold gives about 1.8 times the mean at 0.9 V (581 uV), which agrees with the correction bench's 0.58 mV at ss_cold.
+curvature, and its sigma is the noise of three readings (1.28 times 30.5 uV at 0.9 V). The mean at 0.9 V
+agrees with the correction bench's 0.40 mV at tt. The curvature at ss_cold gives about 581 uV at 0.9 V, which
+agrees with the correction bench's 0.58 mV there, so a tester that runs cold should expect the larger figure.

@@ -297,6 +297,44 @@ foreach corner $corners {
 
 set area [dict get $core_report figures core.area_um2]
 
+# Register checks and the fitted model, from the command benches' logs
+set logic_log [file join $run spec logic tt command.log]
+set flow_log [file join $run spec flow tt command.log]
+foreach name {failures words_applied applying_edges pad_readings pad_error_worst_mv gap_smallest_ns reset_unknowns reset_samples} {
+    set logic($name) [logged_figure $logic_log $name]
+}
+foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns violations cells cell_area_um2} {
+    set flow($name) [logged_figure $flow_log $name]
+}
+# Residual record over model dies, written by make residual-record
+set record [dict create]
+package require csv
+foreach line [lrange [split [string trim [slurp [file join $root doc residual_record.csv]]] \n] 1 end] {
+    set fields [::csv::split $line]
+    if {[llength $fields] != 3} { error "residual_record.csv: cannot read '$line'" }
+    dict set record [lindex $fields 0] [lindex $fields 1]
+}
+set residual_rows {}
+foreach {key label} {0v9 {0.9 V} 1v1 {1.1 V} worst {worse of the two}} {
+    lappend residual_rows [list $label {*}[lmap statistic {mean sigma p50 p99 largest} {
+        set name residual_${key}_$statistic
+        if {![dict exists $record $name]} { error "residual_record.csv has no $name" }
+        dict get $record $name
+    }]]
+}
+foreach name {spread_corner samples sample_seeds spread_netlist tester_corner dies die_seed offset_mean offset_sigma gain_mean gain_sigma offset_gain_correlation noise_rms} {
+    if {![dict exists $record $name]} { error "residual_record.csv has no $name" }
+}
+
+set model_rows {}
+foreach corner $corners {
+    set log [file join $run spec model $corner command.log]
+    lappend model_rows [list $corner {*}[lmap name {offset_mv gain rout_ohm f0_mhz q dc_error_mv} {
+        set value [logged_figure $log $name]
+        expr {$name eq "gain" ? [format %.5f $value] : [number $value]}
+    }]]
+}
+
 # DATASHEET
 
 set text [subst {Nouba test-access buffer
@@ -357,6 +395,23 @@ settles that much later after the applying edge: with TCK at 1 MHz it settles 1.
 and 1.25 us at ss_cold (settle_slow crossing run, extracted core), beyond the 1 us that the settling row counts
 from the closing edge.
 
+The register's own testbench (bench/logic/logic.tcl) runs the RTL in Icarus through d_cosim with the mux and
+the pad switches as transistors and the Verilog-A model in place of the core, at tt. It applied
+[format %.0f $logic(words_applied)] words from preloaded states, with UPDATE held for one and two TCK cycles and
+TCK at 10 MHz and 1 MHz, and counted [format %.0f $logic(failures)] failures. The shortest gap it saw was
+[number $logic(gap_smallest_ns)] ns, and the worst of [format %.0f $logic(pad_readings)] pad readings in observe
+mode was [number $logic(pad_error_worst_mv)] mV from the model's value. After reset from
+[format %.0f $logic(reset_samples)] unknown or toggling input patterns, [format %.0f $logic(reset_unknowns)]
+outputs were unknown or out of Hi-Z (Icarus).
+
+The register was taken through the stock OpenROAD flow on sky130hd with TCK at 10 MHz and a 5 % derate. It has
+[format %.0f $flow(cells)] cells ([number $flow(cell_area_um2)] um2 of cell area) and
+[format %.0f $flow(violations)] routing, DRC, antenna or electrical violations.
+
+[rst_table {Liberty {Setup slack (ns)} {Hold slack (ns)}} [list \
+    [list {slow (ss, 1.60 V, -40 C)} [number $flow(setup_slack_slow_ns)] [number $flow(hold_slack_slow_ns)]] \
+    [list {fast (ff, 1.95 V, -40 C)} [number $flow(setup_slack_fast_ns)] [number $flow(hold_slack_fast_ns)]]]]
+
 Tester's two-point procedure
 ----------------------------
 
@@ -370,6 +425,18 @@ The tester trims nothing on the die. It corrects the readings of each die with t
 bench/correction.sp reproduces the procedure on the transistors at every corner and reports the largest error
 left at 0.9 V and 1.1 V (the residual row below).
 
+The spread of that residual over many dies comes from the model (``make residual-record``, outside CI). The
+model bench ran [dict get $record samples] fixed-seed mismatch samples (seeds [dict get $record sample_seeds])
+at [dict get $record spread_corner] on the [dict get $record spread_netlist], which gave an offset of
+[dict get $record offset_mean] mV with a sigma of [dict get $record offset_sigma] mV and a gain of
+[dict get $record gain_mean] with a sigma of [dict get $record gain_sigma] (correlation
+[dict get $record offset_gain_correlation]). [dict get $record dies] model dies were drawn from that spread
+(seed [dict get $record die_seed]). Every reading of a die also carries the transistors' curvature at
+[dict get $record tester_corner] and [dict get $record noise_rms] uVrms of Gaussian noise, the noise bench's
+figure there, both referred to the input. The residual after the two-point correction is in uV:
+
+[rst_table {Input Mean Sigma Median {99th percentile} Largest} $residual_rows]
+
 Results
 -------
 
@@ -381,6 +448,16 @@ layout.
 [rst_table [list Row Limit {*}$corners Status Netlist] $result_rows]
 
 The corners are [join [lmap {corner words} $corner_words {string cat $corner " (" $words ")"}] {, }].
+
+Behavioural model
+-----------------
+
+model/buffer.va describes the buffer in observe mode from BUS to the pad. The output is offset + gain x input
+behind the output resistance, shaped by H(s) = (1 + s/(Q w0)) / (1 + s/(Q w0) + s^2/w0^2), and it is left open
+when EN is low. The model bench fits it to the transistors at each corner (DC transfer from 0.8 to 1.2 V, a load
+step at the pad and the response into 20 pF) and compares the fitted model with the DC transfer.
+
+[rst_table {Corner {Offset (mV)} Gain {Rout (Ohm)} {f0 (MHz)} Q {DC error (mV)}} $model_rows]
 
 Charge drawn at connection
 --------------------------
@@ -414,6 +491,10 @@ The core (follower and bias) is drawn in Magic and covers [format %.0f $area] um
 are not drawn yet.
 
 .. image:: core_layout.png
+
+The routed register (stock OpenROAD flow, sky130hd):
+
+.. image:: register_layout.png
 }]
 
 set handle [open [file join $output datasheet.rst] w]

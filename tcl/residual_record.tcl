@@ -16,7 +16,7 @@ if {$record eq ""} {
 set config signoff/nouba.toml
 set spread_corner tt
 set samples 30
-set tester_corner ff_hot         ;# corner of the noise figure and of the curvature
+set tester_corner tt             ;# corner of the noise figure and of the curvature
 set dies 3000
 set seed 1
 set levels {0.8 0.9 1.1 1.2}
