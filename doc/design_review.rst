@@ -75,21 +75,25 @@ signoff/pending.
      - With TCK parked after UPDATE the closing edge never comes; at 1 MHz a one-period gap uses the whole 1 us.
      - medium
      - Switches close on the falling TCK edge half a period after the applying edge.
-     - ``top``: the last update with TCK parked low reaches the pad (error_worst 1.34 mV at tt). The 1 MHz
-       crossing run is not run yet
+     - ``top``: the last update with TCK parked low reaches the pad (error_worst 1.34 mV at tt). Crossing run
+       settle_slow at 1 MHz: 1208 ns from the applying edge at tt, 1251 ns at ss_cold (signoff/pending).
+       ``logic`` runs every word at 1 MHz too, gap 500 ns
    * - DR-11
      - Removing the gap in a zero-delay bench swaps lines in one step, so the fault goes unseen; one flop per line
        could close two switches at power-up.
      - medium
      - Lines decoded from the applied word, the held lines and a gap flag; RST_N held low without a tester.
      - ``logic``: failures 0 at tt over 803 words from 9 preloads, at 10 MHz and 1 MHz, UPDATE held one and two
-       cycles; smallest gap 50.1 ns. A copy whose lines close on the applying edge gave failures = 1294. The
-       planted fault is not written yet (signoff/pending). ``logic`` reset test: reset_unknowns 0
+       cycles; smallest gap 50.1 ns. Planted fault tests/faults/register_no_gap.patch (lines straight from the
+       decode) fails logic_bench with 1155 failures (signoff run). ``logic`` reset test: reset_unknowns 0
    * - DR-12
      - A fault on M11's length cannot fail the model row, and a schematic-only patch misses a drawn core.
      - medium
      - Core faults patch the schematic and the layout script; the model fault is M2 as standard Vt.
-     - planted faults, not built yet (signoff/pending)
+     - Planted faults in signoff/nouba.toml: m2_standard_vt (schematic and layout script) moves the fitted offset
+       at tt from -4.8 to +20.3 mV and fails the model row (14.4 mV at tt, 44.4 mV at ss_cold);
+       padsw_pmos_polarity fails the error row (-180.6 mV); the p-well tapped to VSS fails LVS in
+       signoff/core.toml
    * - DR-13
      - M4 at Vdsat + 50 mV at ss_cold and 0.8 V loses 1.4 % of I4 and leaves a residual near 1.07 mV.
      - low

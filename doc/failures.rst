@@ -179,3 +179,26 @@ BUS pull-down control
   keeps this case.
 - **Known answer of the leak testbench.** With 10 MOhm in place of the IP the leak testbench reads 198 nA at
   ff_hot, the resistor's own current at 1.98 V, so the tester's 1 MOhm stays outside the ammeter.
+
+Model and register checks
+-------------------------
+
+- **Pad read before it had settled.** With the fitted model in place of the stand-in values, the logic bench
+  counted 48 pad failures at tt (worst 1.56 mV against the model's 1.5 mV). At 10 MHz the pad was read 550 ns
+  after an observe word closed, and after Hi-Z the fitted response (f0 4.15 MHz, Q 0.26, extracted core at tt)
+  still carries a slow tail of about 8 % of the step with a 140 ns time constant. The stand-in (f0 8 MHz,
+  Q 0.8) had hidden it. TCK now rests 1 us, the settling row's time, after each observe word, and the worst
+  reading is -0.79 mV, which is the output switch's drop into the 1 MOhm load.
+- **Model bench crashed on a clipping core.** With M2 as a standard-Vt device the model bench stopped at
+  ss_cold in two ways. The transistors' small-signal response was nearly first order (Q of 0.04 against the fit's
+  range of 0.1 to 10), and the fitted line (offset 493 mV, gain 0.43) lay outside the model's parameter ranges,
+  so ngspice refused the model card. signoff counts a crash as no catch, so the planted fault went uncaught.
+  A response that the second-order shape cannot follow is now a result: the static fit and the DC comparison
+  still run, and the project row model_dynamics fails. The model's ranges now take an offset of up to 1 V and a
+  gain up to 2, and the fault fails the model row at tt (14.4 mV) and at ss_cold (44.4 mV).
+- **Phase in the model fit.** A fit of f0 and Q to the complex response gave the model 1.16 dB of peaking
+  against the transistors' 0.40 dB at tt, because the transistors lag by more phase than the two-parameter shape
+  allows. The fit takes the magnitude alone, down to -3 dB.
+- **Fanout count in the flow check.** OpenSTA crashed while counting fanout violations, because the kit's
+  Liberty sets no fanout limit. The flow bench counts slew and capacitance violations only.
+

@@ -64,7 +64,8 @@ to hold the transient near 1.25 ms.
      - 18
      - 63
 
-After the last word TCK is parked low for 1 us.
+After every word that observes a channel, and after the last word, TCK is parked low for 1 us, the settling
+row's time, so that the pad is read settled.
 
 Checks
 ------
@@ -98,9 +99,10 @@ one failure, and ``failures`` is their sum.
 The bench stops with an error, and no figure, when ngspice fails, when the traces are garbled or cut short, or
 when the applying edges in the traces do not match the stimulus within 5 ns.
 
-The model's parameters are read from one procedure in bench/logic/logic.tcl. Until the fitted tt parameters are
-available it is model_parameters_standin, which returns fixed typical values (offset -1.0 mV, gain 0.998,
-rout 50 Ohm, f0 8 MHz, Q 0.8).
+The model's parameters come from the model's own characterisation (::nouba::model::characterise), run in the
+bench's folder on the same netlist at tt. In the signoff run that is the extracted core, which gave an offset of
+-4.8 mV, a gain of 1.00497, 19.1 Ohm, f0 of 4.15 MHz and Q of 0.26. The bench stops when the second-order fit
+does not hold there.
 
 Note that the model drives OUT and does not sense the pad, so the pad check also holds the output switch's drop
 into the 1 MOhm load. That drop reaches about 0.9 mV on IN2 at 1.15 V, where the switch's NMOS is weakest. In
@@ -119,7 +121,8 @@ is unknown.
 Results
 -------
 
-From ``signoff sim signoff/nouba.toml logic --corner tt`` on the schematic of mux and padsw:
+From the signoff run of signoff/nouba.toml (mux and padsw on the schematic, the model fitted to the extracted
+core at tt):
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +139,24 @@ From ``signoff sim signoff/nouba.toml logic --corner tt`` on the schematic of mu
    * - pad readings in observe
      - 208
    * - worst pad error
-     - -0.81 mV
+     - -0.79 mV
    * - smallest gap, applying edge to first closing line
      - 50.1 ns
    * - simulated time
-     - 1.245 ms
-   * - ngspice time, whole signoff sim
-     - 118 s, 132 s
+     - 1.452 ms
+   * - ngspice time of the register run
+     - 142 s
 
 The smallest gap is half a 10 MHz period, as expected. At 1 MHz the lines close 500 ns after the applying edge.
 
 Fault checks
 ------------
 
-Both checks were run once by hand on copies of the project outside the repository.
+The first is the planted fault tests/faults/register_no_gap.patch, which signoff applies on every run. The
+second was run once on a copy of the project outside the repository.
 
 - Lines that close on the applying edge (``lines`` assigned from the decode alone, without the gap) give
-  failures = 1294 in the logic bench: 1038 gap failures and 256 exclusive failures.
+  failures = 1155 in the signoff run's fault check. Before the 1 us rest after observe words the same copy gave
+  1294, of which 1038 were gap failures and 256 exclusive failures.
 - A register whose falling-edge toggle has no reset gives reset_unknowns = 5, with PULLDOWN low after reset.
   Without reset on the applied word it gives 363.

@@ -60,7 +60,12 @@ figures to compare are the peaking and bandwidth in the results below.
 The bench then writes the parameters as a model card, runs the compiled model with them over the same three
 inputs, and prints the largest DC difference as ``dc_error_mv``. It also fits the model's own results again,
 which must return the same parameters, and prints the peaking and bandwidth of both responses. Any failed
-simulation, an error in an ngspice log, or a fit that leaves more than 0.02 Np rms fails the bench.
+simulation or an error in an ngspice log fails the bench.
+
+A response that the second-order shape cannot follow is a result, not a failure of the bench. When the fit
+finds no f0 and Q in its range, the bench still compares the static line with the DC transfer and prints
+``dynamics_fitted = 0``, and the project row model_dynamics (at least 1) fails. A fit that leaves more than
+0.02 Np rms also prints 0. A core whose M2 is a standard-Vt device clips at ss_cold and answers this way.
 
 Another bench can characterise at its own corner with the same procedure:
 

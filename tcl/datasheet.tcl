@@ -235,6 +235,7 @@ proc corner_worst {spec entries corner} {
 
 proc number {value} {
     if {$value eq ""} { return "" }
+    if {$value == round($value) && abs($value) < 1e6} { return [format %.0f $value] }
     set magnitude [expr {abs($value)}]
     if {$magnitude >= 100} { return [format %.0f $value] }
     if {$magnitude >= 10} { return [format %.1f $value] }
@@ -277,7 +278,7 @@ foreach spec $specs line $table {
     set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
     set cells [lmap corner $corners {number [corner_worst $spec $entries $corner]}]
     switch -glob -- $name {
-        model { set source "model against $netlist_words" }
+        model* { set source "model against $netlist_words" }
         logic_* { set source "RTL, switches schematic, model" }
         *_slack - route_violations { set source "routed register" }
         default { set source $netlist_words }
@@ -497,6 +498,36 @@ The routed register (stock OpenROAD flow, sky130hd):
 .. image:: register_layout.png
 }]
 
+# Paragraphs of running text are filled again to 110 columns; tables, lists, headings and directives stay.
+proc reflow {text} {
+    set blocks {}
+    foreach block [split [string map [list \n\n \x00] $text] \x00] {
+        set lines [split [string trim $block \n] \n]
+        set plain 1
+        foreach line $lines {
+            if {[regexp {^(=|-|\.\.|\d+\. |\s)} $line]} { set plain 0 }
+        }
+        if {!$plain} {
+            lappend blocks [join $lines \n]
+            continue
+        }
+        set filled {}
+        set current ""
+        foreach word [regexp -all -inline {\S+} [join $lines " "]] {
+            if {$current ne "" && [string length "$current $word"] > 110} {
+                lappend filled $current
+                set current $word
+            } else {
+                set current [expr {$current eq "" ? $word : "$current $word"}]
+            }
+        }
+        lappend filled $current
+        lappend blocks [join $filled \n]
+    }
+    return "[join $blocks \n\n]\n"
+}
+
+set text [reflow $text]
 set handle [open [file join $output datasheet.rst] w]
 puts -nonewline $handle $text
 close $handle

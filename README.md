@@ -51,16 +51,20 @@ n-well junction of the input pair, which only the extraction carries (122 fF on 
 | noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 35.1 uVrms (ff_hot) | bench/noise.sp | met |
 | bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
-| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.52 mV (ss_cold_low) | 0.52 mV (ss_cold) | tcl/model.tcl | met |
-| logic_bench (failures of the register over every word) | 0 | 0 (tt) | | bench/logic/logic.tcl | met, switch cells on the schematic, buffer model with typical stand-in parameters |
-| logic_reset (outputs unknown or not Hi-Z after reset) | 0 | 0 (tt, Icarus) | | bench/logic/reset_tb.sv | met |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.52 mV (ss_cold) | 0.52 mV (ss_cold) | tcl/model.tcl | met |
+| model_dynamics (project row, second-order fit within 0.02 Np) | 1 | | 1 at every corner | tcl/model.tcl | met |
+| logic_bench (failures of the register over every word) | 0 | | 0 (tt, model fitted to the extracted core) | bench/logic/logic.tcl | met |
+| logic_reset (outputs unknown or not Hi-Z after reset) | 0 | | 0 (Icarus) | bench/logic/reset_tb.sv | met |
 | setup_slack (routed register) | at least 0 ns | | 20.01 ns (fast Liberty) | flow/check.sh | met |
 | hold_slack (routed register) | at least 0 ns | | 0.107 ns (fast Liberty) | flow/check.sh | met |
 | route_violations (routed register) | 0 | | 0 | flow/check.sh | met |
 
 signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
-The model row was added after the last whole run, so both of its figures come from `signoff sim` at each
-corner. The model, its fit and the residual record are described in doc/model.rst.
+The model's schematic figure comes from `signoff sim signoff/nouba.toml model --schematic` at each corner. The
+logic, reset and flow rows have one run each, in the same signoff run as the extracted column. The model, its
+fit and the residual record are described in doc/model.rst, and the logic bench and its reset test in
+doc/logic.rst. doc/datasheet.rst gives every row at every corner with the netlist it comes from, the fitted
+model parameters, the residual distribution over 3000 model dies and the main curves.
 signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
 LVS match of the drawn core against spice/core.spice, core_error on the extraction at tt, ss_cold and ff_hot,
 and its planted fault (tests/faults/pwell_to_vss.patch, the p-well of M1 and M11 tapped to VSS) failing LVS.
@@ -82,6 +86,18 @@ with the tester driving, so that the BUS pull-down can never short a forced pad.
 The whole-circuit testbench ramps VDD from 0 V with RST_N low and shows the follower coming up from reset. The
 specification's start-up check has no row here, because the bias has no self-biased loop and every current in
 the IP comes from IBIAS.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail the
+item named. The figures come from the signoff run of the extracted column.
+
+| Fault | Patch | Fails | Figure under the fault |
+|---|---|---|---|
+| p-well of M1 and M11 tapped to VSS in the layout | tests/faults/pwell_to_vss.patch | lvs (signoff/core.toml) | LVS mismatch |
+| M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 44.4 mV at ss_cold; the fitted offset at tt moves from -4.8 to +20.3 mV |
+| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.6 mV at ss_cold_low |
+| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 1155 failures |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The design failures met so far,
 with their causes and fixes, are in doc/failures.rst, and the design review table with the run that covers each
@@ -166,23 +182,26 @@ fails as installed.
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
-off. Today signoff/core.toml ends in SIGNOFF PASS and signoff/nouba.toml in SIGNOFF OPEN, because of the
-rows in signoff/pending.
+off. Both signoff/core.toml and signoff/nouba.toml end in SIGNOFF PASS. signoff/pending keeps the project's own
+open cases (the stretch bandwidth, settling with TCK at 1 MHz, the sf crossing and the floating nodes in
+Hi-Z), which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/, compiles the register for d_cosim and runs the whole-circuit testbench at tt, printing its figures |
 | `make layout` | runs layout/core.tcl in Magic with the kit's magicrc and writes build/layout/core.gds |
 | `make flow` | takes the register through the stock OpenROAD flow into build/flow |
-| `make test` | the Tcl packages' known-answer tests, the pending list, and the whole `signoff run` of signoff/core.toml and signoff/nouba.toml (what CI runs) |
+| `make test` | the Tcl packages' known-answer tests, the pending list, the whole `signoff run` of signoff/core.toml and signoff/nouba.toml, and the datasheet into build/ (what CI runs) |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
 | `make residual-record` | the residual after the two-point correction over 3000 model dies, outside CI, written to doc/residual_record.csv |
+| `make datasheet` | writes doc/datasheet.rst and its curves (doc/datasheet_*.png) again from the last signoff run; CI writes the same into build/datasheet/check |
 | `make png` | renders the drawn core to doc/core_layout.png and the routed register to doc/register_layout.png with KLayout's Python module ($PYTHON_EXE) |
 
 Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem with the kit's xschemrc, Icarus Verilog, Magic with
 the kit's magicrc and Netgen (through signoff), OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts in
-$FLOW_HOME, KLayout's Python module for the layout images, Tcl 8.6 with tcllib and the SKY130 kit under
-$PDK_ROOT. `.ci/run` installs the Debian packages and runs `make test`.
+$FLOW_HOME, OpenVAF for the Verilog-A model, KLayout's Python module for the layout images, gnuplot from
+Debian's gnuplot-nox for the datasheet's curves, Tcl 8.6 with tcllib and the SKY130 kit under $PDK_ROOT.
+`.ci/run` installs the Debian packages and runs `make test`.
 
 The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
 hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches,
