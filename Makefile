@@ -32,7 +32,6 @@ build/layout/core.gds: layout/core.tcl | build
 # The images are committed; this target renders them again from the GDS files.
 png: layout flow
 	$(PYTHON_EXE) doc/render_layout.py
-	$(PYTHON_EXE) doc/render_register.py
 
 rtl: build/nouba_ctrl.vvp
 

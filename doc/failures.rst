@@ -183,10 +183,10 @@ BUS pull-down control
 Model and register checks
 -------------------------
 
-- **Pad read before it had settled.** With the fitted model in place of the stand-in values, the logic bench
+- **Pad read before it had settled.** With the model fitted at tt in place of fixed typical values, the logic bench
   counted 48 pad failures at tt (worst 1.56 mV against the model's 1.5 mV). At 10 MHz the pad was read 550 ns
   after an observe word closed, and after Hi-Z the fitted response (f0 4.15 MHz, Q 0.26, extracted core at tt)
-  still carries a slow tail of about 8 % of the step with a 140 ns time constant. The stand-in (f0 8 MHz,
+  still carries a slow tail of about 8 % of the step with a 140 ns time constant. The fixed values (f0 8 MHz,
   Q 0.8) had hidden it. TCK now rests 1 us, the settling row's time, after each observe word, and the worst
   reading is -0.79 mV, which is the output switch's drop into the 1 MOhm load.
 - **Model bench crashed on a clipping core.** With M2 as a standard-Vt device the model bench stopped at

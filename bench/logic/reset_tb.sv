@@ -68,6 +68,15 @@ module reset_tb;
         update = 1'b0;
     endtask
 
+    task automatic hold_reset(string when);
+        rst_n = 1'b0;
+        #1;
+        for (int k = 0; k < 40; k++) begin
+            scramble(1);
+            check(when);
+        end
+    endtask
+
     initial begin
         // POWER-UP
         // Everything starts unknown, RST_N too, and toggles before reset is asserted.
@@ -78,12 +87,7 @@ module reset_tb;
         #20;
         scramble(20);
 
-        rst_n = 1'b0;
-        #1;
-        for (int k = 0; k < 40; k++) begin
-            scramble(1);
-            check("power-up reset with inputs unknown or toggling");
-        end
+        hold_reset("power-up reset with inputs unknown or toggling");
 
         // RESET FROM USE
         // Release, apply observe on IN2, then reset again while the inputs are scrambled.
@@ -99,12 +103,7 @@ module reset_tb;
             unknowns++;
         end
         scramble(3);
-        rst_n = 1'b0;
-        #1;
-        for (int k = 0; k < 40; k++) begin
-            scramble(1);
-            check("reset after use with inputs unknown or toggling");
-        end
+        hold_reset("reset after use with inputs unknown or toggling");
 
         // TCK parked high with UPDATE high, so a flop clocked on either edge could reload.
         tck    = 1'b1;
