@@ -138,7 +138,6 @@ proc ::nouba::model::fit_results {folder prefix} {
     # The model's rout into the load adds a pole, so it is divided out before the fit. Only the
     # magnitude is fitted, down to -3 dB. The transistors lag by more phase than the two-parameter
     # shape allows, and a fit that included the phase gave the model nearly three times their peaking.
-    # The static line carries the gain, so the response is fitted relative to its low-frequency value.
     lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
     set pole [expr {2.0 * acos(-1.0) * $rout * $load_farad / $divider}]
     set floor [expr {10.0 ** ($fit_floor_db / 20.0)}]
@@ -152,8 +151,8 @@ proc ::nouba::model::fit_results {folder prefix} {
         }
         set w [expr {$pole * $f}]
         lappend band $f
-        lappend bandRe [expr {($x - $y * $w) / $reference}]
-        lappend bandIm [expr {($y + $x * $w) / $reference}]
+        lappend bandRe [expr {$x - $y * $w}]
+        lappend bandIm [expr {$y + $x * $w}]
     }
     # A response that the shape cannot follow is a result, reported under dynamics, and the static
     # parameters still stand. Any other failure of the fit stops the bench.
