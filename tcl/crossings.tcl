@@ -3,6 +3,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+lappend auto_path [file join $root tcl]
+package require nouba::measure
+namespace import ::nouba::measure::logged_figures
 set config bench/crossings.toml
 
 # CROSSINGS
@@ -89,13 +92,9 @@ proc run_bench {config bench corner at} {
             foreach log {run.log post.log} {
                 set path [file join $run $log]
                 if {![file exists $path]} continue
-                set handle [open $path r]
-                foreach line [split [read $handle] \n] {
-                    if {[regexp {^([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$} [string trim $line] -> name value]} {
-                        lappend values "$name=$value"
-                    }
+                dict for {name value} [logged_figures $path] {
+                    lappend values "$name=$value"
                 }
-                close $handle
             }
             if {[llength $values]} {
                 lappend figures "[file tail $run]: [join $values {; }]"

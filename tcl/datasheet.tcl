@@ -1,7 +1,5 @@
-lappend auto_path [file normalize [file join [file dirname [info script]]]]
-package require nouba::measure
+source [file join [file dirname [info script]] post common.tcl]
 package require json
-namespace import ::nouba::measure::read_columns
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build signoff nouba]
@@ -81,14 +79,6 @@ proc csv_values {path} {
         dict lappend values [lindex $fields 0] [lrange $fields 1 end]
     }
     return $values
-}
-
-# A figure printed as "name = number" in a log
-proc logged_figure {path name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" [slurp $path] -> value] || ![string is double -strict $value]} {
-        error "$path has no figure $name"
-    }
-    return $value
 }
 
 set specs [concat [spec_rows [file join $root signoff nouba.limits.toml]] \
@@ -175,10 +165,9 @@ unset multiplot"
 
 # Settling after Hi-Z to observe, a 400 mV step and a channel change
 set windows {}
-foreach line [split [slurp [file join $root bench settle_windows.txt]] \n] {
-    if {[regexp {^(\w+)\s+(\S+)\s+(\S+)$} [string trim $line] -> name start stop]} {
-        lappend windows $name [list $start $stop]
-    }
+foreach row [window_rows [file join $root bench settle_windows.txt]] {
+    lassign $row name start stop
+    lappend windows $name [list $start $stop]
 }
 set shown {hiz_to_observe {Hi-Z to observe} in0_step {400 mV step} in0_to_in1 {channel change}}
 set panels {}
@@ -291,9 +280,8 @@ foreach spec $specs line $table {
 set charge_rows {}
 foreach corner $corners {
     set log [file join $run spec top $corner post.log]
-    lappend charge_rows [list $corner {*}[lmap key {0 1 2 3 parked} {
-        number [logged_figure $log charge_${key}_pc]
-    }]]
+    lappend charge_rows [list $corner {*}[lmap value \
+        [logged_figures $log [lmap key {0 1 2 3 parked} {string cat charge_ $key _pc}]] {number $value}]]
 }
 
 set area [dict get $core_report figures core.area_um2]
@@ -301,11 +289,13 @@ set area [dict get $core_report figures core.area_um2]
 # Register checks and the fitted model, from the command benches' logs
 set logic_log [file join $run spec logic tt command.log]
 set flow_log [file join $run spec flow tt command.log]
-foreach name {failures words_applied applying_edges pad_readings pad_error_worst_mv gap_smallest_ns reset_unknowns reset_samples} {
-    set logic($name) [logged_figure $logic_log $name]
+set names {failures words_applied applying_edges pad_readings pad_error_worst_mv gap_smallest_ns reset_unknowns reset_samples}
+foreach name $names value [logged_figures $logic_log $names] {
+    set logic($name) $value
 }
-foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns violations cells cell_area_um2} {
-    set flow($name) [logged_figure $flow_log $name]
+set names {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns violations cells cell_area_um2}
+foreach name $names value [logged_figures $flow_log $names] {
+    set flow($name) $value
 }
 # Residual record over model dies, written by make residual-record
 set record [dict create]
@@ -330,8 +320,8 @@ foreach name {spread_corner samples sample_seeds spread_netlist tester_corner di
 set model_rows {}
 foreach corner $corners {
     set log [file join $run spec model $corner command.log]
-    lappend model_rows [list $corner {*}[lmap name {offset_mv gain rout_ohm f0_mhz q dc_error_mv} {
-        set value [logged_figure $log $name]
+    set names {offset_mv gain rout_ohm f0_mhz q dc_error_mv}
+    lappend model_rows [list $corner {*}[lmap name $names value [logged_figures $log $names] {
         expr {$name eq "gain" ? [format %.5f $value] : [number $value]}
     }]]
 }

@@ -41,37 +41,13 @@ proc signoff_sim {bench corner args} {
     return [list [file join $::root $runs $bench] $netlist]
 }
 
-proc figures {path} {
-    if {![file isfile $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set values [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^([a-z_][a-z0-9_]*) = (\S+)$} [string trim $line] -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $channel
-    return $values
-}
-
-proc figure_of {values name path} {
-    if {![dict exists $values $name]} {
-        error "$path prints no $name"
-    }
-    return [dict get $values $name]
-}
-
 lassign [signoff_sim noise $tester_corner] runs noise_netlist
-set log [file join $runs $tester_corner run.log]
-set noise_uv [figure_of [figures $log] noise_uvrms $log]
+set noise_uv [lindex [logged_figures [file join $runs $tester_corner run.log] noise_uvrms] 0]
 
 lassign [signoff_sim model $tester_corner] runs curvature_netlist
-set log [file join $runs $tester_corner command.log]
-set values [figures $log]
-foreach level $levels {
-    set curvature($level) [expr {1e-6 * [figure_of $values curvature_[string map {. v} $level]_uv $log]}]
+set names [lmap level $levels {string cat curvature_ [string map {. v} $level] _uv}]
+foreach level $levels value [logged_figures [file join $runs $tester_corner command.log] $names] {
+    set curvature($level) [expr {1e-6 * $value}]
 }
 
 lassign [signoff_sim model $spread_corner --samples $samples] runs spread_netlist
@@ -80,11 +56,10 @@ set gains {}
 set routs {}
 set seeds {}
 foreach run [lsort -dictionary [glob -nocomplain -type d [file join $runs ${spread_corner}_sample_*]]] {
-    set log [file join $run command.log]
-    set values [figures $log]
-    lappend offsets [expr {1e-3 * [figure_of $values offset_mv $log]}]
-    lappend gains [figure_of $values gain $log]
-    lappend routs [figure_of $values rout_ohm $log]
+    lassign [logged_figures [file join $run command.log] {offset_mv gain rout_ohm}] sample_offset sample_gain sample_rout
+    lappend offsets [expr {1e-3 * $sample_offset}]
+    lappend gains $sample_gain
+    lappend routs $sample_rout
     set channel [open [file join $run header.spice] r]
     if {[regexp -line {^\.option seed=(\d+)} [read $channel] -> sample_seed]} {
         lappend seeds $sample_seed

@@ -59,6 +59,26 @@ test read-6 {an empty file fails} -body {
     case empty.txt
 } -returnCodes error -match glob -result {*holds no data}
 
+# LOGGED_FIGURES
+
+set figures_log [file join [file dirname [file normalize [info script]]] cases figures.log]
+
+test figures-1 {numeric figures in the order printed, other lines and NaN left out} -body {
+    logged_figures $figures_log
+} -result {error_peak_mv -1.20527 reset_unknowns 0 settle_ns 8.00246e+02 gain 1.00497}
+
+test figures-2 {named figures come back in the order asked} -body {
+    logged_figures $figures_log {gain error_peak_mv}
+} -result {1.00497 -1.20527}
+
+test figures-3 {a figure that the log does not print fails} -body {
+    logged_figures $figures_log {gain label}
+} -returnCodes error -match glob -result {*prints no label}
+
+test figures-4 {a missing log fails} -body {
+    logged_figures [file join [file dirname $figures_log] absent.log]
+} -returnCodes error -match glob -result {*no such file*}
+
 # SETTLE_TIME
 
 # A step of 0.4 V with tau = 100 ns that starts 50 ns after t0 enters a 1 mV

@@ -4,7 +4,7 @@ namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
         value_at overshoot drawn_charge fit_line line_residuals polar \
-        second_order fit_second_order
+        second_order fit_second_order logged_figures
 }
 
 # HELPERS
@@ -83,6 +83,36 @@ proc ::nouba::measure::read_columns {path} {
         error "read_columns: $path holds no data"
     }
     return $columns
+}
+
+# Figures that a log prints as "name = number", as a dict in the order printed. With names, the values
+# of those figures in that order, and an error for any that the log does not print.
+proc ::nouba::measure::logged_figures {path {names {}}} {
+    if {![file isfile $path]} {
+        error "logged_figures: no such file $path"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z_][a-z0-9_]*) = (\S+)$} [string trim $line] -> name value]
+                && [string is double -strict $value] && $value == $value} {
+            dict set figures $name $value
+        }
+    }
+    if {[llength $names] == 0} {
+        return $figures
+    }
+    return [lmap name $names {
+        if {![dict exists $figures $name]} {
+            error "logged_figures: $path prints no $name"
+        }
+        dict get $figures $name
+    }]
 }
 
 # SETTLING
