@@ -11,5 +11,5 @@ creset rst_n 0 0.5p
 
 * REGISTER
 .include ctrl.inc
-xctrl vdd 0 tck tdi update rst_n tdo sel0 sel1 sel2 sel3 observe force pulldown ctrl
+xctrl vdd 0 tck tdi update rst_n tdo sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown ctrl
 ctdo tdo 0 1p

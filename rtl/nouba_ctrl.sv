@@ -8,14 +8,21 @@ module nouba_ctrl (
     input  logic       update,
     input  logic       rst_n,
     output logic       tdo,
-    output logic [3:0] sel,
+    output logic [7:0] sel,
     output logic       observe,
+    output logic       observe_low,
+    output logic       output_switch,
     output logic       force_path,
     output logic       bus_pulldown
 );
 
-    // LINE ORDER {bus_pulldown, force_path, observe, sel[3:0]}
-    localparam int LINES = 7;
+    // LINE ORDER {bus_pulldown, force_path, output_switch, observe_low, observe, sel[7:0]}
+    localparam int LINES = 13;
+
+    localparam logic [1:0] MODE_HIZ         = 2'd0;
+    localparam logic [1:0] MODE_OBSERVE     = 2'd1;
+    localparam logic [1:0] MODE_FORCE       = 2'd2;
+    localparam logic [1:0] MODE_OBSERVE_LOW = 2'd3;
 
     logic [4:0]       shift;
     logic [4:0]       applied;
@@ -29,18 +36,23 @@ module nouba_ctrl (
     // DECODE
     logic [2:0] channel;
     logic [1:0] mode;
-    logic       connected;  // observe or force on channels 0 to 3
-    logic [3:0] select;
+    logic       connected;  // any mode but Hi-Z
+    logic [7:0] select;
 
     assign channel = applied[2:0];
     assign mode    = applied[4:3];
 
-    // Channels 4 to 7 select nothing, so they give Hi-Z in every mode as mode 3 does.
-    assign connected = (mode == 2'd1 || mode == 2'd2) && !channel[2];
+    assign connected = mode != MODE_HIZ;
+    assign select    = connected ? 8'b0000_0001 << channel : 8'b0000_0000;
 
-    assign select = connected ? 4'b0001 << channel[1:0] : 4'b0000;
-
-    assign decoded = {!connected, connected && mode == 2'd2, connected && mode == 2'd1, select};
+    assign decoded = {
+        !connected,
+        mode == MODE_FORCE,
+        mode == MODE_OBSERVE || mode == MODE_OBSERVE_LOW,
+        mode == MODE_OBSERVE_LOW,
+        mode == MODE_OBSERVE,
+        select
+    };
 
     // GAP AND OUTPUT LINES
     // The gap is the difference of two toggles, one per TCK edge, so it is
@@ -75,26 +87,28 @@ module nouba_ctrl (
     end
 
     assign tdo = shift[0];
-    assign {bus_pulldown, force_path, observe, sel} = lines;
+    assign {bus_pulldown, force_path, output_switch, observe_low, observe, sel} = lines;
 
 endmodule
 
 // One input and one output vector keep the d_cosim port order known.
 module nouba_ctrl_cosim (
-    input  logic [3:0] din,     // {rst_n, update, tdi, tck}
-    output logic [7:0] dout     // {tdo, pulldown, force, observe, sel[3:0]}
+    input  logic [3:0]  din,    // {rst_n, update, tdi, tck}
+    output logic [13:0] dout    // {tdo, pulldown, force, output_switch, observe_low, observe, sel[7:0]}
 );
 
     nouba_ctrl ctrl (
-        .tck      (din[0]),
-        .tdi      (din[1]),
-        .update   (din[2]),
-        .rst_n    (din[3]),
-        .tdo      (dout[7]),
-        .sel      (dout[3:0]),
-        .observe  (dout[4]),
-        .force_path   (dout[5]),
-        .bus_pulldown (dout[6])
+        .tck           (din[0]),
+        .tdi           (din[1]),
+        .update        (din[2]),
+        .rst_n         (din[3]),
+        .tdo           (dout[13]),
+        .sel           (dout[7:0]),
+        .observe       (dout[8]),
+        .observe_low   (dout[9]),
+        .output_switch (dout[10]),
+        .force_path    (dout[11]),
+        .bus_pulldown  (dout[12])
     );
 
 endmodule

@@ -9,8 +9,10 @@ module reset_tb;
     logic       update;
     logic       rst_n;
     logic       tdo;
-    logic [3:0] sel;
+    logic [7:0] sel;
     logic       observe;
+    logic       observe_low;
+    logic       output_switch;
     logic       force_path;
     logic       bus_pulldown;
 
@@ -38,20 +40,21 @@ module reset_tb;
 
     // Every line but the pull-down must be low, and TDO must be known.
     task automatic check(string when);
-        logic [7:0] levels;
-        logic [7:0] wanted;
-        logic [7:0] bad;
-        levels = {tdo, bus_pulldown, force_path, observe, sel};
-        wanted = {tdo, 1'b1, 1'b0, 1'b0, 4'b0000};
+        logic [13:0] levels;
+        logic [13:0] wanted;
+        logic [13:0] bad;
+        levels = {tdo, bus_pulldown, force_path, output_switch, observe_low, observe, sel};
+        wanted = {tdo, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 8'h00};
         bad = '0;
-        for (int k = 0; k < 8; k++) begin
-            if ($isunknown(levels[k]) || (k < 7 && levels[k] !== wanted[k]))
+        for (int k = 0; k < 14; k++) begin
+            if ($isunknown(levels[k]) || (k < 13 && levels[k] !== wanted[k]))
                 bad[k] = 1'b1;
         end
         samples++;
         if (bad != 0) begin
             unknowns += $countones(bad);
-            $display("reset: %s at %0d ns, {tdo, pulldown, force, observe, sel} = %b", when, $time, levels);
+            $display("reset: %s at %0d ns, {tdo, pulldown, force, output_switch, observe_low, observe, sel} = %b",
+                when, $time, levels);
         end
     endtask
 
@@ -90,7 +93,8 @@ module reset_tb;
         hold_reset("power-up reset with inputs unknown or toggling");
 
         // RESET FROM USE
-        // Release, apply observe on IN2, then reset again while the inputs are scrambled.
+        // Release, apply observe on IN2 and then observe with the twin on IN5, then reset again while
+        // the inputs are scrambled.
         tck    = 1'b0;
         tdi    = 1'b0;
         update = 1'b0;
@@ -98,8 +102,14 @@ module reset_tb;
         #10;
         shift_word(5'b01_010);
         #10;
-        if (observe !== 1'b1 || sel !== 4'b0100) begin
+        if (observe !== 1'b1 || output_switch !== 1'b1 || sel !== 8'b0000_0100) begin
             $display("reset: observe on IN2 was not applied before the second reset");
+            unknowns++;
+        end
+        shift_word(5'b11_110);
+        #10;
+        if (observe_low !== 1'b1 || observe !== 1'b0 || output_switch !== 1'b1 || sel !== 8'b0100_0000) begin
+            $display("reset: observe with the twin on IN5 was not applied before the second reset");
             unknowns++;
         end
         scramble(3);
