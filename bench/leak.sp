@@ -3,12 +3,17 @@ Nouba leak: pad current in Hi-Z over the pad range
 .include fixture.inc
 
 * The tester's pad is swept by a source, and the IP's PAD pin is reached only through the ammeter.
-xdut vdd 0 ibias in0 in1 in2 sense pin sel0 sel1 sel2 sel3 observe force pulldown nouba
-xlines sel0 sel1 sel2 sel3 observe force pulldown lines
+xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pin
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown nouba
+xlines sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown lines sel=0 mode=0
 vin0 in0_source 0 0.8
 vin1 in1_source 0 1.0
 vin2 in2_source 0 1.2
 vsense sense_source 0 1.0
+vin3 in3_source 0 0.2
+vin4 in4_source 0 0.4
+vin5 in5_source 0 0.6
+vin6 in6_source 0 0.8
 vpad pad 0 0
 vammeter pad pin 0
 

@@ -2,12 +2,17 @@ Nouba loop: follower loop gain opened at M2's gate
 .include ../spice/nouba.spice
 .include fixture.inc
 
-xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown b g2 nouba_open
-xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pad
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown b g2 bp bp nouba_open
+xlines sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown lines sel=3 mode=1
 vin0 in0_source 0 1.0
 vin1 in1_source 0 1.0
 vin2 in2_source 0 1.0
 vsense sense_source 0 1.0
+vin3 in3_source 0 0.5
+vin4 in4_source 0 0.5
+vin5 in5_source 0 0.5
+vin6 in6_source 0 0.5
 
 * MIDDLEBROOK INJECTION
 * B drives M2's gate G2 through the probe, so the loop stays closed at DC.

@@ -2,12 +2,17 @@ Nouba loop_budget: follower loop gain with the drawn core's capacitance budget a
 .include ../spice/nouba.spice
 .include fixture.inc
 
-xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown b g2 nouba_open
-xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
+xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pad
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown b g2 bp bp nouba_open
+xlines sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown lines sel=3 mode=1
 vin0 in0_source 0 1.0
 vin1 in1_source 0 1.0
 vin2 in2_source 0 1.0
 vsense sense_source 0 1.0
+vin3 in3_source 0 0.5
+vin4 in4_source 0 0.5
+vin5 in5_source 0 0.5
+vin6 in6_source 0 0.5
 
 * CAPACITANCE BUDGET
 * Wiring, well and junction capacitance that the drawn core adds beyond the schematic, on the inner
@@ -15,11 +20,13 @@ vsense sense_source 0 1.0
 * because a misspelt node would be a new node held at 0 V by the capacitor alone.
 * A carries 150 fF of wiring and the p-well to deep n-well junction, 120 fF as Magic extracts it, which the
 * schematic leaves to the drawn core.
-.param budget_b=100f budget_a=270f budget_out=100f budget_bus=50f
+.param budget_b=100f budget_a=270f budget_out=100f budget_bus=50f budget_coupling=200f
 cbudget_b b 0 {budget_b}
 cbudget_a xdut.a 0 {budget_a}
 cbudget_out xdut.out 0 {budget_out}
 cbudget_bus xdut.bus 0 {budget_bus}
+* The disabled twin may couple up to this much from PAD back to BUS.
+cbudget_coupling pad xdut.bus {budget_coupling}
 
 * MIDDLEBROOK INJECTION
 * B drives M2's gate G2 through the probe, so the loop stays closed at DC.

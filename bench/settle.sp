@@ -4,10 +4,15 @@ Nouba settle: input steps and channel changes through the register
 .include register.inc
 .include settle_stimulus.inc
 
-xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba
+xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pad
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown nouba
 vin1 in1_source 0 1.2
 vin2 in2_source 0 1.0
 vsense sense_source 0 1.0
+vin3 in3_source 0 0.5
+vin4 in4_source 0 0.5
+vin5 in5_source 0 0.5
+vin6 in6_source 0 0.5
 
 * TESTER FORCE DRIVER
 vforce force_supply 0 1.2

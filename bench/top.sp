@@ -7,7 +7,8 @@ Nouba top: whole circuit from power-up through every mode
 * The supply ramps from 0 V over 1 us while RST_N is held low.
 .param ramp=1u
 
-xdut vdd 0 ibias in0 in1 in2 sense pin sel0 sel1 sel2 sel3 observe force pulldown nouba
+xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pin
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown nouba
 vpadpin pad pin 0
 
 * CHANNEL SOURCES

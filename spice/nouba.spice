@@ -1,25 +1,33 @@
 .include ../build/mux.spice
 .include ../build/padsw.spice
 .include core.spice
+.include core_low.spice
 
 * OPEN TOP
-* B and G2 are brought out so that the loop testbench can open the follower's loop at M2's gate.
-.subckt nouba_open VDD VSS IBIAS IN0 IN1 IN2 SENSE PAD SEL0 SEL1 SEL2 SEL3 OBSERVE FORCE PULLDOWN B G2
-xmux VDD VSS IN0 IN1 IN2 SENSE bus SEL0 SEL1 SEL2 SEL3 PULLDOWN mux
+* B and G2 of the follower, BP and G2P of the twin, are brought out so that the loop testbenches can open
+* either loop at its feedback device's gate.
+.subckt nouba_open VDD VSS IBIAS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 PAD
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 OBSERVE OBSERVE_LOW OUTPUT_SWITCH FORCE PULLDOWN B G2 BP G2P
+xmux VDD VSS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 bus SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PULLDOWN mux
 xcore VDD VSS IBIAS bus out PAD OBSERVE B G2 a core
-xpadsw VDD VSS out PAD bus OBSERVE FORCE padsw
+xcore_low VDD VSS IBIAS bus out PAD OBSERVE_LOW BP G2P ap core_low
+xpadsw VDD VSS out PAD bus OUTPUT_SWITCH FORCE padsw
 
 * wire loads, removed once the blocks are drawn
-* BUS runs about 150 um from the mux to the core and the force switch
-cbus bus VSS 30f
-* OUT is a short strap from the core to the output switch
-cout out VSS 10f
+* BUS runs about 250 um from the eight TGs to both followers and the force switch
+cbus bus VSS 50f
+* OUT is a short strap from both followers to the output switch
+cout out VSS 20f
 * PAD routing from the switches to the bond pad, about 300 um of wide metal
 cpad PAD VSS 60f
+* n-well of the twin's input pair, which Magic extracts as area capacitance on AP
+cwell ap VSS 150f
 
 .ends nouba_open
 
 * CLOSED TOP
-.subckt nouba VDD VSS IBIAS IN0 IN1 IN2 SENSE PAD SEL0 SEL1 SEL2 SEL3 OBSERVE FORCE PULLDOWN
-xtop VDD VSS IBIAS IN0 IN1 IN2 SENSE PAD SEL0 SEL1 SEL2 SEL3 OBSERVE FORCE PULLDOWN b b nouba_open
+.subckt nouba VDD VSS IBIAS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 PAD
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 OBSERVE OBSERVE_LOW OUTPUT_SWITCH FORCE PULLDOWN
+xtop VDD VSS IBIAS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 PAD
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 OBSERVE OBSERVE_LOW OUTPUT_SWITCH FORCE PULLDOWN b b bp bp nouba_open
 .ends nouba

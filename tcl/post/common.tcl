@@ -11,6 +11,21 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# The twin's benches pass "low" as their first argument, and their figures carry _low before the unit
+# (peaking_low_db, gain_low), so that no figure of the twin shares a name with one of the follower.
+set variant ""
+if {[lindex $argv 0] eq "low"} {
+    set variant _low
+    set argv [lrange $argv 1 end]
+}
+proc variant_name {name} {
+    global variant
+    if {$variant eq ""} { return $name }
+    set split [string last _ $name]
+    if {$split < 0} { return $name$variant }
+    return "[string range $name 0 [expr {$split - 1}]]${variant}[string range $name $split end]"
+}
+
 # Rows of a windows file written by bench/stimulus.tcl, comments dropped
 proc window_rows {path} {
     set handle [open $path r]

@@ -4,10 +4,21 @@ set columns [read_columns [run_file correction.txt]]
 set inputs [lindex $columns 0]
 set pad [lindex $columns 1]
 
-foreach level {0.8 0.9 1.1 1.2} {
+# The tester's two points and the two checked between them. The twin's points sit inside its range at
+# every corner, because a point at the range's edge moves every corrected reading by most of its error.
+if {$variant eq ""} {
+    lassign {0.8 1.2 {0.9 1.1}} low high checks
+} else {
+    lassign {0.2 0.7 {0.3 0.6}} low high checks
+}
+foreach level [list $low $high {*}$checks] {
     set reading($level) [value_at $inputs $pad $level]
 }
-lassign [two_point 0.8 $reading(0.8) 1.2 $reading(1.2)] gain offset
-figure gain $gain
-figure offset_mv [expr {1e3 * $offset}]
-figure residual_mv [expr {1e3 * [residual_worst {0.9 1.1} [list $reading(0.9) $reading(1.1)] $gain $offset]}]
+lassign [two_point $low $reading($low) $high $reading($high)] gain offset
+set readings {}
+foreach level $checks {
+    lappend readings $reading($level)
+}
+figure [variant_name gain] $gain
+figure [variant_name offset_mv] [expr {1e3 * $offset}]
+figure [variant_name residual_mv] [expr {1e3 * [residual_worst $checks $readings $gain $offset]}]
