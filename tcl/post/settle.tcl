@@ -16,6 +16,6 @@ foreach row [window_rows $windows_file] {
 }
 if {$hiz eq ""} { error "$windows_file has no hiz_to_observe window" }
 
-figure settle_ns [expr {1e9 * [settle_worst $times $pad $windows 1e-3]}]
-figure hiz_settle_ns [expr {1e9 * [settle_worst $times $pad [list $hiz] 1e-3]}]
-figure hiz_overshoot_mv [expr {1e3 * [overshoot $times $pad {*}$hiz]}]
+figure [variant_name settle_ns] [expr {1e9 * [settle_worst $times $pad $windows 1e-3]}]
+figure [variant_name hiz_settle_ns] [expr {1e9 * [settle_worst $times $pad [list $hiz] 1e-3]}]
+figure [variant_name hiz_overshoot_mv] [expr {1e3 * [overshoot $times $pad {*}$hiz]}]
