@@ -23,7 +23,7 @@ set_load 0.05 [get_ports tdo]
 # SWITCH CONTROLS
 # The analog switches settle in hundreds of ns, so the controls get a loose budget.
 # Lines launched on the falling edge still have 30 ns to the next rising edge.
-set switch_controls [get_ports {sel[*] observe force_path bus_pulldown}]
+set switch_controls [get_ports {sel[*] observe observe_low output_switch force_path bus_pulldown}]
 
 set_output_delay -max [expr {0.2 * $period}] -clock tck $switch_controls
 set_output_delay -min 0 -clock tck $switch_controls
