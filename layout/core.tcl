@@ -39,7 +39,7 @@ array set size {
 
 # Per-device nets of the input pair, as in the follower's schematic
 set pair_roles {
-    M1    {source A drain B   gate BUS}
+    M1    {source A drain B   gate G1}
     M11   {source A drain OUT gate PAD}
     dummy {source A drain A   gate A}
 }
@@ -307,7 +307,7 @@ proc draw_pair {} {
 
     # STRAPS
     set gate_y [expr {$dy2 + 0.8}]
-    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT BUS PAD} \
+    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT G1 PAD} \
         [expr {$dx1 - 0.4}] [expr {$dx2 + 0.4}]]
     set tie [lindex [dict get $rails_of "gate A"] 3]
     tap_ring $tx1 $ty1 $tx2 $ty2 $tie
@@ -320,7 +320,7 @@ proc draw_pair {} {
 
     # LABELS
     set rails(pair) [dict create]
-    foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" BUS "gate BUS" PAD "gate PAD"} {
+    foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" G1 "gate G1" PAD "gate PAD"} {
         lassign [dict get $rails_of $key] rx1 ry1 rx2 ry2
         pin $name m2 $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2
         dict set rails(pair) $name [list [grid $ry1] [grid $ry2]]
@@ -377,7 +377,7 @@ proc draw_caps {} {
     pin VDD m3 {*}[lrange $bottom 0 1] [expr {[lindex $bottom 0] + 2}] [expr {[lindex $bottom 1] + 2}]
 
     lassign [draw_mim cin 1 1 $size(cin_w) $size(cin_l) 0] top bottom
-    pin BUS m4 {*}[lrange $top 0 1] [lindex $top 2] [expr {[lindex $top 1] + 2}]
+    pin G1 m4 {*}[lrange $top 0 1] [lindex $top 2] [expr {[lindex $top 1] + 2}]
     pin VSS m3 {*}[lrange $bottom 0 1] [expr {[lindex $bottom 0] + 2}] [expr {[lindex $bottom 1] + 2}]
 }
 
@@ -442,6 +442,9 @@ array set mos {
     MIN  {nfet_01v8     1    0.15 1  ENB   EN    VSS}
     MNRC {nfet_01v8     10   1    4  IBIAS VCN   NR}
     MCD  {nfet_01v8     2    2    1  VCN   VCN   VSS}
+    MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
+    MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
+    MGL  {nfet_01v8     0.42 0.15 1  G1    ENB   VSS}
 }
 
 # Extent in um of one layer's paint inside a box, subcells included
@@ -772,14 +775,16 @@ proc draw_m2 {} {
     draw_group m2 n VDD $specs $size(stack_gap) {} {VDD S2 OUT S2R BR} {G2}
 }
 
+# MSP, the p side of the input switch, shares MH's gate line ENB
 proc draw_mh {} {
     global size
     set specs {
         {{dummy MH MH MH MH} VDD VDD}
         {MHR VDD VDD}
         {{MH MH MH MH dummy} VDD VDD}
+        {{MSP MSP} G1 VDD}
     }
-    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R} {ENB VSS}
+    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS} {ENB VSS}
 }
 
 # Units of one row cut into segments wherever the finger width changes, a dummy finger at each end
@@ -859,7 +864,8 @@ proc draw_nmisc {} {
     set specs {}
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
     lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
-    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB IBIAS NR VCN B BR} {} {EN}
+    lappend specs {MGL VSS VSS} {MSN G1 VSS}
+    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1} {} {EN}
 }
 
 draw_m3
@@ -895,8 +901,9 @@ foreach cell {pair cc cin rz m3 m2 mh m4 pmisc nmisc} {measure $cell}
 # FLOORPLAN
 # Vertical m3 trunks, one per net, run up the left side. The groups sit in one column to their right, each
 # rail reaching the trunks by an m2 stub, and the capacitors sit right of the narrow groups above m4, reaching
-# the trunks by m4 straps that pass over the groups.
-set trunk_nets {VDD VSS A B G2 OUT BUS PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN}
+# the trunks by m4 straps that pass over the groups. BUS runs between the supply trunks, away from A, OUT and
+# PAD, which follow the pad while the follower is disabled.
+set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN}
 set x $size(trunk_space)
 foreach net $trunk_nets {
     set width [expr {$net in {VDD VSS} ? $size(supply_trunk_w) : $size(trunk_w)}]
@@ -959,7 +966,7 @@ proc strap {net y1 x2 y2} {
 }
 
 # Plate nets, from the spine (m4, top plate) and from the sheet's strip (m3, bottom plate)
-foreach {cell box top_net bottom_net} [list cc $cc_box NZ VDD cin $cin_box BUS VSS] {
+foreach {cell box top_net bottom_net} [list cc $cc_box NZ VDD cin $cin_box G1 VSS] {
     lassign $box bx1 by1 bx2 by2
     set sheet_x1 [expr {$bx1 + 2.5}]
     rect m3 $sheet_x1 [expr {$by1 - 2.6}] [expr {$sheet_x1 + 6}] [expr {$by1 + 0.5}]

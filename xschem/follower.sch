@@ -31,7 +31,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=BUS}
+C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=A}
 T {input, bulk at A, L = 3 for gm1/gds1 near 180 at tt, W/L 27 keeps Vgs1 low for M4 at 0.8 V} 70 20 0 0 0.2 0.2 {}
@@ -165,9 +165,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=CC8 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 2400 -430 0 0 {name=l44 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2400 -370 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=BUS}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {BUS shunt of 0.8 pF, damps the resonance of the 10 kohm source with M1 gate near 8 MHz into 20 pF} 1070 20 0 0 0.2 0.2 {}
+T {input shunt of 0.8 pF, damps the resonance of the 10 kohm source with M1 gate near 8 MHz into 20 pF; on BUS, ahead of the switch, it cost 5 deg at ss_cold 2 pF} 1070 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MIP
 L=0.15
 W=2
@@ -281,3 +281,60 @@ C {devices/lab_pin.sym} 1580 -100 0 1 {name=l93 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1620 -70 0 0 {name=l94 sig_type=std_logic lab=BR}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {n side of the B park switch, conducts where B sits low at ss and 1.62 V} 1670 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 200 0 0 {name=MSN
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 170 0 0 {name=l96 sig_type=std_logic lab=BUS}
+C {devices/lab_pin.sym} -1020 200 0 1 {name=l97 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -980 230 0 0 {name=l98 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -980 200 0 0 {name=l99 sig_type=std_logic lab=VSS}
+T {n side of the input switch, W 4 for Ron under 300 ohm at ff 105 C} -930 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -100 0 0 {name=MSP
+L=0.35
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 -130 0 0 {name=l100 sig_type=std_logic lab=BUS}
+C {devices/lab_pin.sym} -1020 -100 0 1 {name=l101 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -980 -70 0 0 {name=l102 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -980 -100 0 0 {name=l103 sig_type=std_logic lab=VDD}
+T {p side of the input switch, W 16 for Ron under 900 ohm from 0.8 to 1.2 V at ss 1.62 V -40 C} -930 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 500 0 0 {name=MGL
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 470 0 0 {name=l104 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -1020 500 0 1 {name=l105 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -980 530 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -980 500 0 0 {name=l107 sig_type=std_logic lab=VSS}
+T {parks G1 at VSS while disabled, so PAD cannot reach BUS through M11, A and M1} -930 520 0 0 0.2 0.2 {}
