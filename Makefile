@@ -5,7 +5,8 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG   := signoff/nouba.toml
 CONFIGS  := signoff/core.toml signoff/nouba.toml
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/top_stimulus.inc bench/top_windows.txt
+STIMULUS := bench/settle_stimulus.inc bench/settle_windows.txt bench/settle_low_stimulus.inc \
+            bench/settle_low_windows.txt bench/top_stimulus.inc bench/top_windows.txt
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_ODB  := $(FLOW_WORK)/results/sky130hd/nouba_ctrl/base/6_final.odb
 

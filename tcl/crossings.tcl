@@ -57,17 +57,49 @@ set crossings {
         "saturation margins at sf, 1.62 V, -40 C"
     margins_fs      fs_cold_lv  {ibias=8u,10u,12u} {margins}
         "saturation margins at fs, 1.62 V, -40 C"
+    twin_sf       sf_cold_lv {}          {dc_low correction_low settle_low ac_low loop_low range}
+        "the twin at sf, 1.62 V, -40 C, passives high"
+    twin_fs       fs_cold_lv {}          {dc_low correction_low settle_low ac_low loop_low range}
+        "the twin at fs, 1.62 V, -40 C, passives high"
+    twin_ss_hv    ss_hv      {}          {dc_low correction_low settle_low ac_low loop_low range}
+        "the twin at ss, 1.98 V, -40 C, passives high"
+    twin_ff_lv    ff_lv      {}          {dc_low correction_low settle_low ac_low loop_low range}
+        "the twin at ff, 1.62 V, 105 C, passives low"
+    twin_ibias_8  tt         {ibias=8u}  {dc_low correction_low settle_low ac_low loop_low range}
+        "the twin with IBIAS 8 uA at the typical corner"
+    twin_ibias_12 tt         {ibias=12u} {dc_low correction_low settle_low ac_low loop_low range}
+        "the twin with IBIAS 12 uA at the typical corner"
+    margins_low_tt    tt         {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at tt"
+    margins_low_sf    sf_cold_lv {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at sf, 1.62 V, -40 C"
+    margins_low_fs    fs_cold_lv {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at fs, 1.62 V, -40 C"
+    margins_low_ss_hv ss_hv      {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at ss, 1.98 V, -40 C"
+    margins_low_ff_lv ff_lv      {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at ff, 1.62 V, 105 C"
+    range_tt          tt          {} {range}
+        "span of both followers at tt"
+    range_ss_cold     ss_cold     {} {range}
+        "span of both followers at ss_cold"
+    range_ff_hot      ff_hot      {} {range}
+        "span of both followers at ff_hot"
+    range_ss_cold_low ss_cold_low {} {range}
+        "span of both followers at ss_cold_low"
 }
 
-# Two benches run on the schematic: margins probes devices by name, which extraction renumbers, and
-# loop_budget adds the drawn core's wiring as an estimate, which the extracted core carries itself.
-set schematic_benches {margins loop_budget}
+# Three benches run on the schematic: margins and margins_low probe devices by name, which extraction
+# renumbers, and loop_budget adds the drawn core's wiring as an estimate, which the extracted core carries
+# itself.
+set schematic_benches {margins margins_low loop_budget}
 
 # RUN
 # Each bench runs once through signoff sim. A run that fails is written down as failed, never skipped.
 proc run_bench {config bench corner at} {
     global schematic_benches
-    set command [list signoff sim $config $bench --corner $corner]
+    # Two cores a bench, so that the crossing runs can share the machine with other work
+    set command [list signoff sim -j 2 $config $bench --corner $corner]
     if {$bench in $schematic_benches} { lappend command --schematic }
     if {$at ne ""} { lappend command --at $at }
     set status ok

@@ -277,12 +277,17 @@ foreach spec $specs line $table {
 }
 
 # Charge drawn from an observed node when its channel connects
+set channels {in0 in1 in2 sense in3 in4 in5 in6}
 set charge_rows {}
+set charge_low_rows {}
 foreach corner $corners {
     set log [file join $run spec top $corner post.log]
     lappend charge_rows [list $corner {*}[lmap value \
-        [logged_figures $log [lmap key {0 1 2 3 parked} {string cat charge_ $key _pc}]] {number $value}]]
+        [logged_figures $log [lmap channel $channels {string cat charge_ $channel _pc}]] {number $value}]]
+    lappend charge_low_rows [list $corner {*}[lmap value \
+        [logged_figures $log [lmap channel $channels {string cat charge_ $channel _low_pc}]] {number $value}]]
 }
+set charge_header [list Corner {*}[lmap channel $channels {string toupper $channel}]]
 
 set area [dict get $core_report figures core.area_um2]
 
@@ -453,11 +458,18 @@ step at the pad and the response into 20 pF) and compares the fitted model with 
 Charge drawn at connection
 --------------------------
 
-When a channel connects, the mux and the follower's input draw charge from the observed node. The top
-testbench integrates the current of each channel's 10 kOhm source over the connection (pC). The last column is
-IN2 connected again by an update after which TCK stays parked low.
+When a channel connects, the mux and the observing follower's input draw charge from the observed node. The
+top testbench integrates the current of each channel's 10 kOhm source over the connection (pC), first with
+every channel observed in mode 1 at a level from 0.8 to 1.2 V, then in mode 3 at a level from 0.2 to 0.8 V.
+IN0 connects from Hi-Z in both passes, and every other channel from the one before it.
 
-[rst_table [list Corner IN0 IN1 IN2 SENSE {IN2, TCK parked}] $charge_rows]
+Mode 1, NMOS follower:
+
+[rst_table $charge_header $charge_rows]
+
+Mode 3, twin:
+
+[rst_table $charge_header $charge_low_rows]
 
 Curves
 ------

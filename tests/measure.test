@@ -470,4 +470,74 @@ test fit-12 {falling frequencies fail} -body {
     fit_second_order [lreverse $freqs] [lreverse $mags]
 } -returnCodes error -match glob -result {*do not rise*}
 
+# ERROR_SPAN
+
+set sweep {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4}
+
+test span-1 {the follower's span ends where its error reaches -4 mV below and +4 mV above} -body {
+    lassign [case span_follower.txt] inputs errors
+    error_span $inputs $errors 1.0 4e-3
+} -match pairs -result {{0.7 1e-6} {1.2 1e-6}}
+
+test span-2 {the twin's span ends where its error reaches +4 mV below and -4 mV above} -body {
+    lassign [case span_twin.txt] inputs errors
+    error_span $inputs $errors 0.5 4e-3
+} -match pairs -result {{0.15 1e-6} {0.75 1e-6}}
+
+test span-3 {each end is interpolated between the last sample inside and the first outside} -body {
+    error_span $sweep {-0.020 -0.008 -0.002 -0.001 0 0.001 0.002 0.003 0.006 0.012} 1.0 4e-3
+} -match pairs -result [list [list [expr {0.7 - 0.1 / 3}] 1e-9] [list [expr {1.2 + 0.1 / 3}] 1e-9]]
+
+test span-4 {the same errors with their signs and places swapped give other ends} -body {
+    error_span $sweep {0.009 0.005 0.003 0.001 0 -0.001 -0.003 -0.005 -0.009 -0.020} 1.0 4e-3
+} -match pairs -result {{0.65 1e-9} {1.15 1e-9}}
+
+test span-5 {an error that comes back inside beyond an excursion does not extend the span} -body {
+    error_span $sweep {0 0 0.010 0 0 0 0 0 -0.010 0} 1.0 4e-3
+} -match pairs -result [list [list [expr {0.7 + 0.1 * 0.6}] 1e-9] [list [expr {1.2 + 0.1 * 0.4}] 1e-9]]
+
+test span-6 {a span that reaches the sweep's ends stops there} -body {
+    error_span $sweep {0 0 0 0 0 0 0 0 0 0.003} 1.0 4e-3
+} -result {0.5 1.4}
+
+test span-7 {the sample nearest the center starts the span} -body {
+    error_span $sweep {0.010 0.010 0.010 0 0 0.010 0.010 0.010 0.010 0.010} 0.94 4e-3
+} -match pairs -result {{0.76 1e-9} {0.94 1e-9}}
+
+test span-8 {an error outside the limit at the sample nearest the center fails} -body {
+    error_span $sweep {0 0 0 0 0 0.005 0 0 0 0} 0.96 4e-3
+} -returnCodes error -match glob -result {*at 1.0 is outside*}
+
+test span-9 {a center outside the sweep fails} -body {
+    error_span $sweep {0 0 0 0 0 0 0 0 0 0} 1.5 4e-3
+} -returnCodes error -match glob -result {*lies outside the sweep*}
+
+test span-10 {empty lists fail} -body {
+    error_span {} {} 1.0 4e-3
+} -returnCodes error -match glob -result {*empty data}
+
+test span-11 {unequal lists fail} -body {
+    error_span $sweep {0 0 0} 1.0 4e-3
+} -returnCodes error -match glob -result {*10 abscissae against 3 values}
+
+test span-12 {a garbled error fails} -body {
+    error_span $sweep {0 0 0 0 0 0 0.0O1 0 0 0} 1.0 4e-3
+} -returnCodes error -match glob -result {*"0.0O1" is not a number}
+
+test span-13 {a NaN error fails} -body {
+    error_span $sweep {0 0 0 0 0 0 NaN 0 0 0} 1.0 4e-3
+} -returnCodes error -match glob -result {*"NaN" is not a number}
+
+test span-14 {a sweep that does not rise fails} -body {
+    error_span [lreverse $sweep] {0 0 0 0 0 0 0 0 0 0} 1.0 4e-3
+} -returnCodes error -match glob -result {*does not rise*}
+
+test span-15 {a limit that is not positive fails} -body {
+    error_span $sweep {0 0 0 0 0 0 0 0 0 0} 1.0 0
+} -returnCodes error -match glob -result {*not positive}
+
+test span-16 {a missing file fails} -body {
+    error_span {*}[case absent.txt] 1.0 4e-3
+} -returnCodes error -match glob -result {*no such file*}
+
 cleanupTests

@@ -4,7 +4,7 @@ namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
         value_at overshoot drawn_charge fit_line line_residuals polar \
-        second_order fit_second_order logged_figures
+        second_order fit_second_order logged_figures error_span
 }
 
 # HELPERS
@@ -586,6 +586,59 @@ proc ::nouba::measure::fit_second_order {freqs mags {phases {}}} {
     lassign [SecondOrderResiduals $freqs $logMags $phases $f0 $q] residuals scale
     return [dict create f0 $f0 q $q gain [expr {exp(-$scale)}] \
         rms [expr {sqrt([SumSquares $residuals] / [llength $residuals])}]]
+}
+
+# ERROR SPAN
+
+# Ends of the contiguous span around center over which |error| <= limit, as {bottom top}. Each end is
+# interpolated to where the error reaches the limit on the side that it leaves by, and an end that the
+# sweep does not reach is the sweep's own end.
+proc ::nouba::measure::error_span {xs errors center limit} {
+    CheckPair error_span $xs $errors
+    CheckNumbers error_span $xs
+    CheckNumbers error_span $errors
+    CheckNumbers error_span [list $center $limit]
+    if {$limit <= 0} {
+        error "error_span: limit $limit is not positive"
+    }
+    set count [llength $xs]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $xs $i] <= [lindex $xs [expr {$i - 1}]]} {
+            error "error_span: the sweep does not rise at [lindex $xs $i]"
+        }
+    }
+    if {$center < [lindex $xs 0] || $center > [lindex $xs end]} {
+        error "error_span: center $center lies outside the sweep ([lindex $xs 0] to [lindex $xs end])"
+    }
+
+    # Sample nearest the center
+    set start 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {abs([lindex $xs $i] - $center) < abs([lindex $xs $start] - $center)} {
+            set start $i
+        }
+    }
+    if {abs([lindex $errors $start]) > $limit} {
+        error "error_span: error [lindex $errors $start] at [lindex $xs $start] is outside $limit"
+    }
+
+    set ends {}
+    foreach step {-1 1} last [list 0 [expr {$count - 1}]] {
+        set inside $start
+        while {$inside != $last && abs([lindex $errors [expr {$inside + $step}]]) <= $limit} {
+            incr inside $step
+        }
+        if {$inside == $last} {
+            lappend ends [lindex $xs $last]
+            continue
+        }
+        set outside [expr {$inside + $step}]
+        set e1 [lindex $errors $outside]
+        set edge [expr {$e1 > 0 ? $limit : -$limit}]
+        lappend ends [Interpolate [lindex $xs $inside] [lindex $errors $inside] \
+            [lindex $xs $outside] $e1 $edge]
+    }
+    return $ends
 }
 
 package provide nouba::measure 1.0

@@ -308,3 +308,24 @@ for {set i 0} {$i <= 2000} {incr i} {
     lappend rows [list $t 1.0 [step_value $t 0 0.9 1.0 100e-9]]
 }
 write_case charge_rc.txt $rows
+
+# ERROR SPAN
+# Cubic errors over 5 mV steps that reach 4 mV at unequal distances from the middle, leaving by opposite
+# signs: the follower's from 0.5 to 1.4 V (-4 mV at 0.7 V, +4 mV at 1.2 V) and the twin's from 0 to
+# 1 V (+4 mV at 0.15 V, -4 mV at 0.75 V)
+proc cubic_error {x middle below above sign} {
+    set reach [expr {$x < $middle ? $below : $above}]
+    return [expr {$sign * 4e-3 * (($x - $middle) / $reach) ** 3}]
+}
+set rows {}
+for {set i 0} {$i <= 180} {incr i} {
+    set x [expr {0.5 + $i * 0.005}]
+    lappend rows [list $x [cubic_error $x 1.0 0.3 0.2 1]]
+}
+write_case span_follower.txt $rows
+set rows {}
+for {set i 0} {$i <= 200} {incr i} {
+    set x [expr {$i * 0.005}]
+    lappend rows [list $x [cubic_error $x 0.5 0.35 0.25 -1]]
+}
+write_case span_twin.txt $rows
