@@ -10,8 +10,16 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set folder $env(SIGNOFF_DIR)
 
+# FOLLOWER
+# nmos (the default) or low, the twin, each over its own range
+set follower [expr {$argc > 0 ? [lindex $argv 0] : "nmos"}]
+set settings [::nouba::model::follower $follower]
+set from [dict get $settings from]
+set to [dict get $settings to]
+set levels [list $from [expr {$from + 0.1}] [expr {$to - 0.1}] $to]
+
 # TRANSISTORS
-set parameters [::nouba::model::characterise $folder]
+set parameters [::nouba::model::characterise $folder "" "" $follower]
 figure offset_mv [expr {1e3 * [dict get $parameters offset]}]
 figure gain [dict get $parameters gain]
 figure rout_ohm [dict get $parameters rout]
@@ -27,12 +35,12 @@ if {[dict get $parameters dynamics] eq ""} {
     puts "model: no second-order fit: [dict get $parameters dynamics]"
 }
 figure dynamics_fitted $fitted
-foreach level {0.8 0.9 1.1 1.2} residual [::nouba::model::curvature $folder {0.8 0.9 1.1 1.2}] {
-    figure curvature_[string map {. v} $level]_uv [expr {1e6 * $residual}]
+foreach level $levels residual [::nouba::model::curvature $folder $levels] {
+    figure curvature_[string map {. v} [format %.4g $level]]_uv [expr {1e6 * $residual}]
 }
 
 # MODEL
-set check [::nouba::model::compare $folder $parameters]
+set check [::nouba::model::compare $folder $parameters $follower]
 figure dc_error_mv [expr {1e3 * [dict get $check dc_error]}]
 if {![dict exists $check f0]} {
     exit 0

@@ -71,4 +71,17 @@ test characterise-1 {without the simulator's files the characterisation fails} -
     array set env $saved
 } -returnCodes error -result {SIGNOFF_HEADER is not set}
 
+# FOLLOWERS
+
+test follower-1 {each follower is observed in its own mode over its own range} -body {
+    lmap name {nmos low} {
+        set settings [::nouba::model::follower $name]
+        list [dict get $settings mode] [dict get $settings from] [dict get $settings to]
+    }
+} -result {{1 0.8 1.2} {3 0.2 0.8}}
+
+test follower-2 {an unknown follower fails before anything runs} -body {
+    ::nouba::model::characterise [file join [temporaryDirectory] characterise] "" "" pmos
+} -returnCodes error -result {unknown follower "pmos", expected one of: nmos, low}
+
 cleanupTests

@@ -40,40 +40,52 @@ proc link_here {folder target} {
 }
 
 # MODEL PARAMETERS
-# The model takes the parameters that the transistors give at this corner, fitted in a folder of its own.
+# Each follower's model takes the parameters that its transistors give at this corner, fitted in a
+# folder of its own.
 package require nouba::model
 
 set folder [setting SIGNOFF_DIR]
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set vdd [setting SIGNOFF_VDD]
-set model [::nouba::model::characterise [file join $folder model] $header $netlist]
-if {[dict get $model dynamics] ne ""} {
-    error "the model has no second-order fit at this corner: [dict get $model dynamics]"
+foreach follower {nmos low} {
+    set fitted($follower) [::nouba::model::characterise [file join $folder model_$follower] $header $netlist $follower]
+    if {[dict get $fitted($follower) dynamics] ne ""} {
+        error "the $follower model has no second-order fit at this corner: [dict get $fitted($follower) dynamics]"
+    }
 }
 
+# CHANNELS
+# IN0 to IN2 and SENSE lie in the follower's range, IN3 to IN6 in the twin's. Every channel is
+# observed in both modes, and the pad is read where the channel lies in the observing follower's range.
+set channels {in0 0.85 in1 1.0 in2 1.15 sense 0.95 in3 0.25 in4 0.4 in5 0.55 in6 0.7}
+set read [read_words [dict values $channels]]
+
 # STIMULUS
-# Preloads cover every switch state: Hi-Z, observe and force on each channel. The 10 MHz run with
-# one UPDATE cycle takes every word from all nine, the others from fewer to keep the run short.
+# Preloads cover every switch state at 10 MHz with one UPDATE cycle: Hi-Z, and observe, observe with
+# the twin and force on each channel. Each other segment takes every word from fewer preloads to keep
+# the run short. The slow preloads are not read, so a return to them costs no rest.
 set hiz 0
-set observe {8 9 10 11}
-set force {16 17 18 19}
+set every [list $hiz]
+for {set word 8} {$word < 32} {incr word} {
+    lappend every $word
+}
 set fast 100e-9
 set slow 1e-6
 set segments {}
 set last $hiz
 foreach {period cycles preloads} [list \
-        $fast 1 [list $hiz {*}$observe {*}$force] \
-        $fast 2 [list 10 $hiz 17] \
-        $slow 1 [list 9] \
-        $slow 2 [list 18]] {
+        $fast 1 $every \
+        $fast 2 [list 10 $hiz 29 17] \
+        $slow 1 [list 13] \
+        $slow 2 [list 26]] {
     set words [cover_sequence $preloads $last]
     lappend segments [list $period $cycles $words]
     set last [lindex $words end]
 }
 set release 200e-9
-# An observed pad is read no sooner than the settling row's 1 us after its closing edge.
-set stimulus [stimulus $segments $release 2e-9 1e-6]
+# A read pad is taken no sooner than the settling row's 1 us after its closing edge.
+set stimulus [stimulus $segments $release 2e-9 1e-6 $read]
 set end [dict get $stimulus end]
 
 # DECK
@@ -95,31 +107,45 @@ foreach {name node} {vtck tck_drive vtdi tdi_drive vupdate update_drive vreset r
     lappend sources [pwl_lines $name $node [dict get $stimulus $key]]
 }
 
-set names {time tck update sel0 sel1 sel2 sel3 observe force pulldown pad in0 in1 in2 sense}
+set lines [line_names]
+set nodes [dict keys $channels]
+set names [list time tck update {*}$lines pad {*}$nodes]
 set vectors {}
 foreach name [lrange $names 1 end] {
     lappend vectors "v($name)"
 }
 set vectors [join $vectors]
 set sources [join $sources \n]
-dict with model {}
+set inputs {}
+foreach {node level} $channels {
+    lappend inputs "v$node ${node}_source 0 $level" "r$node ${node}_source $node 10k"
+}
+set inputs [join $inputs \n]
+set cards {}
+foreach follower {nmos low} name {buffer buffer_low} {
+    dict with fitted($follower) {
+        lappend cards ".model $name nouba_buffer offset=$offset gain=$gain rout=$rout f0=$f0 q=$q"
+    }
+}
+set cards [join $cards \n]
 set stop [format %.6g $end]
 
-write_file [file join $folder logic.sp] [subst -nocommands {Nouba logic: register, switch cells and buffer model over every word
+write_file [file join $folder logic.sp] [subst -nocommands {Nouba logic: register, switch cells and buffer models over every word
 .include "$header"
 .include "$netlist"
 
 $pins
 
-* SWITCH CELLS AND BUFFER MODEL
-xmux vdd 0 in0 in1 in2 sense bus sel0 sel1 sel2 sel3 pulldown mux
-xpadsw vdd 0 out pad bus observe force padsw
+* SWITCH CELLS AND BUFFER MODELS
+xmux vdd 0 in0 in1 in2 sense in3 in4 in5 in6 bus sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pulldown mux
+xpadsw vdd 0 out pad bus output_switch force padsw
 nbuffer vdd 0 bus out observe buffer
-.model buffer nouba_buffer offset=$offset gain=$gain rout=$rout f0=$f0 q=$q
+nbuffer_low vdd 0 bus out observe_low buffer_low
+$cards
 
 * wire loads as in the top netlist
-cbus bus 0 30f
-cout out 0 10f
+cbus bus 0 50f
+cout out 0 20f
 cpadwire pad 0 60f
 
 * SUPPLY
@@ -128,14 +154,7 @@ rsupply vdd_source vdd 0.5
 csupply vdd 0 100n
 
 * CHANNEL SOURCES
-vin0 in0_source 0 0.85
-vin1 in1_source 0 1.0
-vin2 in2_source 0 1.15
-vsense sense_source 0 0.95
-rin0 in0_source in0 10k
-rin1 in1_source in1 10k
-rin2 in2_source in2 10k
-rsense sense_source sense 10k
+$inputs
 
 * TESTER LOAD
 cload pad 0 20p
@@ -173,8 +192,10 @@ set simulated [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # CHECKS
 set traces [read_traces [file join $folder logic.txt] $names]
-set setup [dict merge $stimulus [dict create vdd $vdd release $release offset $offset gain $gain \
-    tolerance 1.5e-3 settle 5e-9]]
+set setup [dict merge $stimulus [dict create vdd $vdd release $release \
+    offset [dict get $fitted(nmos) offset] gain [dict get $fitted(nmos) gain] \
+    offset_low [dict get $fitted(low) offset] gain_low [dict get $fitted(low) gain] \
+    tolerance 1.5e-3 settle 5e-9 read $read]]
 set result [check_register $traces $setup]
 set messages [dict get $result messages]
 foreach message [lrange $messages 0 49] {
@@ -208,6 +229,8 @@ figure words_applied [dict get $result words]
 figure applying_edges [dict get $result applied]
 figure pad_readings [dict get $result pad_readings]
 figure pad_error_worst_mv [expr {1e3 * [dict get $result pad_worst]}]
+figure pad_readings_low [dict get $result pad_readings_low]
+figure pad_error_worst_low_mv [expr {1e3 * [dict get $result pad_worst_low]}]
 if {[dict get $result gap_smallest] ne ""} {
     figure gap_smallest_ns [expr {1e9 * [dict get $result gap_smallest]}]
 }

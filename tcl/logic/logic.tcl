@@ -1,10 +1,12 @@
 package require Tcl 8.6
 
 namespace eval ::nouba::logic {
-    namespace export line_names word_lines word_hiz cover_sequence stimulus pwl_lines \
+    namespace export line_names word_lines word_hiz read_words cover_sequence stimulus pwl_lines \
         read_traces crossings check_register
 
-    variable lines {sel0 sel1 sel2 sel3 observe force pulldown}
+    variable lines {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown}
+    variable nodes {in0 in1 in2 sense in3 in4 in5 in6}   ;# channel nodes in code order
+    variable ranges {1 {0.8 1.2} 3 {0.2 0.8}}           ;# V, input range of each observe mode's follower
 }
 
 # DECODE
@@ -25,20 +27,41 @@ proc ::nouba::logic::word_lines {word} {
     CheckWord $word
     set mode [expr {$word >> 3}]
     set channel [expr {$word & 7}]
-    set connected [expr {($mode == 1 || $mode == 2) && $channel < 4}]
+    set connected [expr {$mode != 0}]
     set levels {}
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < 8} {incr k} {
         lappend levels [expr {$connected && $channel == $k}]
     }
-    lappend levels [expr {$connected && $mode == 1}] [expr {$connected && $mode == 2}] [expr {!$connected}]
+    lappend levels [expr {$mode == 1}] [expr {$mode == 3}] [expr {$mode == 1 || $mode == 3}] \
+        [expr {$mode == 2}] [expr {!$connected}]
     return $levels
 }
 
-# Modes 0 and 3 and channels 4 to 7 must leave every switch open with the pull-down on.
+# Mode 0 is the only Hi-Z code: every switch open with the pull-down on.
 proc ::nouba::logic::word_hiz {word} {
     CheckWord $word
-    set mode [expr {$word >> 3}]
-    return [expr {$mode == 0 || $mode == 3 || ($word & 7) >= 4}]
+    return [expr {$word >> 3 == 0}]
+}
+
+# Observe words whose channel level lies inside the range of that mode's follower, so that the
+# pad can be read against the model. levels gives the channel sources in code order.
+proc ::nouba::logic::read_words {levels} {
+    variable ranges
+    if {[llength $levels] != 8} {
+        error "read_words: [llength $levels] channel levels, expected 8"
+    }
+    set words {}
+    foreach mode {1 3} {
+        lassign [dict get $ranges $mode] low high
+        set channel 0
+        foreach level $levels {
+            if {$level >= $low && $level <= $high} {
+                lappend words [expr {($mode << 3) | $channel}]
+            }
+            incr channel
+        }
+    }
+    return [lsort -integer $words]
 }
 
 # SEQUENCE
@@ -103,9 +126,9 @@ proc ::nouba::logic::cover_sequence {preloads start} {
 # TCK cycles. RST_N is released at release and the first word starts one period later. Returns a
 # dict with the PWL corners of each input (tck tdi update rst_n), every applying edge as
 # {time word period} (edges), every applied word as {time word period cycles} (words) and the end.
-# After a word that observes a channel, TCK stays low for dwell, so that the pad can settle before
-# the next word is shifted in and read.
-proc ::nouba::logic::stimulus {segments release edge {dwell 0}} {
+# After each word in rested, TCK stays low for dwell, so that the pad can settle before the next
+# word is shifted in and read.
+proc ::nouba::logic::stimulus {segments release edge {dwell 0} {rested {}}} {
     if {$edge <= 0} {
         error "stimulus: edge time $edge is not positive"
     }
@@ -156,7 +179,7 @@ proc ::nouba::logic::stimulus {segments release edge {dwell 0}} {
             }
             set time [expr {$t + $cycles * $period}]
             Toggle corners level update [expr {$time + $quarter}] 0 $edge
-            if {$word >> 3 == 1 && ($word & 7) < 4} {
+            if {$word in $rested} {
                 set time [expr {$time + $dwell}]
             }
         }
@@ -335,18 +358,20 @@ proc ::nouba::logic::LastAtOrBefore {list time} {
 }
 
 # CHECKS
-# traces holds time, tck, update, the seven lines, pad and the channel nodes in0 in1 in2 sense.
-# setup is the stimulus dict plus vdd, release, offset and gain of the model (V), tolerance (V)
-# and settle, the longest time a line may take to close after the falling edge that ends its gap.
-# Returns a dict of counts, the smallest gap seen and the worst pad error, and a list of messages.
+# traces holds time, tck, update, the switch lines, pad and the channel nodes. setup is the stimulus
+# dict plus vdd, release, the model's offset and gain for each follower (offset gain, offset_low
+# gain_low, in V), tolerance (V), settle, the longest time a line may take to close after the falling
+# edge that ends its gap, and read, the words whose pad is checked. Returns a dict of counts, the
+# smallest gap seen, the pad readings and worst pad error of each follower, and a list of messages.
 proc ::nouba::logic::check_register {traces setup} {
     variable lines
-    foreach key [list time tck update pad in0 in1 in2 sense {*}$lines] {
+    variable nodes
+    foreach key [list time tck update pad {*}$nodes {*}$lines] {
         if {![dict exists $traces $key]} {
             error "check_register: no trace $key"
         }
     }
-    foreach key {vdd release offset gain tolerance settle edges words end} {
+    foreach key {vdd release offset gain offset_low gain_low tolerance settle edges words end read} {
         if {![dict exists $setup $key]} {
             error "check_register: no setting $key"
         }
@@ -392,23 +417,45 @@ proc ::nouba::logic::check_register {traces setup} {
         lappend closing $next
     }
 
+    # LINES KEPT BY EACH EDGE
+    # A line that the words before and after an applying edge both close must stay closed through
+    # the gap. Before the first edge the register holds the reset state, which is Hi-Z.
+    set before [word_lines 0]
+    set kept {}
+    foreach nominal $edges {
+        set after [word_lines [lindex $nominal 1]]
+        lappend kept [lmap old $before new $after {expr {$old && $new}}]
+        set before $after
+    }
+
     # CLOSING TIMES
     # A line may close only after the falling edge that follows the last applying edge, and within
-    # settle of it.
+    # settle of it. A kept line that opens fails the gap.
     set gapSmallest ""
+    set position 0
     foreach name $lines {
         foreach crossing [crossings $times [dict get $traces $name] $threshold] {
             lassign $crossing time direction
-            if {!$direction || $time < $release} {
+            if {$time < $release} {
                 continue
             }
             set index [LastAtOrBefore $measured $time]
             if {$index < 0} {
-                incr count(late)
-                lappend messages [format "%s closes at %.1f ns before any word was applied" $name [expr {$time * 1e9}]]
+                if {$direction} {
+                    incr count(late)
+                    lappend messages [format "%s closes at %.1f ns before any word was applied" $name [expr {$time * 1e9}]]
+                }
                 continue
             }
             set applied [lindex $measured $index]
+            if {!$direction} {
+                if {[lindex $kept $index $position]} {
+                    incr count(gap)
+                    lappend messages [format "%s opens %.1f ns after the applying edge of word %d at %.1f ns, which keeps it closed" \
+                        $name [expr {($time - $applied) * 1e9}] [lindex $edges $index 1] [expr {$applied * 1e9}]]
+                }
+                continue
+            }
             set close [lindex $closing $index]
             set gap [expr {$time - $applied}]
             if {$gapSmallest eq "" || $gap < $gapSmallest} {
@@ -424,25 +471,32 @@ proc ::nouba::logic::check_register {traces setup} {
                     $name [expr {($time - $close) * 1e9}] [expr {$close * 1e9}]]
             }
         }
+        incr position
     }
 
     # EXCLUSIVE LINES
-    # Each entry into a forbidden combination counts once.
-    set inside(channels) 0
-    set inside(modes) 0
-    set inside(pulldown) 0
-    foreach t $times s0 [dict get $traces sel0] s1 [dict get $traces sel1] s2 [dict get $traces sel2] \
-        s3 [dict get $traces sel3] o [dict get $traces observe] f [dict get $traces force] \
-        p [dict get $traces pulldown] {
+    # Forbidden: two channels, two of OBSERVE, OBSERVE_LOW and FORCE, FORCE with OUTPUT_SWITCH, and
+    # PULLDOWN with a channel or FORCE. Each entry into a forbidden combination counts once.
+    set kinds {channels modes force_output pulldown}
+    foreach kind $kinds {
+        set inside($kind) 0
+    }
+    set columns [lmap name $lines {dict get $traces $name}]
+    foreach t $times s0 [lindex $columns 0] s1 [lindex $columns 1] s2 [lindex $columns 2] \
+        s3 [lindex $columns 3] s4 [lindex $columns 4] s5 [lindex $columns 5] s6 [lindex $columns 6] \
+        s7 [lindex $columns 7] o [lindex $columns 8] ol [lindex $columns 9] sw [lindex $columns 10] \
+        f [lindex $columns 11] p [lindex $columns 12] {
         if {$t < $release} {
             continue
         }
-        set selected [expr {($s0 > $threshold) + ($s1 > $threshold) + ($s2 > $threshold) + ($s3 > $threshold)}]
+        set selected [expr {($s0 > $threshold) + ($s1 > $threshold) + ($s2 > $threshold) + ($s3 > $threshold) \
+            + ($s4 > $threshold) + ($s5 > $threshold) + ($s6 > $threshold) + ($s7 > $threshold)}]
         set forced [expr {$f > $threshold}]
         set state(channels) [expr {$selected > 1}]
-        set state(modes) [expr {$o > $threshold && $forced}]
+        set state(modes) [expr {($o > $threshold) + ($ol > $threshold) + $forced > 1}]
+        set state(force_output) [expr {$forced && $sw > $threshold}]
         set state(pulldown) [expr {$p > $threshold && ($selected > 0 || $forced)}]
-        foreach kind {channels modes pulldown} {
+        foreach kind $kinds {
             if {$state($kind) && !$inside($kind)} {
                 incr count(exclusive)
                 lappend messages [format "%s not exclusive at %.1f ns" $kind [expr {$t * 1e9}]]
@@ -452,10 +506,14 @@ proc ::nouba::logic::check_register {traces setup} {
     }
 
     # SETTLED STATE
-    # Each word is read just before the next applying edge, or at the end of the run.
-    set nodes {in0 in1 in2 sense}
-    set padWorst 0.0
-    set padCount 0
+    # Each word is read just before the next applying edge, or at the end of the run. The pad of a
+    # word in read follows the model of its mode's follower.
+    set model(1) [list $offset $gain]
+    set model(3) [list $offset_low $gain_low]
+    foreach mode {1 3} {
+        set padWorst($mode) 0.0
+        set padCount($mode) 0
+    }
     set wordCount [llength $words]
     for {set k 0} {$k < $wordCount} {incr k} {
         lassign [lindex $words $k] applied word
@@ -478,26 +536,32 @@ proc ::nouba::logic::check_register {traces setup} {
             lappend messages [format "word %d at %.1f ns: lines %s, expected %s" $word \
                 [expr {$applied * 1e9}] [join $levels ""] [join $expected ""]]
         }
+        if {$word ni $read} {
+            continue
+        }
         set mode [expr {$word >> 3}]
-        set channel [expr {$word & 7}]
-        if {$mode == 1 && $channel < 4} {
-            set input [ValueAt $times [dict get $traces [lindex $nodes $channel]] $reading]
-            set pad [ValueAt $times [dict get $traces pad] $reading]
-            set error [expr {$pad - ($offset + $gain * $input)}]
-            incr padCount
-            if {abs($error) > abs($padWorst)} {
-                set padWorst $error
-            }
-            if {abs($error) > $tolerance} {
-                incr count(pad)
-                lappend messages [format "word %d at %.1f ns: pad %.4f V, model %.4f V" $word \
-                    [expr {$applied * 1e9}] $pad [expr {$offset + $gain * $input}]]
-            }
+        if {![info exists model($mode)]} {
+            error "check_register: word $word is read but does not observe"
+        }
+        lassign $model($mode) modelOffset modelGain
+        set input [ValueAt $times [dict get $traces [lindex $nodes [expr {$word & 7}]]] $reading]
+        set pad [ValueAt $times [dict get $traces pad] $reading]
+        set wanted [expr {$modelOffset + $modelGain * $input}]
+        set error [expr {$pad - $wanted}]
+        incr padCount($mode)
+        if {abs($error) > abs($padWorst($mode))} {
+            set padWorst($mode) $error
+        }
+        if {abs($error) > $tolerance} {
+            incr count(pad)
+            lappend messages [format "word %d at %.1f ns: pad %.4f V, model %.4f V" $word \
+                [expr {$applied * 1e9}] $pad $wanted]
         }
     }
 
     set result [dict create messages $messages applied [llength $measured] words $wordCount \
-        pad_readings $padCount pad_worst $padWorst gap_smallest $gapSmallest]
+        pad_readings $padCount(1) pad_worst $padWorst(1) pad_readings_low $padCount(3) \
+        pad_worst_low $padWorst(3) gap_smallest $gapSmallest]
     set total 0
     foreach kind {exclusive gap late pad hiz decode} {
         dict set result $kind $count($kind)

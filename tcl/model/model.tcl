@@ -2,15 +2,33 @@ package require Tcl 8.6
 package require nouba::measure 1.0
 
 namespace eval ::nouba::model {
-    namespace export characterise write_parameters compare curvature response fit_results
+    namespace export characterise write_parameters compare curvature response fit_results follower
     namespace import ::nouba::measure::*
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable load_ohm 1e6         ;# tester load, as in bench/fixture.inc
     variable load_farad 20e-12
-    variable dc_step 0.01         ;# V, DC sweep from 0.8 to 1.2 V
+    variable dc_step 0.01         ;# V, DC sweep over the follower's range
     variable load_step 2e-6       ;# A, load current at the pad from -10 to 10 uA
     variable fit_floor_db -3      ;# the f0 and Q fit stops where the response falls this far
+
+    # FOLLOWERS
+    # Each is observed on one channel in its own mode and swept over its range. The load step and
+    # the AC run sit at the channel's resting level, and the other channels rest at theirs.
+    variable followers {
+        nmos {mode 1 sel 3 source vsense node sense from 0.8 to 1.2 level 1.0 enable observe}
+        low {mode 3 sel 4 source vin3 node in3 from 0.2 to 0.8 level 0.5 enable observe_low}
+    }
+    variable channels {vin0 in0 1.0 vin1 in1 1.0 vin2 in2 1.0 vsense sense 1.0 vin3 in3 0.5 vin4 in4 0.5
+        vin5 in5 0.5 vin6 in6 0.5}
+}
+
+proc ::nouba::model::follower {name} {
+    variable followers
+    if {![dict exists $followers $name]} {
+        error "unknown follower \"$name\", expected one of: [join [dict keys $followers] {, }]"
+    }
+    return [dict get $followers $name]
 }
 
 # SIMULATION
@@ -75,31 +93,42 @@ proc ::nouba::model::Spiceinit {folder} {
 }
 
 # Stimulus shared by the transistor and model decks around the line that places the buffer
-proc ::nouba::model::Stimulus {dut prefix} {
+proc ::nouba::model::Stimulus {dut prefix follower} {
     variable root
     variable dc_step
     variable load_step
     variable load_farad
+    variable channels
     set limit [expr {5 * $load_step}]
+    set settings [follower $follower]
+    set sources {}
+    foreach {name node level} $channels {
+        if {$name eq [dict get $settings source]} {
+            lappend sources "$name ${node}_source 0 dc [dict get $settings level] ac 1"
+        } else {
+            lappend sources "$name ${node}_source 0 $level"
+        }
+    }
     return [string map [list @FIXTURE@ [file join $root bench fixture.inc] @DUT@ $dut @PREFIX@ $prefix \
-        @DCSTEP@ $dc_step @LOADSTEP@ $load_step @LIMIT@ $limit @CLOAD@ $load_farad] {
+        @DCSTEP@ $dc_step @LOADSTEP@ $load_step @LIMIT@ $limit @CLOAD@ $load_farad \
+        @SEL@ [dict get $settings sel] @MODE@ [dict get $settings mode] @SOURCES@ [join $sources \n] \
+        @SWEPT@ [dict get $settings source] @NODE@ [dict get $settings node] \
+        @FROM@ [dict get $settings from] @TO@ [dict get $settings to]] {
 .include @FIXTURE@
 .param cload=@CLOAD@
 
 @DUT@
-xlines sel0 sel1 sel2 sel3 observe force pulldown lines sel=3 observe=1
-vin0 in0_source 0 1.0
-vin1 in1_source 0 1.0
-vin2 in2_source 0 1.0
-vsense sense_source 0 dc 1.0 ac 1
+xlines sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown lines
++ sel=@SEL@ mode=@MODE@
+@SOURCES@
 iload pad 0 dc 0
 
 .option num_threads=1
 
 .control
 set wr_singlescale
-dc vsense 0.8 1.2 @DCSTEP@
-wrdata @PREFIX@dc.txt v(sense_source) v(bus) v(pad)
+dc @SWEPT@ @FROM@ @TO@ @DCSTEP@
+wrdata @PREFIX@dc.txt v(@NODE@_source) v(bus) v(pad)
 dc iload -@LIMIT@ @LIMIT@ @LOADSTEP@
 wrdata @PREFIX@load.txt v(pad)
 ac dec 50 1k 1g
@@ -171,7 +200,8 @@ proc ::nouba::model::fit_results {folder prefix} {
 
 # CHARACTERISATION
 
-proc ::nouba::model::characterise {folder {header ""} {netlist ""}} {
+proc ::nouba::model::characterise {folder {header ""} {netlist ""} {follower nmos}} {
+    follower $follower
     if {$header eq ""} { set header [Environment SIGNOFF_HEADER] }
     if {$netlist eq ""} { set netlist [Environment SIGNOFF_NETLIST] }
     set folder [file normalize $folder]
@@ -180,8 +210,8 @@ proc ::nouba::model::characterise {folder {header ""} {netlist ""}} {
 
     set deck "Nouba model: transistors from BUS to the pad\n"
     append deck ".include $header\n.include $netlist\n[TopSubcircuits]\n"
-    append deck [Stimulus \
-        "xdut vdd 0 ibias in0 in1 in2 sense pad sel0 sel1 sel2 sel3 observe force pulldown nouba" ""]
+    append deck [Stimulus "xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pad\n+ sel0 sel1 sel2 sel3\
+        sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown nouba" "" $follower]
     # The bus node sits inside the top, so the saved name is mapped back before the data is written.
     set deck [string map {v(bus) v(xdut.xtop.bus)} $deck]
     RunDeck $folder transistors $deck {dc.txt load.txt ac.txt}
@@ -203,7 +233,8 @@ proc ::nouba::model::write_parameters {path parameters {name nouba_fitted} {keys
 
 # Runs the compiled model with the parameters over the characterisation's inputs, in the same folder,
 # and returns the worst DC difference and the model's own fitted parameters.
-proc ::nouba::model::compare {folder parameters} {
+proc ::nouba::model::compare {folder parameters {follower nmos}} {
+    set settings [follower $follower]
     variable root
     set folder [file normalize $folder]
     set osdi [file join $root build buffer.osdi]
@@ -219,9 +250,10 @@ proc ::nouba::model::compare {folder parameters} {
     set deck "Nouba model: fitted Verilog-A model from BUS to the pad\n"
     append deck ".control\npre_osdi $osdi\n.endc\n"
     append deck ".param vdd=$vdd\n.include $card\n"
-    # The model has no mux, so BUS is the sense node behind its 10 kOhm.
-    append deck [Stimulus "nbuffer vdd 0 sense pad observe $name" model_]
-    set deck [string map {v(bus) v(sense)} $deck]
+    # The model has no mux, so BUS is the observed channel's node behind its 10 kOhm.
+    set node [dict get $settings node]
+    append deck [Stimulus "nbuffer vdd 0 $node pad [dict get $settings enable] $name" model_ $follower]
+    set deck [string map [list v(bus) v($node)] $deck]
     RunDeck $folder model $deck {model_dc.txt model_load.txt model_ac.txt}
 
     lassign [read_columns [file join $folder dc.txt]] - sourceTransistors - padTransistors

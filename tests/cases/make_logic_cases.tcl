@@ -5,28 +5,36 @@
 set folder [file dirname [file normalize [info script]]]
 
 # PLAN
-# TCK at 10 MHz with 2 ns edges from 350 ns to the last applying edge, RST_N released at 200 ns. Words 9, 10, 18 and 13 are
-# shifted in one after the other and applied at 850, 1450, 2050 and 2650 ns (start of the edge), each
-# with UPDATE high for one cycle. The run ends at 3700 ns.
+# TCK at 10 MHz with 2 ns edges from 350 ns to the last applying edge, RST_N released at 200 ns. Words 9, 25, 29,
+# 18 and 5 are shifted in one after the other and applied at 850, 1450, 2050, 2650 and 3250 ns (start of the
+# edge), each with UPDATE high for one cycle: observe IN1, observe IN1 with the twin, observe IN4 with the twin,
+# force IN2 and Hi-Z. The run ends at 4300 ns.
 set vdd 1.8
 set edge 2e-9
-set end 3.7e-6
-set applied {850e-9 1450e-9 2050e-9 2650e-9}
+set end 4.3e-6
+set applied {850e-9 1450e-9 2050e-9 2650e-9 3250e-9}
+set numbers {1 2 3 4 5}
 
-# Line levels {sel0 sel1 sel2 sel3 observe force pulldown} after reset and after each word
+# Line levels {sel0 to sel7, observe, observe_low, output_switch, force, pulldown} after reset and after each word
 set states {
-    {0 0 0 0 0 0 1}
-    {0 1 0 0 1 0 0}
-    {0 0 1 0 1 0 0}
-    {0 0 1 0 0 1 0}
-    {0 0 0 0 0 0 1}
+    {0 0 0 0 0 0 0 0 0 0 0 0 1}
+    {0 1 0 0 0 0 0 0 1 0 1 0 0}
+    {0 1 0 0 0 0 0 0 0 1 1 0 0}
+    {0 0 0 0 0 1 0 0 0 1 1 0 0}
+    {0 0 1 0 0 0 0 0 0 0 0 1 0}
+    {0 0 0 0 0 0 0 0 0 0 0 0 1}
 }
-set names {sel0 sel1 sel2 sel3 observe force pulldown}
+set names {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown}
+set columns {tck update sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown
+    pad in0 in1 in2 sense in3 in4 in5 in6}
 
-# Channel nodes and the model's pad for observe on each
-set inputs {in0 0.85 in1 1.0 in2 1.15 sense 0.95}
+# Channel nodes, and the pad of each follower's model on one of them
+set inputs {in0 0.85 in1 1.0 in2 1.15 sense 0.95 in3 0.25 in4 0.4 in5 0.55 in6 0.7}
 proc model_pad {input} {
     return [expr {-1e-3 + 0.998 * $input}]
+}
+proc model_pad_low {input} {
+    return [expr {2e-3 + 0.995 * $input}]
 }
 
 # WAVEFORMS
@@ -45,7 +53,7 @@ proc level_wave {start changes} {
 proc tck_wave {} {
     global edge vdd
     set changes {}
-    for {set k 0} {$k < 24} {incr k} {
+    for {set k 0} {$k < 30} {incr k} {
         set rise [expr {350e-9 + $k * 100e-9}]
         lappend changes $rise $vdd $edge [expr {$rise + 50e-9}] 0 $edge
     }
@@ -64,12 +72,13 @@ proc update_wave {} {
 # Lines open 1.5 ns after an applying edge starts and close 1.5 ns after the falling edge starts,
 # each over 1 ns. open and close move those moments per line: dict of "word line" to a time.
 proc line_waves {{opening {}} {closing {}}} {
-    global states names applied vdd
+    global states names applied numbers vdd
     set waves {}
-    foreach name $names index {0 1 2 3 4 5 6} {
+    set index 0
+    foreach name $names {
         set changes {}
         set level [lindex $states 0 $index]
-        foreach time $applied state [lrange $states 1 end] word {1 2 3 4} {
+        foreach time $applied state [lrange $states 1 end] word $numbers {
             set wanted [lindex $state $index]
             if {$wanted == $level} continue
             if {$wanted} {
@@ -87,6 +96,7 @@ proc line_waves {{opening {}} {closing {}}} {
             set level $wanted
         }
         dict set waves $name [level_wave [expr {[lindex $states 0 $index] * $vdd}] $changes]
+        incr index
     }
     return $waves
 }
@@ -94,10 +104,11 @@ proc line_waves {{opening {}} {closing {}}} {
 # The pad follows the model 200 ns after each closing edge and sits at 0.3 V otherwise. offsets is a
 # dict of word number to an extra pad error in V.
 proc pad_wave {{offsets {}}} {
-    global applied inputs
-    set levels [list 0.3 [model_pad [dict get $inputs in1]] [model_pad [dict get $inputs in2]] 0.3 0.3]
+    global applied numbers inputs
+    set levels [list 0.3 [model_pad [dict get $inputs in1]] [model_pad_low [dict get $inputs in1]] \
+        [model_pad_low [dict get $inputs in4]] 0.3 0.3]
     set changes {}
-    foreach time $applied word {1 2 3 4} {
+    foreach time $applied word $numbers {
         set level [lindex $levels $word]
         if {[dict exists $offsets $word]} {
             set level [expr {$level + [dict get $offsets $word]}]
@@ -124,11 +135,10 @@ proc value_at {corners time} {
 }
 
 proc write_traces {name waves {stop ""}} {
-    global folder end inputs
+    global folder end inputs columns
     if {$stop eq ""} {
         set stop $end
     }
-    set columns {tck update sel0 sel1 sel2 sel3 observe force pulldown pad in0 in1 in2 sense}
     set times [list 0.0 $stop]
     dict for {wave corners} $waves {
         foreach corner $corners {
@@ -172,30 +182,37 @@ proc waves {{opening {}} {closing {}} {offsets {}}} {
 
 write_traces logic_good.txt [waves]
 
-# Every line closes 2 ns after its applying edge, as a register without the gap would: five closures.
+# Every line closes 2 ns after its applying edge, as a register without the gap would: eight closures.
 set early {}
-foreach key {{1 sel1} {1 observe} {2 sel2} {3 force} {4 pulldown}} {
+foreach key {{1 sel1} {1 observe} {1 output_switch} {2 observe_low} {3 sel5} {4 sel2} {4 force} {5 pulldown}} {
     dict set early $key 2.5e-9
 }
 write_traces logic_no_gap.txt [waves {} $early]
 
-# SEL1 opens 10 ns after SEL2 closes, so two channels are selected once.
-write_traces logic_overlap.txt [waves {{2 sel1} 61.5e-9}]
+# SEL1 opens 10 ns after SEL5 closes, so two channels are selected once.
+write_traces logic_overlap.txt [waves {{3 sel1} 61.5e-9}]
 
 # FORCE closes 20 ns after the falling edge, outside the 5 ns allowed.
-write_traces logic_late.txt [waves {} {{3 force} 71.5e-9}]
+write_traces logic_late.txt [waves {} {{4 force} 71.5e-9}]
 
-# The pad is 1.0 mV off on IN1, inside 1.5 mV, and 2.0 mV off on IN2.
-write_traces logic_pad.txt [waves {} {} {1 1.0e-3 2 2.0e-3}]
+# The pad is 1.0 mV off on IN1 through the follower, inside 1.5 mV, and 2.0 mV off on IN4 through the twin.
+write_traces logic_pad.txt [waves {} {} {1 1.0e-3 3 2.0e-3}]
 
-# Word 13 (observe, channel 5) raises OBSERVE and drops the pull-down instead of staying in Hi-Z.
-set reserved [waves]
-dict set reserved observe [level_wave 0 [list 901.5e-9 1.8 1e-9 2051.5e-9 0 1e-9 2701.5e-9 1.8 1e-9]]
-dict set reserved pulldown [level_wave 1.8 [list 851.5e-9 0 1e-9]]
-write_traces logic_reserved.txt $reserved
+# OUTPUT_SWITCH opens at the change from observe to observe with the twin and closes again at the falling
+# edge, as a register that reapplies every line after the gap would.
+set reopened [waves]
+dict set reopened output_switch [level_wave 0 [list 901.5e-9 1.8 1e-9 1451.5e-9 0 1e-9 1501.5e-9 1.8 1e-9 \
+    2651.5e-9 0 1e-9]]
+write_traces logic_kept.txt $reopened
+
+# Word 5 (Hi-Z, channel 5) raises SEL5 and leaves the pull-down off instead of giving Hi-Z.
+set hiz [waves]
+dict set hiz sel5 [level_wave 0 [list 2101.5e-9 1.8 1e-9 2651.5e-9 0 1e-9 3301.5e-9 1.8 1e-9]]
+dict set hiz pulldown [level_wave 1.8 [list 851.5e-9 0 1e-9]]
+write_traces logic_hiz.txt $hiz
 
 # The transient stops 1 us early.
-write_traces logic_short.txt [waves] 2.7e-6
+write_traces logic_short.txt [waves] 3.3e-6
 
 # A letter O in place of a zero on the fourth line
 set channel [open [file join $folder logic_good.txt] r]
