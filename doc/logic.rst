@@ -202,5 +202,5 @@ others were run once on a copy of the project outside the repository.
   failures = 2687, of which 2349 are gap failures and 338 exclusive failures.
 - A register that opens every line for the gap, kept lines too, gives failures = 1480, all gap failures, each a
   line that opens at an applying edge whose words both close it.
-- A register whose falling-edge toggle has no reset gives reset_unknowns = 3, with PULLDOWN low after reset
-  until the first falling TCK edge. Without reset on the applied word it gives 158.
+- A register whose falling-edge toggle has no reset gives reset_unknowns = 3, PULLDOWN low in the first three
+  samples after reset. Without reset on the applied word it gives 158.
