@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS    := follower bias mux padsw
+CELLS    := follower bias follower_low bias_low mux padsw
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG   := signoff/nouba.toml
 CONFIGS  := signoff/core.toml signoff/nouba.toml
