@@ -71,6 +71,12 @@ set crossings {
         "the twin with IBIAS 12 uA at the typical corner"
     margins_low_tt    tt         {ibias=8u,10u,12u} {margins_low}
         "saturation margins of the twin at tt"
+    margins_low_ss    ss_cold    {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at ss_cold"
+    margins_low_ff    ff_hot     {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at ff_hot"
+    margins_low_low   ss_cold_low {ibias=8u,10u,12u} {margins_low}
+        "saturation margins of the twin at ss_cold_low"
     margins_low_sf    sf_cold_lv {ibias=8u,10u,12u} {margins_low}
         "saturation margins of the twin at sf, 1.62 V, -40 C"
     margins_low_fs    fs_cold_lv {ibias=8u,10u,12u} {margins_low}
@@ -112,7 +118,8 @@ proc run_bench {config bench corner at} {
         }
         if {[regexp {^Not a sign-off\. (.*); runs in} $line -> stated]} {
             set netlist [string tolower $stated 0 0]
-            if {![string match "*core*" $stated]} { set netlist "extracted core, $netlist" }
+            # core_low also holds the word, so the core is matched as a whole name.
+            if {![regexp {\mcore\M} $stated]} { set netlist "extracted core, $netlist" }
         }
     }
 
