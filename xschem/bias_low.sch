@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=PBIAS}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=NBIAS}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=APR}
 T {BIAS LOW} -400 -750 0 0 0.5 0.5 {}
 T {M4P REFERENCE} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNG4
@@ -64,7 +65,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 330 0 0 {name=l9 sig_type=std_logic lab=D3S}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l9 sig_type=std_logic lab=APR}
 C {devices/lab_pin.sym} -20 300 0 1 {name=l10 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VDD}
@@ -85,9 +86,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 330 0 0 {name=l13 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l14 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l15 sig_type=std_logic lab=D3S}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l16 sig_type=std_logic lab=D3S}
-T {diode at M1P density, well at source: D3S sits where AP does with the input at NBIAS, mid-range at every corner} 870 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l15 sig_type=std_logic lab=APR}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l16 sig_type=std_logic lab=APR}
+T {diode at M1P density, well at source: APR sits where AP does with the input at NBIAS, mid-range at every corner} 870 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNC3
 L=1
 W=40

@@ -15,6 +15,7 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=PAD}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=PBIAS}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=NBIAS}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=AP}
+C {devices/ipin.sym} -400 -270 0 0 {name=p12 lab=APR}
 T {FOLLOWER LOW} -400 -750 0 0 0.5 0.5 {}
 T {INPUT PAIR} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1P
@@ -150,7 +151,7 @@ C {devices/lab_pin.sym} 820 770 0 0 {name=l25 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 780 800 0 1 {name=l26 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l27 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {M1P drain switch: while disabled M1P cannot pull AP down, so AP rests just above PAD} 870 820 0 0 0.2 0.2 {}
+T {M1P drain switch, so no current flows from AP's park into BP while disabled} 870 820 0 0 0.2 0.2 {}
 T {OUTPUT DEVICE} 1600 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M2P
 L=0.15
@@ -289,7 +290,7 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l68 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 780 1200 0 1 {name=l69 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l70 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {parks M1P's gate at NBIAS, mid-range, while disabled: PAD cannot reach BUS, AP rests near its working level and little charge is drawn at enable} 870 1220 0 0 0.2 0.2 {}
+T {parks M1P's gate at NBIAS, mid-range, while disabled, so PAD cannot reach BUS and little charge is drawn at enable} 870 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RS
 L=9
 model=res_high_po_0p35
@@ -322,6 +323,25 @@ C {devices/lab_pin.sym} -20 1500 0 1 {name=l78 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {holds BP at VSS while disabled, so M2P wakes off and the pad does not droop when the twin takes over from the NMOS follower} 70 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPA
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l81 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 380 1500 0 1 {name=l82 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l83 sig_type=std_logic lab=APR}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l84 sig_type=std_logic lab=VDD}
+T {parks AP at its replica while disabled; floating, it rose to VDD in Hi-Z at ff 105 C and pulled BUS to -0.5 V at enable} 470 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MIP
 L=0.15
 W=2
@@ -336,10 +356,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1530 0 0 {name=l81 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 780 1500 0 1 {name=l82 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 820 1470 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l85 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 780 1500 0 1 {name=l86 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MIN
 L=0.15
 W=1
@@ -354,8 +374,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1470 0 0 {name=l85 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1180 1500 0 1 {name=l86 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1220 1530 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 1500 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l89 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1180 1500 0 1 {name=l90 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {enable inverter} 1270 1520 0 0 0.2 0.2 {}

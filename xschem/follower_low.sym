@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 230 130 230 {}
-L 4 -130 -10 -130 230 {}
-L 4 130 -10 130 230 {}
+L 4 -130 250 130 250 {}
+L 4 -130 -10 -130 250 {}
+L 4 130 -10 130 250 {}
 T {@symname} -40 94 0 0 0.3 0.3 {}
 T {@name} 135 -28 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -46,3 +46,6 @@ T {NBIAS} -125 186 0 0 0.2 0.2 {}
 B 5 -152.5 207.5 -147.5 212.5 {name=AP dir=inout}
 L 4 -150 210 -130 210 {}
 T {AP} -125 206 0 0 0.2 0.2 {}
+B 5 -152.5 227.5 -147.5 232.5 {name=APR dir=in}
+L 4 -150 230 -130 230 {}
+T {APR} -125 226 0 0 0.2 0.2 {}
