@@ -10,7 +10,7 @@ xtwin vdd 0 ibias bus_low out_low pad_low en_low bp bp ap core_low
 rg2 a_park b 1
 
 * n-well of the twin's input pair, as the top netlist carries it
-cwell ap 0 150f
+cwell ap 0 1p
 
 * SUPPLY
 vsupply vdd_source 0 {vdd}

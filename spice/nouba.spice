@@ -20,8 +20,8 @@ cbus bus VSS 50f
 cout out VSS 20f
 * PAD routing from the switches to the bond pad, about 300 um of wide metal
 cpad PAD VSS 60f
-* n-well of the twin's input pair, which Magic extracts as area capacitance on AP
-cwell ap VSS 150f
+* n-well of the twin's input pair, about 7,400 um2 at 0.12 fF/um2 as Magic extracts it, and its wiring
+cwell ap VSS 1p
 
 .ends nouba_open
 
