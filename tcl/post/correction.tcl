@@ -21,4 +21,8 @@ foreach level $checks {
 }
 figure [variant_name gain] $gain
 figure [variant_name offset_mv] [expr {1e3 * $offset}]
-figure [variant_name residual_mv] [expr {1e3 * [residual_worst $checks $readings $gain $offset]}]
+
+# The residual rows bound the error's magnitude, so the figure is printed without its sign.
+set residual [residual_worst $checks $readings $gain $offset]
+puts [format "worst residual: %.3f mV" [expr {1e3 * $residual}]]
+figure [variant_name residual_mv] [expr {1e3 * abs($residual)}]
