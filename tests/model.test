@@ -41,6 +41,34 @@ test results-5 {a fitted response reports no dynamics message} -body {
     dict get [::nouba::model::fit_results $cases fit_] dynamics
 } -result {}
 
+test bandwidth-1 {a single pole at 3 MHz gets the shape's -3 dB point at 3 MHz} -body {
+    set equivalent [::nouba::model::bandwidth_equivalent $cases fit_first_order_]
+    lassign [::nouba::measure::second_order 3e6 [dict get $equivalent f0] [dict get $equivalent q]] re im
+    list [format %.3g [dict get $equivalent bandwidth]] [format %.4f [expr {hypot($re, $im)}]] \
+        [dict get $equivalent q]
+} -result {3e+06 0.7071 0.1}
+
+test bandwidth-2 {the same pole at half the frequency halves f0} -setup {
+    set scaled [file join [::tcltest::temporaryDirectory] scaled]
+    file mkdir $scaled
+    set rows {}
+    foreach {f re im} [join [lmap line [split [string trim [::nouba::model::ReadFile \
+            [file join $cases fit_first_order_ac.txt]]] \n] {string trim $line}]] {
+        lappend rows [format "%.9e %s %s" [expr {$f / 2.0}] $re $im]
+    }
+    ::nouba::model::WriteFile [file join $scaled ac.txt] "[join $rows \n]\n"
+} -body {
+    set full [dict get [::nouba::model::bandwidth_equivalent $cases fit_first_order_] f0]
+    set half [dict get [::nouba::model::bandwidth_equivalent $scaled] f0]
+    format %.4f [expr {$half / $full}]
+} -cleanup {
+    file delete -force $scaled
+} -result 0.5000
+
+test bandwidth-3 {a missing response fails} -body {
+    ::nouba::model::bandwidth_equivalent $cases absent_
+} -returnCodes error -match glob -result {*no such file*}
+
 test results-3 {missing result files fail} -body {
     ::nouba::model::fit_results $cases absent_
 } -returnCodes error -match glob -result {*no such file*}

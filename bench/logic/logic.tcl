@@ -51,7 +51,13 @@ set vdd [setting SIGNOFF_VDD]
 foreach follower {nmos low} {
     set fitted($follower) [::nouba::model::characterise [file join $folder model_$follower] $header $netlist $follower]
     if {[dict get $fitted($follower) dynamics] ne ""} {
-        error "the $follower model has no second-order fit at this corner: [dict get $fitted($follower) dynamics]"
+        set equivalent [::nouba::model::bandwidth_equivalent [file join $folder model_$follower]]
+        puts [format "logic: the %s response has no second-order fit (%s), so its model takes Q %.2g and f0\
+            %.4g Hz, which put the -3 dB point at the transistors' %.4g Hz" $follower \
+            [dict get $fitted($follower) dynamics] [dict get $equivalent q] [dict get $equivalent f0] \
+            [dict get $equivalent bandwidth]]
+        dict set fitted($follower) f0 [dict get $equivalent f0]
+        dict set fitted($follower) q [dict get $equivalent q]
     }
 }
 

@@ -2,7 +2,8 @@ package require Tcl 8.6
 package require nouba::measure 1.0
 
 namespace eval ::nouba::model {
-    namespace export characterise write_parameters compare curvature response fit_results follower
+    namespace export characterise write_parameters compare curvature response fit_results follower \
+        bandwidth_equivalent
     namespace import ::nouba::measure::*
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -284,6 +285,30 @@ proc ::nouba::model::response {folder {prefix ""}} {
     lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
     set mags [lindex [polar $re $im] 0]
     return [list [peaking_db $freqs $mags] [bandwidth $freqs $mags]]
+}
+
+# A response that the second-order shape cannot follow, such as the twin's nearly single-pole one, is
+# given to the transient benches as the shape at its lowest fitted Q, with f0 set so that the -3 dB point
+# falls where the transistors' does. Only the bandwidth matches; peaking and phase are not fitted.
+proc ::nouba::model::bandwidth_equivalent {folder {prefix ""} {q 0.1}} {
+    lassign [response $folder $prefix] - bandwidth
+    set target [expr {sqrt(0.5)}]
+    set low [expr {$bandwidth / 1e3}]
+    set high [expr {$bandwidth * 1e3}]
+    for {set step 0} {$step < 100} {incr step} {
+        set f0 [expr {sqrt($low * $high)}]
+        lassign [second_order $bandwidth $f0 $q] re im
+        if {hypot($re, $im) < $target} {
+            set low $f0
+        } else {
+            set high $f0
+        }
+    }
+    lassign [second_order $bandwidth $f0 $q] re im
+    if {abs(hypot($re, $im) - $target) > 1e-6} {
+        error "no f0 puts the shape's -3 dB point at [format %.4g $bandwidth] Hz with Q of $q"
+    }
+    return [dict create f0 $f0 q $q bandwidth $bandwidth]
 }
 
 # Residuals of the transistors' line fit at the tester's inputs, in V
