@@ -125,17 +125,24 @@ set grid
 set key top left
 }
 
-# DC error against input at each corner
+# DC error against input at each corner, the twin below 0.8 V and the follower above
 set lines {}
+set dash 0
 foreach corner $corners {
-    lassign [read_columns [file join $run spec dc $corner dc.txt]] inputs errors
-    set path [write_data dc_$corner.txt [lmap x $inputs y $errors {list $x [expr {1e3 * $y}]}]]
-    lappend lines "'$path' using 1:2 with lines linewidth 2 dashtype [expr {[llength $lines] + 1}] title '$corner'"
+    incr dash
+    foreach {bench file label} {dc_low dc_low.txt twin dc dc.txt follower} {
+        lassign [read_columns [file join $run spec $bench $corner $file]] inputs errors
+        set path [write_data ${bench}_$corner.txt [lmap x $inputs y $errors {list $x [expr {1e3 * $y}]}]]
+        lappend lines "'$path' using 1:2 with lines linewidth 2 dashtype $dash linecolor $dash\
+            title '$corner, $label'"
+    }
 }
 gnuplot "$style
 set output '[file join $output datasheet_dc_error.png]'
+set key bottom left
 set xlabel 'input (V)'
 set ylabel 'pad minus input (mV)'
+set xrange \[0.2:1.2\]
 set yrange \[-4:4\]
 plot [join $lines {, }]"
 
@@ -322,13 +329,33 @@ foreach name {spread_corner samples sample_seeds spread_netlist tester_corner di
     if {![dict exists $record $name]} { error "residual_record.csv has no $name" }
 }
 
+# A follower whose response has no second-order fit prints no f0 and Q, shown as a dash.
 set model_rows {}
+foreach {bench label} {model follower model_low twin} {
+    foreach corner $corners {
+        set figures [logged_figures [file join $run spec $bench $corner command.log]]
+        set cells [list $label $corner]
+        foreach name {offset_mv gain rout_ohm f0_mhz q dc_error_mv} {
+            if {![dict exists $figures $name]} {
+                if {$name in {f0_mhz q}} {
+                    lappend cells -
+                    continue
+                }
+                error "$bench at $corner prints no $name"
+            }
+            set value [dict get $figures $name]
+            lappend cells [expr {$name eq "gain" ? [format %.5f $value] : [number $value]}]
+        }
+        lappend model_rows $cells
+    }
+}
+
+# Each follower's span of the error row and their overlap, from the range testbench
+set range_rows {}
 foreach corner $corners {
-    set log [file join $run spec model $corner command.log]
-    set names {offset_mv gain rout_ohm f0_mhz q dc_error_mv}
-    lappend model_rows [list $corner {*}[lmap name $names value [logged_figures $log $names] {
-        expr {$name eq "gain" ? [format %.5f $value] : [number $value]}
-    }]]
+    set names {follower_bottom_mv follower_top_mv twin_bottom_mv twin_top_mv overlap_mv}
+    lappend range_rows [list $corner {*}[lmap value \
+        [logged_figures [file join $run spec range $corner post.log] $names] {format %.0f $value}]]
 }
 
 # DATASHEET
@@ -336,12 +363,13 @@ foreach corner $corners {
 set text [subst {Nouba test-access buffer
 ========================
 
-Nouba brings one of three internal DC nodes of a 1.8 V SKY130 optical-link transceiver (IN0 to IN2), or the
+Nouba brings one of seven internal DC nodes of a 1.8 V SKY130 optical-link transceiver (IN0 to IN6), or the
 sense pad (SENSE), out to the test pad, where a tester reads it with 20 pF in parallel with 1 MOhm. The buffer
 is a shifted super-gm source follower. Its output sits one matched Vgs above the input device's source, so the
-input Vgs cancels without trim. A four-input transmission-gate mux selects the node, pad switches give Hi-Z and
-a direct force path from the pad to the selected node, and a serial test-control register sets channel and mode
-with break-before-make switching.
+input Vgs cancels without trim. An NMOS-input follower covers 0.8 to 1.2 V and its PMOS-input twin covers 0.2
+to 0.8 V. An eight-input transmission-gate mux selects the node, pad switches give Hi-Z and a direct force path
+from the pad to the selected node, and a serial test-control register sets channel and mode with
+break-before-make switching.
 
 This datasheet is written by tcl/datasheet.tcl (``make datasheet``) from the last ``signoff run`` of
 signoff/nouba.toml and signoff/core.toml and from the data that its testbenches wrote. Do not edit it by hand.
@@ -352,8 +380,8 @@ Ports
 [rst_table {Port Direction Range Notes} [lines_of {
     {VDD, VSS} supply {1.62 to 1.98 V} {one domain for the analog blocks and the register}
     {IBIAS} input {10 uA into the pin} {from the tester; the rows also hold at 8 and 12 uA}
-    {IN0, IN1, IN2} input {0.8 to 1.2 V} {internal DC nodes}
-    {SENSE} input {0.8 to 1.2 V} {sense pad, driven by the tester}
+    {IN0 to IN6} input {0.2 to 1.2 V} {internal DC nodes; 0.8 to 1.2 V in mode 1, 0.2 to 0.8 V in mode 3}
+    {SENSE} input {0.2 to 1.2 V} {sense pad, driven by the tester}
     {PAD} inout {0 to VDD} {test pad, 20 pF in parallel with 1 MOhm at the tester}
     {TCK, TDI, UPDATE, RST_N} input {1.8 V logic} {TCK up to 10 MHz; RST_N asynchronous, active low}
     {TDO} output {1.8 V logic} {last bit of the shift register}
@@ -363,12 +391,15 @@ Modes
 -----
 
 [rst_table {Mode {Switch lines} {Test pad}} [lines_of {
-    {observe (1)} {OBSERVE, one SEL line} {driven by the buffer from the selected channel}
+    {Hi-Z (0)} {PULLDOWN} {open; BUS held low, both followers disabled}
+    {observe (1)} {OBSERVE, OUTPUT_SWITCH, one SEL line} {driven by the NMOS follower, 0.8 to 1.2 V}
     {force (2)} {FORCE, one SEL line} {connected to the selected channel through the force switch}
-    {Hi-Z (0, 3)} {PULLDOWN} {open; BUS held low, buffer disabled}
+    {observe low (3)} {OBSERVE_LOW, OUTPUT_SWITCH, one SEL line} {driven by the twin, 0.2 to 0.8 V}
 }]]
 
-Reset and channel codes 4 to 7 give Hi-Z in every mode.
+Reset gives Hi-Z. Mode 0 is the only Hi-Z code. In the first release mode 3 was Hi-Z as well, so a tester
+program that parks the pad in mode 3 must park it in mode 0: in mode 3 the twin drives the pad, and a pad swept
+by the tester would draw its current.
 
 Control register
 ----------------
@@ -377,14 +408,15 @@ The register shifts a 5-bit word on rising TCK while UPDATE is low, least signif
 with UPDATE high applies it.
 
 [rst_table {Bits Field Values} [lines_of {
-    {2:0} channel {0 to 2 select IN0 to IN2, 3 selects SENSE, 4 to 7 are reserved}
-    {4:3} mode {0 Hi-Z, 1 observe, 2 force, 3 Hi-Z}
+    {2:0} channel {0 to 2 select IN0 to IN2, 3 selects SENSE, 4 to 7 select IN3 to IN6}
+    {4:3} mode {0 Hi-Z, 1 observe, 2 force, 3 observe with the twin}
 }]]
 
 Every switch line that must open opens on the applying edge. The lines that must close follow on the next
 falling TCK edge, half a TCK period later, so no channel or mode is ever connected together with another. A
 line that keeps its state does not move, so a channel change in observe mode leaves the buffer and the output
-switch on. TCK must be parked low after the last update, so that its falling edge completes the sequence.
+switch on, and a change between modes 1 and 3 keeps the output switch closed while one follower hands over
+to the other. TCK must be parked low after the last update, so that its falling edge completes the sequence.
 
 TCK runs up to 10 MHz, where the gap is 50 ns. At lower rates the gap grows with the period, and the pad
 settles that much later after the applying edge: with TCK at 1 MHz it settles 1.21 us after that edge at tt
@@ -421,6 +453,17 @@ The tester trims nothing on the die. It corrects the readings of each die with t
 bench/correction.sp reproduces the procedure on the transistors at every corner and reports the largest error
 left at 0.9 V and 1.1 V (the residual row below).
 
+Nodes below 0.8 V are read through the twin in mode 3 on their own channel, with SENSE replaced by that
+channel driven by the tester, and with the twin's two points:
+
+1. Drive the channel to 0.2 V, select it in mode 3 and read the pad (P1).
+2. Drive it to 0.7 V and read the pad again (P2).
+3. Take gain = (P2 - P1) / 0.5 V and offset = P1 - 0.2 V x gain, and correct as above.
+
+Both points lie inside the twin's range at every corner, because a line through a point at the range's edge
+moves every corrected reading by most of that point's error. bench/correction_low.sp reports the largest error
+left at 0.3 V and 0.6 V (the residual_low row).
+
 The spread of that residual over many dies comes from the model (``make residual-record``, outside CI). The
 model bench ran [dict get $record samples] fixed-seed mismatch samples (seeds [dict get $record sample_seeds])
 at [dict get $record spread_corner] on the [dict get $record spread_netlist], which gave an offset of
@@ -433,12 +476,22 @@ figure there, both referred to the input. The residual after the two-point corre
 
 [rst_table {Input Mean Sigma Median {99th percentile} Largest} $residual_rows]
 
+Ranges
+------
+
+Each follower's error stays within the +-4 mV of the error row over a span that contains its range. The range
+testbench sweeps one channel in mode 1 from 0.5 to 1.4 V and in mode 3 from 0.0 to 1.0 V, and gives the ends of
+each span (mV) and their overlap, the twin's top less the follower's bottom. A span that reaches the end of its
+sweep is shown at that end.
+
+[rst_table {Corner {Follower bottom} {Follower top} {Twin bottom} {Twin top} Overlap} $range_rows]
+
 Results
 -------
 
 Each value is the worst of the row at that corner, over the loads or bias currents that the row names, from the
 signoff run. The
-mux and the pad switches are schematics with estimated wire loads; the core is the extraction of its drawn
+mux, the twin and the pad switches are schematics with estimated wire loads; the core is the extraction of its drawn
 layout.
 
 [rst_table [list Row Limit {*}$corners Status Netlist] $result_rows]
@@ -450,10 +503,14 @@ Behavioural model
 
 model/buffer.va describes the buffer in observe mode from BUS to the pad. The output is offset + gain x input
 behind the output resistance, shaped by H(s) = (1 + s/(Q w0)) / (1 + s/(Q w0) + s^2/w0^2), and it is left open
-when EN is low. The model bench fits it to the transistors at each corner (DC transfer from 0.8 to 1.2 V, a load
-step at the pad and the response into 20 pF) and compares the fitted model with the DC transfer.
+when EN is low. The model benches fit it to each follower's transistors at each corner (DC transfer over the
+follower's range, 0.8 to 1.2 V or 0.2 to 0.8 V, a load step at the pad and the response into 20 pF) and compare
+the fitted model with the DC transfer.
 
-[rst_table {Corner {Offset (mV)} Gain {Rout (Ohm)} {f0 (MHz)} Q {DC error (mV)}} $model_rows]
+[rst_table {Follower Corner {Offset (mV)} Gain {Rout (Ohm)} {f0 (MHz)} Q {DC error (mV)}} $model_rows]
+
+The twin's response from BUS to the pad is close to a single pole, which the second-order shape cannot follow, so its f0 and Q are not fitted. The logic testbench gives the twin's model the shape's lowest Q
+with f0 set at the transistors' -3 dB point.
 
 Charge drawn at connection
 --------------------------
@@ -490,8 +547,8 @@ testbench):
 Layout
 ------
 
-The core (follower and bias) is drawn in Magic and covers [format %.0f $area] um2. The mux and the pad switches
-are not drawn yet.
+The core (follower and bias) is drawn in Magic and covers [format %.0f $area] um2. The twin, the mux and the pad
+switches are not drawn yet.
 
 .. image:: core_layout.png
 
