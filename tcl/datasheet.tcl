@@ -509,7 +509,7 @@ the fitted model with the DC transfer.
 
 [rst_table {Follower Corner {Offset (mV)} Gain {Rout (Ohm)} {f0 (MHz)} Q {DC error (mV)}} $model_rows]
 
-The twin's response from BUS to the pad is close to a single pole, which the second-order shape cannot follow, so its f0 and Q are not fitted. The logic testbench gives the twin's model the shape's lowest Q
+The twin's response from BUS to the pad is close to a single pole, which the second-order shape cannot follow, so its f0 and Q are not fitted. The logic testbench gives the twin's model the shape at a Q of 0.01
 with f0 set at the transistors' -3 dB point.
 
 Charge drawn at connection

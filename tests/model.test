@@ -46,7 +46,7 @@ test bandwidth-1 {a single pole at 3 MHz gets the shape's -3 dB point at 3 MHz} 
     lassign [::nouba::measure::second_order 3e6 [dict get $equivalent f0] [dict get $equivalent q]] re im
     list [format %.3g [dict get $equivalent bandwidth]] [format %.4f [expr {hypot($re, $im)}]] \
         [dict get $equivalent q]
-} -result {3e+06 0.7071 0.1}
+} -result {3e+06 0.7071 0.01}
 
 test bandwidth-2 {the same pole at half the frequency halves f0} -setup {
     set scaled [file join [::tcltest::temporaryDirectory] scaled]

@@ -288,9 +288,11 @@ proc ::nouba::model::response {folder {prefix ""}} {
 }
 
 # A response that the second-order shape cannot follow, such as the twin's nearly single-pole one, is
-# given to the transient benches as the shape at its lowest fitted Q, with f0 set so that the -3 dB point
-# falls where the transistors' does. Only the bandwidth matches; peaking and phase are not fitted.
-proc ::nouba::model::bandwidth_equivalent {folder {prefix ""} {q 0.1}} {
+# given to the transient benches as the shape at a Q of 0.01, with f0 set so that the -3 dB point falls
+# where the transistors' does. At that Q the shape's slow pole and its zero nearly cancel, leaving a tail of
+# about Q squared of each step, which at Q of 0.1 was 1 % and read 4 mV low 1 us after a 0.4 V step. Only
+# the bandwidth matches; peaking and phase are not fitted.
+proc ::nouba::model::bandwidth_equivalent {folder {prefix ""} {q 0.01}} {
     lassign [response $folder $prefix] - bandwidth
     set target [expr {sqrt(0.5)}]
     set low [expr {$bandwidth / 1e3}]
