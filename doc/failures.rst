@@ -202,3 +202,58 @@ Model and register checks
 - **Fanout count in the flow check.** OpenSTA crashed while counting fanout violations, because the kit's
   Liberty sets no fanout limit. The flow bench counts slew and capacitance violations only.
 
+
+Eight inputs and the twin
+-------------------------
+
+- **PAD coupled to BUS through the disabled follower.** With the follower disabled, node A floats and PAD
+  reached BUS through M11's gate, A and M1's gate: 243 to 298 fF in an AC run of the schematic core with EN
+  low and BUS and PAD at 0.2 to 0.8 V, against the 200 fF budget (tt to ff_hot). Tying A to OUT while disabled
+  made it 503 fF, because M1's depletion capacitance then sat from OUT to BUS, and A cannot be parked at VSS
+  because M11 would pull OUT down under the twin. M1's gate now sits behind an lvt transmission gate closed by
+  EN and is parked at VSS while disabled. The coupling testbench reads under 1 fF on the extracted core.
+- **BUS shunt ahead of the input switch.** With XCIN left on BUS, the switch's resistance sat between the shunt
+  and M1's gate, and the phase margin into 2 pF at ss_cold fell from 60.1 to 55.2 deg (loop, schematic). XCIN
+  moved to the gate side, which gives 60.6 deg with lower peaking and the same settling.
+- **Bandwidth stretch lost to the switch.** With the shunt behind the switch, the bandwidth into 20 pF at ff_hot
+  fell from 9.28 to 8.78 MHz (ac, extracted core). An 8 um or 32 um p-side switch gave 9.18 and 8.91 MHz against
+  9.10 MHz on the schematic, so the 16 um switch was kept and the stretch row stays on signoff/pending.
+- **BUS trunk beside OUT.** Drawn between the OUT and PAD trunks, BUS picked up 2.0 fF of coupling at tt in the
+  extraction, 1.5 fF of it from OUT. BUS now runs between the VDD and VSS trunks, 0.47 fF.
+- **M1P in triode at the bottom of the range.** With M2P at 0.1 uA per square, BP sat at 0.36 V at ff_hot and
+  M1P ran out of drain voltage at 0.2 V input (+10 mV of error). M2P is short and very wide, at about 0.002 uA
+  per square, so that BP sits near 0.2 to 0.26 V.
+- **Peaking from a long M2P.** A long, low-density M2P put 6.5 pF of gate on BP, shorted out Rz and peaked by
+  5 to 6 dB. M2P at L = 0.15 um has an fT of 80 to 160 MHz.
+- **Error slope at ff_hot.** M1P's gds and M2P's drain sensitivity moved BP by 70 mV over the range, pushed M3P
+  to its knee and gave -5.4 mV at 0.8 V. L1 is 2.75 um, M4P at 0.55 um lets gds4 cancel gds1, and M3P runs at
+  0.5 uA per square. A cascode on M2P removed the drift but cut the 2 pF phase margin to 26 deg, and a fixed sink
+  on OUT slowed the rising slew, so neither was kept.
+- **The twin's input rang with the source.** BUS rang with the 10 kOhm source and M1P's gate and added 0.3 to
+  0.5 dB of peaking. A 10 kOhm and 2 pF snubber on M1P's gate damps it.
+- **Slow settling with Cc to VSS.** I3 discharged Cc during a rising slew, which gave overshoot and a slow
+  doublet tail, 1.3 to 1.8 us. Cc is split between AP and VSS, I11 is 6 I1 and I4 is 90 uA.
+- **Offset of the twin's mirror.** MP3S had 30 um2 of gate and the offset sigma at 0.5 V was 1.44 mV. A 20 uA
+  reference brings it to about 1.0 to 1.2 mV.
+- **Cascode of the twin's bias in triode.** MPC3 with its gate on BR sat 50 mV into triode at ff_hot. It is now
+  a diode at M1P's density.
+- **Leakage into BUS through the twin's input switch.** An lvt p-side switch with M1P's gate parked at VDD leaked
+  1 uA into BUS at ff_hot and coupled 236 fF, and a standard-Vt one still leaked 63 nA. The switch is an nfet
+  alone and the gate is parked at NBIAS.
+- **Charge dumped at enable.** With M1P's gate parked at VDD, 3.5 pC went into BUS at enable, and a change from
+  mode 1 to mode 3 overshot by 164 mV at ss_cold. Parking the gate at NBIAS, in the range, removed it.
+- **The disabled twin loaded OUT.** M2P's drain junction, about 1 pF, sat on OUT and took the follower's 20 pF
+  peaking at ss_cold_low from 0.75 to 1.63 dB. A switch on M2P's drain side takes it off OUT.
+- **Pad droop at the change from mode 1 to mode 3.** With only the drain switch, M2P's drain jumped at enable and
+  kicked BP through M2P's gate-drain capacitance, and the pad drooped by 0.39 V (986 ns to settle at ff_hot and
+  8 uA). M2P now has switches on both sides, M1P a drain switch, and BP is parked at VSS while disabled.
+- **AP floated to VDD.** In Hi-Z at ff_hot the disabled twin's AP rose to VDD, and at enable BUS was pulled to
+  -0.5 V. MPA parks AP at its replica APR while disabled.
+- **The twin's model left a tail.** The twin's response has no second-order fit, and the logic testbench first
+  gave its model the shape at a Q of 0.1 with f0 at the transistors' -3 dB point. The shape's slow pole and
+  its zero then left about 1 % of each step as a 5 us tail, and the logic testbench counted 77 pad failures, the
+  pad 2 to 4 mV below the model's value 1 us after a 0.4 V step (tt). At a Q of 0.01 the tail is about 0.01 %.
+- **Patches that stopped applying.** The p-well fault's label line names M1's gate rail, which became G1, and a
+  longer comment beside the register's gap line broke the no-gap patch's context. Both patches were refreshed
+  with what they change kept exactly. In a copied tree under a worktree, ``git apply`` applied nothing without a
+  word, so patched copies are made with ``patch -p1``.
