@@ -257,3 +257,7 @@ Eight inputs and the twin
   longer comment beside the register's gap line broke the no-gap patch's context. Both patches were refreshed
   with what they change kept exactly. In a copied tree under a worktree, ``git apply`` applied nothing without a
   word, so patched copies are made with ``patch -p1``.
+- **The twin's model missed its row at ss_cold.** With a least-squares line, the model_low testbench read
+  1.503 mV at ss_cold and ss_cold_low against 1.5 mV, because the twin's transfer bends at 0.8 V, where M4P runs
+  out of headroom (1.50 mV of curvature there, 0.95 mV at 0.2 V). The model's static line is now the one with
+  the smallest worst-case miss, which the row judges, and the same corners read 0.87 mV.

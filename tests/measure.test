@@ -372,6 +372,31 @@ test line-4 {residuals of the curved die at 0.8, 1.0 and 1.2 V} -body {
     list [lindex $residuals 0] [lindex $residuals 20] [lindex $residuals end]
 } -match pairs -result {{0.00039 1e-12} {-0.00021 1e-12} {0.00039 1e-12}}
 
+# The line closest in the worst case to x^2 over 0 to 1 is x - 1/8, which misses by 1/8 at 0, 1/2 and 1.
+test minimax-1 {x squared over 0 to 1 gives x - 1/8} -body {
+    set xs {}
+    for {set i 0} {$i <= 100} {incr i} { lappend xs [expr {$i / 100.0}] }
+    fit_line_minimax $xs [lmap x $xs {expr {$x * $x}}]
+} -match pairs -result {{1.0 1e-9} {-0.125 1e-9}}
+
+test minimax-2 {the same points in the other order give the same line} -body {
+    set xs {}
+    for {set i 100} {$i >= 0} {incr i -1} { lappend xs [expr {$i / 100.0}] }
+    fit_line_minimax $xs [lmap x $xs {expr {$x * $x}}]
+} -match pairs -result {{1.0 1e-9} {-0.125 1e-9}}
+
+# The curved die's residuals run from 0 at 1.0 V to 0.6 mV at the ends; the best line centres them.
+test minimax-3 {the curved die keeps its gain and misses by half its curvature} -body {
+    lassign [case dc_curved.txt] xs ys
+    lassign [fit_line_minimax $xs $ys] gain offset
+    set worst [tcl::mathfunc::max {*}[lmap r [line_residuals $xs $ys $gain $offset] {expr {abs($r)}}]]
+    list $gain $offset $worst
+} -match pairs -result {{0.9962 1e-9} {0.0076 1e-9} {0.0003 1e-9}}
+
+test minimax-4 {a garbled value fails} -body {
+    fit_line_minimax {0.8 1.0 1.2} {0.8 1.O 1.2}
+} -returnCodes error -match glob -result {fit_line: "1.O" is not a number}
+
 test line-5 {a missing file fails} -body {
     fit_line {*}[case absent.txt]
 } -returnCodes error -match glob -result {*no such file*}

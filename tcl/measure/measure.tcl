@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
-        value_at overshoot drawn_charge fit_line line_residuals polar \
+        value_at overshoot drawn_charge fit_line fit_line_minimax line_residuals polar \
         second_order fit_second_order logged_figures error_span
 }
 
@@ -408,6 +408,41 @@ proc ::nouba::measure::fit_line {xs ys} {
     }
     set gain [expr {$sxy / $sxx}]
     return [list $gain [expr {$meanY - $gain * $meanX}]]
+}
+
+# Straight line with the smallest worst-case residual, as {gain offset}. For a given gain the best offset
+# centres the residuals, and the worst residual is then convex in the gain, so a golden-section search
+# from the least-squares gain finds it.
+proc ::nouba::measure::fit_line_minimax {xs ys} {
+    lassign [fit_line $xs $ys] gain
+    set xMin [tcl::mathfunc::min {*}$xs]
+    set xMax [tcl::mathfunc::max {*}$xs]
+    set yMin [tcl::mathfunc::min {*}$ys]
+    set yMax [tcl::mathfunc::max {*}$ys]
+    # Any gain further from the least-squares one than the data's own slope span leaves a worse residual.
+    set reach [expr {2.0 * ($yMax - $yMin) / ($xMax - $xMin) + 1e-12}]
+    set low [expr {$gain - $reach}]
+    set high [expr {$gain + $reach}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 200 && $high - $low > 1e-12 * max(1.0, abs($gain))} {incr step} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [CenteredLine $xs $ys $left] 1] <= [lindex [CenteredLine $xs $ys $right] 1]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set gain [expr {($low + $high) / 2.0}]
+    return [list $gain [lindex [CenteredLine $xs $ys $gain] 0]]
+}
+
+# Offset that centres the residuals of a line of the given gain, and the worst residual left
+proc ::nouba::measure::CenteredLine {xs ys gain} {
+    set residuals [lmap x $xs y $ys {expr {$y - $gain * $x}}]
+    set top [tcl::mathfunc::max {*}$residuals]
+    set bottom [tcl::mathfunc::min {*}$residuals]
+    return [list [expr {($top + $bottom) / 2.0}] [expr {($top - $bottom) / 2.0}]]
 }
 
 proc ::nouba::measure::line_residuals {xs ys gain offset} {

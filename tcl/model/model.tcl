@@ -159,9 +159,11 @@ proc ::nouba::model::fit_results {folder prefix} {
     set rout [expr {$loaded * $load_ohm / ($load_ohm - $loaded)}]
 
     # STATIC LINE
-    # The pad is read across the 1 MOhm load, so the source line is scaled up by its divider.
+    # The pad is read across the 1 MOhm load, so the source line is scaled up by its divider. The line is
+    # the one with the smallest worst-case miss, which is what the model row judges. A least-squares line
+    # left the twin 1.50 mV off at 0.8 V at ss_cold, where M4P runs out of headroom and the transfer bends.
     lassign [read_columns [file join $folder ${prefix}dc.txt]] - - bus pad
-    lassign [fit_line $bus $pad] gain offset
+    lassign [fit_line_minimax $bus $pad] gain offset
     set divider [expr {($load_ohm + $rout) / $load_ohm}]
 
     # SECOND-ORDER RESPONSE
