@@ -1,103 +1,132 @@
 # Nouba
 
-Nouba is an analog test-access buffer for a 1.8 V SKY130 optical-link transceiver. It brings one of three
-internal DC nodes (IN0 to IN2) or the sense pad (SENSE) out to the test pad, where the tester reads it with
+Nouba is an analog test-access buffer for a 1.8 V SKY130 optical-link transceiver. It brings one of seven
+internal DC nodes (IN0 to IN6) or the sense pad (SENSE) out to the test pad, where the tester reads it with
 20 pF in parallel with 1 MOhm. The buffer is a shifted super-gm source follower, so its output sits one matched
-Vgs above the input device's source and the input Vgs cancels without trim. A four-input transmission-gate mux
-selects the node, pad switches give Hi-Z and a direct force path from the pad to the selected node, and a serial
-test-control register sets channel and mode with break-before-make switching.
+Vgs above the input device's source and the input Vgs cancels without trim. An NMOS-input follower covers 0.8 to
+1.2 V, and its PMOS-input twin covers 0.2 to 0.8 V. An eight-input transmission-gate mux selects the node, pad
+switches give Hi-Z and a direct force path from the pad to the selected node, and a serial test-control register
+sets channel and mode with break-before-make switching.
 
 ```
- IN0 IN1 IN2 SENSE
-  |   |   |   |
- +-----------------+  BUS   +------------------------+  OUT  +-----------------+
- | mux: 4 lvt TGs  |------->| core: follower + bias  |------>| padsw: output   |--+-- PAD
- | and a pull-down |   |    | M1 M11 M2 M3 M4, Rz Cc |<------| and force       |  |  (20 pF || 1 MOhm)
- +-----------------+   |    +------------------------+  PAD  | switches        |  |
-        ^              |              ^ IBIAS (10 uA)        +-----------------+  |
-        |              +-------------------------- force path ------------------+
- +----------------------------------------------------+
- | ctrl: 5-bit shift register, decode, gap on the     |<-- TCK TDI UPDATE RST_N
- | falling TCK edge; SEL[3:0] OBSERVE FORCE PULLDOWN  |--> TDO
- +----------------------------------------------------+
+ IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6
+  |   |   |   |     |   |   |   |
+ +---------------------------------+  BUS  +--------------------------+  OUT  +-----------------+
+ | mux: 8 lvt TGs and a pull-down  |--+--->| core: NMOS follower      |---+-->| padsw: output   |--+-- PAD
+ +---------------------------------+  |    | (0.8 to 1.2 V)           |   |   | and force       |  |  (20 pF || 1 MOhm)
+        ^                             +--->| core_low: PMOS twin      |---+   | switches        |  |
+        |                             |    | (0.2 to 0.8 V)           |       +-----------------+  |
+        |                             |    +--------------------------+  M11 and M11P gates at PAD |
+        |                             |              ^ IBIAS (10 uA)                               |
+        |                             +---------------------------------------- force path --------+
+ +-------------------------------------------------------------------+
+ | ctrl: 5-bit shift register, decode, gap on the falling TCK edge;  |<-- TCK TDI UPDATE RST_N
+ | SEL[7:0] OBSERVE OBSERVE_LOW OUTPUT_SWITCH FORCE PULLDOWN         |--> TDO
+ +-------------------------------------------------------------------+
 ```
+
+Each follower takes BUS through a switch of its own, which is open and parks the input device's gate while that
+follower is disabled. A disabled follower therefore couples less than 1 fF from PAD back to BUS, where the
+other follower's 10 kOhm source would turn a larger coupling into peaking.
 
 ## Results
 
-The core (follower and bias) is drawn in Magic and signed on its extracted netlist; the mux and the pad switches
-are still schematics, with estimated wire loads on BUS, OUT and PAD. Each row's worst figure over the corners is
-given twice. The extracted column comes from one `signoff run signoff/nouba.toml`, in which the core is Magic's
-extraction of build/layout/core.gds. The schematic column comes from `signoff sim signoff/nouba.toml` with
-`--schematic` over the same benches and corners, where the core is the xschem netlist without the p-well to deep
-n-well junction of the input pair, which only the extraction carries (122 fF on node A). The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low
-(1.62 V, -40 C, passives low); the IBIAS rows run every corner at 8 and 12 uA.
+The NMOS core (follower and bias) is drawn in Magic and every row simulates its extraction. The twin, the mux
+and the pad switches are still schematics, with estimated wire loads on BUS, OUT and PAD and the twin's n-well
+as 1 pF on AP. Each row's worst figure over the corners comes from one `signoff run signoff/nouba.toml` of the
+extension (extracted core, the other blocks schematic), except model_low, which the same bench gave at each
+corner through `signoff sim` after its line fit changed. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low); the
+IBIAS rows run every corner at 8 and 12 uA. Margin is the distance to the limit as a share of the limit.
 
-| Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Testbench | Status |
-|---|---|---|---|---|---|
-| error (untrimmed, 0.8 to 1.2 V) | within +-4 mV | 1.89 mV (ff_hot) | 1.93 mV (ff_hot) | bench/dc.sp | met |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.55 mV (tt) | 1.42 mV (tt) | bench/offset.sp | met |
-| residual after two-point correction | at most 1 mV | 0.58 mV (ss_cold) | 0.58 mV (ss_cold) | bench/correction.sp | met |
-| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 774 ns (ss_cold) | 800 ns (ss_cold) | bench/settle.sp | met, 20 % margin |
-| peaking into 2 and 20 pF | at most 1 dB | 0.82 dB (ff_hot, 20 pF) | 0.81 dB (ff_hot, 20 pF) | bench/ac.sp | met, 19 % margin |
-| stability into 2 and 20 pF | at least 45 deg | 60.1 deg (ss_cold, 2 pF) | 53.2 deg (ss_cold, 2 pF) | bench/loop.sp | met |
-| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 38.5 nA (ff_hot) | 38.4 nA (ff_hot) | bench/leak.sp | met |
-| supply_current (observe) | at most 400 uA | 213.6 uA (tt) | 213.6 uA (tt) | bench/idd.sp | met |
-| function_typical (whole circuit) | at most 10 mV | 0.80 mV (tt) | 0.81 mV (tt) | bench/top.sp | met |
-| function (whole circuit) | at most 10 mV | 1.76 mV (ff_hot) | 1.81 mV (ff_hot) | bench/top.sp | met |
-| error_ibias (project row, 8 and 12 uA) | within +-4 mV | 2.03 mV (ff_hot, 8 uA) | 2.06 mV (ff_hot, 8 uA) | bench/dc.sp | met |
-| settling_ibias (project row, 8 and 12 uA) | at most 1000 ns | 835 ns (ss_cold, 8 uA) | 864 ns (ss_cold, 8 uA) | bench/settle.sp | met, 14 % margin |
-| force_gap (project row) | at most 10 uA | 1.89 uA (ff_hot) | 1.81 uA (ff_hot) | bench/top.sp | met |
-| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 35.1 uVrms (ff_hot) | bench/noise.sp | met |
-| bandwidth into 20 pF (stretch) | at least 10 MHz | 9.42 MHz (ff_hot) | 9.28 MHz (ff_hot) | bench/ac.sp | missed |
-| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | | 1.94 mV (ff_hot) | bench/core_dc.sp | met |
-| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.52 mV (ss_cold) | 0.52 mV (ss_cold) | tcl/model.tcl | met |
-| model_dynamics (project row, second-order fit within 0.02 Np) | 1 | | 1 at every corner | tcl/model.tcl | met |
-| logic_bench (failures of the register over every word) | 0 | | 0 (tt, model fitted to the extracted core) | bench/logic/logic.tcl | met |
-| logic_reset (outputs unknown or not Hi-Z after reset) | 0 | | 0 (Icarus) | bench/logic/reset_tb.sv | met |
-| setup_slack (routed register) | at least 0 ns | | 20.01 ns (fast Liberty) | flow/check.sh | met |
-| hold_slack (routed register) | at least 0 ns | | 0.107 ns (fast Liberty) | flow/check.sh | met |
-| route_violations (routed register) | 0 | | 0 | flow/check.sh | met |
+NMOS follower, 0.8 to 1.2 V, mode 1:
 
-signoff labels the extracted rows "on the schematic" because the mux and the pad switches are not drawn yet.
-The model's schematic figure comes from `signoff sim signoff/nouba.toml model --schematic` at each corner. The
-logic, reset and flow rows have one run each, in the same signoff run as the extracted column. The model, its
-fit and the residual record are described in doc/model.rst, and the logic bench and its reset test in
-doc/logic.rst. doc/datasheet.rst gives every row at every corner with the netlist it comes from, the fitted
-model parameters, the residual distribution over 3000 model dies and the main curves.
-signoff/core.toml ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
-LVS match of the drawn core against spice/core.spice, core_error on the extraction at tt, ss_cold and ff_hot,
-and its planted fault (tests/faults/pwell_to_vss.patch, the p-well of M1 and M11 tapped to VSS) failing LVS.
+| Row | Limit | Worst (corner) | Margin | Testbench |
+|---|---|---|---|---|
+| error (untrimmed) | within +-4 mV | 1.76 mV (ff_hot) | 56 % | bench/dc.sp |
+| error_ibias (project row) | within +-4 mV | 1.85 mV (ff_hot, 8 uA) | 54 % | bench/dc.sp |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.30 mV (tt) | 35 % | bench/offset.sp |
+| residual after two-point correction | at most 1 mV | 0.57 mV (ss_cold) | 43 % | bench/correction.sp |
+| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 880 ns (ss_cold) | 12 % | bench/settle.sp |
+| settling_ibias (project row) | at most 1000 ns | 959 ns (ss_cold, 8 uA) | 4 % | bench/settle.sp |
+| peaking into 2 and 20 pF | at most 1 dB | 0.78 dB (ff_hot, 20 pF) | 22 % | bench/ac.sp |
+| stability into 2 and 20 pF | at least 45 deg | 64.5 deg (ss_cold, 2 pF) | 43 % | bench/loop.sp |
+| supply_current (observe) | at most 400 uA | 249 uA (tt) | 38 % | bench/idd.sp |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.51 mV (ss_cold) | 66 % | tcl/model.tcl |
+| model_dynamics (project row) | 1 | 1 at every corner | | tcl/model.tcl |
+| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 30 % | bench/noise.sp |
+| bandwidth into 20 pF (stretch) | at least 10 MHz | 7.73 MHz (ff_hot) | missed | bench/ac.sp |
+| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | 1.94 mV (ff_hot) | 52 % | bench/core_dc.sp |
 
-We aimed for 30 % margin on every row. Settling (800 ns extracted against the 700 ns aim, 864 ns with IBIAS at
-8 uA) and 20 pF peaking (0.81 dB against 0.7 dB) keep less, because Rz and Cc trade the tail of the Rz Cc doublet
-against peaking into 20 pF and the phase margin with the drawn core's capacitance on B. The bandwidth stretch
-was given up for that phase margin. With TCK at 1 MHz the switches close 500 ns after the applying edge, so
-settling from that edge passes 1 us (signoff/pending). At the sf crossing (1.62 V, -40 C) the bias cascode MNVC
-keeps only 27 mV of saturation margin, and 2 mV at IBIAS 12 uA (signoff/pending). The offset sigma of 50 fixed
-seeds moves between 1.0 and 1.6 mV from one netlist to the next, because each netlist draws its devices'
-mismatch in another order. The crossing runs outside CI (`make crossings`) are recorded in doc/crossings.rst,
-every figure with its run and netlist.
+PMOS-input twin, 0.2 to 0.8 V, mode 3 (project rows with the specification's limits):
+
+| Row | Limit | Worst (corner) | Margin | Testbench |
+|---|---|---|---|---|
+| error_low (untrimmed) | within +-4 mV | -2.28 mV (ff_hot) | 43 % | bench/dc_low.sp |
+| error_low_ibias | within +-4 mV | -2.68 mV (ff_hot, 8 uA) | 33 % | bench/dc_low.sp |
+| offset_sigma_low (50 fixed seeds, 0.5 V) | at most 2 mV | 1.30 mV (tt) | 35 % | bench/offset_low.sp |
+| residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.50 mV (tt) | 50 % | bench/correction_low.sp |
+| settling_low (0.3 to 0.7 V steps, channel changes, Hi-Z to mode 3, modes 1 and 3) | at most 1000 ns | 818 ns (ss_cold) | 18 % | bench/settle_low.sp |
+| settling_low_ibias | at most 1000 ns | 921 ns (ss_cold, 8 uA) | 8 % | bench/settle_low.sp |
+| peaking_low into 2 and 20 pF | at most 1 dB | 0.00 dB (every corner) | 100 % | bench/ac_low.sp |
+| stability_low into 2 and 20 pF | at least 45 deg | 54.1 deg (ss_cold, 20 pF) | 20 % | bench/loop_low.sp |
+| supply_current_low (observe with the twin) | at most 400 uA | 218 uA (tt) | 45 % | bench/idd_low.sp |
+| model_low (Verilog-A against the twin, DC) | at most 1.5 mV | 0.87 mV (ss_cold) | 42 % | tcl/model.tcl low |
+
+Both followers and the whole circuit:
+
+| Row | Limit | Worst (corner) | Margin | Testbench |
+|---|---|---|---|---|
+| overlap (both followers meet the error row) | at least 50 mV | 106 mV (ss_cold) | 112 % | bench/range.sp |
+| overlap_ibias | at least 50 mV | 73 mV (ss_cold, 12 uA) | 47 % | bench/range.sp |
+| follower_coupling (PAD to BUS, follower disabled) | at most 200 fF | 0.51 fF (ff_hot) | | bench/coupling.sp |
+| twin_coupling (PAD to BUS, twin disabled) | at most 200 fF | 0.0013 fF (ff_hot) | | bench/coupling.sp |
+| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 53.8 nA (ff_hot) | 73 % | bench/leak.sp |
+| function_typical (eight channels in modes 1 and 3) | at most 10 mV | 1.11 mV (tt) | 89 % | bench/top.sp |
+| function (eight channels in modes 1 and 3) | at most 10 mV | 2.24 mV (ff_hot) | 78 % | bench/top.sp |
+| force_gap (project row) | at most 10 uA | 1.71 uA (ff_hot) | 83 % | bench/top.sp |
+| logic_bench (failures over every word) | 0 | 0 (tt, both models fitted on the transistors) | | bench/logic/logic.tcl |
+| logic_reset | 0 | 0 (Icarus) | | bench/logic/reset_tb.sv |
+| setup_slack (routed register) | at least 0 ns | 19.97 ns (fast Liberty) | | flow/check.sh |
+| hold_slack (routed register) | at least 0 ns | 0.129 ns (fast Liberty) | | flow/check.sh |
+| route_violations (routed register) | 0 | 0 | | flow/check.sh |
+
+The NMOS rows moved with the extension because the disabled twin loads PAD. M11P's gate (4,505 um2) sits on
+PAD, and in the whole-circuit testbench's Hi-Z window the pad pin draws 401 nA of displacement current while
+the pad decays through the tester's 1 MOhm, which puts roughly 13 pF beside the tester's 20 pF. Settling at
+ss_cold went from 800 to 880 ns and at IBIAS 8 uA from 864 to 959 ns, the 20 pF bandwidth stretch from 8.78 to
+7.73 MHz, and the pad leakage from 38 to 54 nA. Every row is still met, and signoff/pending keeps the case.
+The twin's response is overdamped (no peaking) and close to a single pole near 2 MHz. After Hi-Z to mode 3 the
+pad overshoots by up to 235 mV before it settles (settle_low, ss_cold_low), because the twin starts with BP
+parked at VSS.
+
+We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking and the twin's
+phase margin keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
+1.62 V, -40 C misses its 1 mV limit at the crossing (1.47 to 1.63 mV in the twin's design runs) after three
+recorded attempts. The crossing runs outside CI (`make crossings`) are recorded in doc/crossings.rst, every
+figure with its run and netlist.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
-row belongs to the project's own configuration. It bounds the tester's current while a forced channel moves
-with the tester driving, so that the BUS pull-down can never short a forced pad.
+row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS pull-down
+can never short a forced pad. The coupling rows bound what a disabled follower feeds from PAD back to BUS.
 
-The whole-circuit testbench ramps VDD from 0 V with RST_N low and shows the follower coming up from reset. The
-specification's start-up check has no row here, because the bias has no self-biased loop and every current in
-the IP comes from IBIAS.
+The whole-circuit testbench ramps VDD from 0 V with RST_N low, observes all eight channels in mode 1 and again in
+mode 3, forces two channels and parks the pad in Hi-Z, and shows both followers coming up from reset. The
+specification's start-up check has no row here, because neither bias has a self-biased loop and every current
+in the IP comes from IBIAS.
 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail the
-item named. The figures come from the signoff run of the extracted column.
+item named. All five were caught in the signoff runs of the extension, which give the figures.
 
 | Fault | Patch | Fails | Figure under the fault |
 |---|---|---|---|
 | p-well of M1 and M11 tapped to VSS in the layout | tests/faults/pwell_to_vss.patch | lvs (signoff/core.toml) | LVS mismatch |
-| M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 44.4 mV at ss_cold; the fitted offset at tt moves from -4.8 to +20.3 mV |
-| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.6 mV at ss_cold_low |
-| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 1155 failures |
+| M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 44.4 mV at ss_cold |
+| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.7 mV at ss_cold |
+| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 2696 failures |
+| n-well of M1P and M11P tied to VDD in the twin's schematic | tests/faults/twin_well_to_vdd.patch | error_low_ibias row (dc_low testbench) | 4.63 mV at ss_cold with IBIAS 12 uA, against 2.61 mV without it |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The design failures met so far,
 with their causes and fixes, are in doc/failures.rst, and the design review table with the run that covers each
@@ -109,8 +138,8 @@ case is in doc/design_review.rst.
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one domain for the analog blocks and the register |
 | IBIAS | input | 10 uA into the pin | every bias current is mirrored from it |
-| IN0, IN1, IN2 | input | 0.8 to 1.2 V | internal nodes of the transceiver |
-| SENSE | input | 0.8 to 1.2 V | sense pad, driven by the tester |
+| IN0 to IN6 | input | 0.2 to 1.2 V | internal nodes of the transceiver, 0.8 to 1.2 V through the follower (mode 1) and 0.2 to 0.8 V through the twin (mode 3) |
+| SENSE | input | 0.2 to 1.2 V | sense pad, driven by the tester |
 | PAD | inout | 0 to VDD | test pad |
 | TCK, TDI, UPDATE, RST_N | input | 1.8 V logic | TCK up to 10 MHz, RST_N asynchronous and active low |
 | TDO | output | 1.8 V logic | last bit of the shift register |
@@ -120,17 +149,37 @@ on a rising TCK with UPDATE high.
 
 | Bits | Field | Values |
 |---|---|---|
-| 2:0 | channel | 0 to 2 select IN0 to IN2, 3 selects SENSE, 4 to 7 select nothing |
-| 4:3 | mode | 0 Hi-Z, 1 observe, 2 force, 3 Hi-Z |
+| 2:0 | channel | 0 to 2 select IN0 to IN2, 3 selects SENSE, 4 to 7 select IN3 to IN6 |
+| 4:3 | mode | 0 Hi-Z, 1 observe with the follower, 2 force, 3 observe with the twin |
+
+| Mode | Lines | Pad |
+|---|---|---|
+| 0 Hi-Z | PULLDOWN | open, BUS held low, both followers disabled |
+| 1 observe | SEL of the channel, OBSERVE, OUTPUT_SWITCH | driven by the NMOS follower, 0.8 to 1.2 V |
+| 2 force | SEL of the channel, FORCE | connected to the channel through the force switch |
+| 3 observe low | SEL of the channel, OBSERVE_LOW, OUTPUT_SWITCH | driven by the twin, 0.2 to 0.8 V |
 
 Switches that must open do so at the applying edge, and those that must close follow at the next falling TCK
-edge. PULLDOWN holds BUS low only when the applied word selects neither a channel nor force.
+edge. A line that keeps its state does not move, so a channel change in an observe mode leaves the follower and
+the output switch on, and a change between modes 1 and 3 keeps the output switch closed while one follower hands
+over to the other. Reset gives Hi-Z. Mode 0 is the only Hi-Z code: in the first release mode 3 was Hi-Z too, and
+a tester program that parked the pad there must now park it in mode 0, because in mode 3 the twin drives the
+pad.
+
+Nodes below 0.8 V are corrected with the twin's own two points. The tester reads the node's channel in mode 3
+with the channel driven to 0.2 V and to 0.7 V, takes gain = (P2 - P1) / 0.5 V and offset = P1 - 0.2 V x gain, and
+corrects every later reading as (P - offset) / gain. Both points lie inside the twin's range at every corner,
+and bench/correction_low.sp checks the result at 0.3 V and 0.6 V. The first-release procedure on SENSE at 0.8 V
+and 1.2 V stands for the follower.
 
 ## Area
 
-The drawn core measures 44,367 um2 (core.area_um2 from `signoff run signoff/core.toml`), of which the Cc array
-takes about 9,950 um2 and M4's group with the bias sinks 6,140 um2. The mux and the pad switches are not drawn
-yet. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
+The drawn core measures 45,025 um2 (core.area_um2 from `signoff run signoff/core.toml`), 658 um2 more than
+before M1's input switch, of which the Cc array takes about 9,950 um2 and M4's group with the bias sinks
+6,140 um2. The twin, the mux and the pad switches are not drawn yet. From its schematic, the twin's devices take
+6,932 um2 of gate in follower_low (M11P 4,505, M2P 878, M1P 751) and 2,167 um2 in bias_low, with 11,264 um2 of
+MIM (Cc of 20.7 pF and the 2 pF input snubber), so about 20,400 um2 before wiring. The four added mux channels
+add eight small TGs and inverters. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -147,8 +196,8 @@ slacks below come from the flow bench on the routed register (`signoff sim signo
 
 | Corner | Liberty | Setup slack | Hold slack |
 |---|---|---|---|
-| slow | ss, 1.60 V, -40 C | 20.38 ns | 0.895 ns |
-| fast | ff, 1.95 V, -40 C | 20.01 ns | 0.107 ns |
+| slow | ss, 1.60 V, -40 C | 20.22 ns | 0.943 ns |
+| fast | ff, 1.95 V, -40 C | 19.97 ns | 0.129 ns |
 
 The constraints are those of a slow test register. A 5 % derate is applied on every delay (late paths 1.05,
 early paths 0.95), and the flow repairs with the same derate because the SDC carries it.
@@ -158,14 +207,14 @@ early paths 0.95), and the flow repairs with the same derate because the SDC car
 | TCK period | 100 ns (10 MHz), uncertainty 0.25 ns |
 | TDI, UPDATE, RST_N input delay | 30 ns max, 10 ns min, from rising TCK |
 | TDO output delay | 30 ns max, 0 ns min, 50 fF |
-| SEL[3:0], OBSERVE, FORCE, PULLDOWN output delay | 20 ns max, 0 ns min, 100 fF |
+| SEL[7:0], OBSERVE, OBSERVE_LOW, OUTPUT_SWITCH, FORCE, PULLDOWN output delay | 20 ns max, 0 ns min, 100 fF |
 
 The register is clocked on both TCK edges, so close_toggle and the lines it gates see half-period paths. The
 worst setup slack is the recovery of RST_N at close_toggle, the one falling-edge flop, and the worst hold slack
 is the load-enable loop of the applied word at the fast corner.
 
-The routed register has 107 cells without taps and fill, among them 19 flops, 26 buffers from timing repair
-and 4 clock buffers. They take 1,114 um2 of cell area in a block of 70 um by 70 um. The route has no DRC or
+The routed register has 153 cells without taps and fill, among them 25 flops. They take 1,456 um2 of cell area
+in a block of 70 um by 70 um. The route has no DRC or
 antenna violation, and the KLayout deck finds nothing in the final GDS.
 
 The flow bench (flow/check.sh, flow/check.tcl) reads the final database with the Liberty of each corner, the
@@ -182,9 +231,12 @@ fails as installed.
 
 The project needs the signoff command `signoff`, which judges every row against the locked specification table
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
-off. Both signoff/core.toml and signoff/nouba.toml end in SIGNOFF PASS. signoff/pending keeps the project's own
-open cases (the stretch bandwidth, settling with TCK at 1 MHz, the sf crossing and the floating nodes in
-Hi-Z), which CI prints.
+off. signoff/core.toml ends in SIGNOFF PASS, and signoff/nouba.toml in SIGNOFF PASS with every row met on the
+extracted core and the other blocks' schematics. signoff/pending keeps the project's own open cases (the stretch
+bandwidth, settling with TCK at 1 MHz, the crossings that miss, the twin's margins and pad load, the floating
+nodes in Hi-Z, and the twin, the mux and the pad switches that are not drawn yet), which CI prints. The locked
+limits of the drawn twin, mux and pad switches (signoff/core_low.limits.toml, mux.limits.toml and
+padsw.limits.toml) are copied but not yet included, because those blocks have no layout.
 
 | Command | What it does |
 |---|---|
@@ -203,9 +255,11 @@ $FLOW_HOME, OpenVAF for the Verilog-A model, KLayout's Python module for the lay
 Debian's gnuplot-nox for the datasheet's curves, Tcl 8.6 with tcllib and the SKY130 kit under $PDK_ROOT.
 `.ci/run` installs the Debian packages and runs `make test`.
 
-The xschem schematics in xschem/ are the sources of the leaf cells, spice/core.spice and spice/nouba.spice are
-hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes the register stimulus of the settle and top testbenches,
-tests/cases/make_cases.tcl writes the known-answer cases of the measurement package, and
+The xschem schematics in xschem/ are the sources of the leaf cells. xschem/mux.sch and mux.sym are typed out by
+xschem/mux.tcl, and the others are drawn by hand. spice/core.spice, spice/core_low.spice and spice/nouba.spice
+are hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes
+the register stimulus of the settle, settle_low and top testbenches, bench/margins_low.tcl writes the twin's
+margins testbench, tests/cases/make_cases.tcl writes the known-answer cases of the measurement package, and
 tests/cases/make_logic_cases.tcl those of the logic checks. The logic bench and its reset test are described in
-doc/logic.rst. model/buffer.va is the Verilog-A model, which `make model` compiles with OpenVAF, and
-tcl/residual_record.tcl writes doc/residual_record.csv.
+doc/logic.rst. model/buffer.va is the Verilog-A model of either follower, which `make model` compiles with
+OpenVAF, and tcl/residual_record.tcl writes doc/residual_record.csv.
