@@ -332,3 +332,57 @@ BUS came out at twice its budget, because its m3 trunk runs the height of the co
 BUS shunt crosses the column of groups. B, the node that costs phase margin, stays under its budget, and the
 stability row on the extracted core reads 53.2 deg at ss_cold into 2 pF (``loop``, signoff run of
 signoff/nouba.toml), against 60.1 deg on the schematic.
+
+Review of the extension plan
+----------------------------
+
+The plan for eight inputs and the PMOS-input twin was reviewed before the twin was designed, working cases by
+reading and one sweep of the built follower below its range at 1.62 V and -40 C. Each finding below changed the
+plan. The figures in the last column come from the signoff run of the extension (extracted NMOS core; twin, mux
+and pad switches schematic) unless the cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - XR-1
+     - At 1.62 V and -40 C the follower's error passes -4 mV at 0.73 V at ss and fs and at 0.68 V at sf, while
+       a twin at ordinary density tops out near 0.75 V at ss and 0.65 V at sf, so the two ranges overlap by
+       22 mV or not at all.
+     - high
+     - M1P and M11P at 0.13 uA per square, so the twin's top sits near 0.83 V at ss and 0.78 V at sf. The
+       twin's rows hold from 0.2 to 0.8 V at every corner, and a project row holds the overlap to 50 mV.
+     - ``dc_low``: -2.28 mV worst (ff_hot), -2.68 mV at IBIAS 8 uA. ``range``: overlap 106 mV at ss_cold and
+       ss_cold_low, 292 mV at tt, 332 mV at ff_hot, 73 mV at ss_cold with IBIAS 12 uA (row overlap_ibias).
+       Crossing runs at sf, fs, ss 1.98 V and ff 1.62 V in doc/crossings.rst
+   * - XR-2
+     - Correcting the twin at 0.2 V and 0.8 V puts the upper point outside its range at ss_cold, and a point
+       with 4 mV of error leaves 3.3 mV at 0.7 V.
+     - high
+     - The twin's two points are 0.2 V and 0.7 V and its residual is read at 0.3 V and 0.6 V, as the datasheet's
+       procedure gives.
+     - ``correction_low``: residual 0.50 mV worst (tt). At fs, 1.62 V, -40 C the twin's design runs read 1.47 to
+       1.63 mV, a miss after three recorded attempts (signoff/pending, fs_cold_residual_low)
+   * - XR-3
+     - With the twin disabled by letting AP follow BUS, M11P's gate couples PAD back to BUS by about 2 pF, and
+       with the 10 kOhm source the follower then peaks by 1.3 to 2.5 dB. The disabled follower does the same
+       through M11, A and M1 (243 to 298 fF in an AC run of the schematic core).
+     - high
+     - Each follower takes BUS through its own switch and parks its input gate while disabled: M1's gate at
+       VSS behind an lvt transmission gate, M1P's gate at NBIAS behind an lvt nfet, with AP parked at its
+       replica APR. loop_budget carries 0.2 pF from PAD to BUS.
+     - ``coupling``: 0.51 fF through the disabled follower (extracted core, ff_hot) and 0.0013 fF through the
+       disabled twin, rows follower_coupling and twin_coupling. ``ac`` and ``loop`` run with the twin present:
+       0.78 dB and 64.5 deg worst. ``ac_low`` and ``loop_low`` with the follower present: 0.00 dB and 54.1 deg
+   * - XR-4
+     - A first-release program that parks the pad in mode 3 now enables the twin, and with PAD swept to 0 V
+       about 120 uA flows out of PAD.
+     - medium
+     - Mode 0 is the only Hi-Z code, and the README and the datasheet say so.
+     - ``leak`` parks in mode 0: 53.8 nA at ff_hot. The logic bench checks the decode table over all 32 words
+       (0 failures), and the reset test checks that reset gives mode 0's lines (0 unknown outputs)
