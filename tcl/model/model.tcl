@@ -2,7 +2,8 @@ package require Tcl 8.6
 package require nouba::measure 1.0
 
 namespace eval ::nouba::model {
-    namespace export characterise write_parameters compare curvature response fit_results follower
+    namespace export characterise write_parameters compare curvature response fit_results follower \
+        bandwidth_equivalent
     namespace import ::nouba::measure::*
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -158,9 +159,11 @@ proc ::nouba::model::fit_results {folder prefix} {
     set rout [expr {$loaded * $load_ohm / ($load_ohm - $loaded)}]
 
     # STATIC LINE
-    # The pad is read across the 1 MOhm load, so the source line is scaled up by its divider.
+    # The pad is read across the 1 MOhm load, so the source line is scaled up by its divider. The line is
+    # the one with the smallest worst-case miss, which is what the model row judges. A least-squares line
+    # left the twin 1.50 mV off at 0.8 V at ss_cold, where M4P runs out of headroom and the transfer bends.
     lassign [read_columns [file join $folder ${prefix}dc.txt]] - - bus pad
-    lassign [fit_line $bus $pad] gain offset
+    lassign [fit_line_minimax $bus $pad] gain offset
     set divider [expr {($load_ohm + $rout) / $load_ohm}]
 
     # SECOND-ORDER RESPONSE
@@ -284,6 +287,32 @@ proc ::nouba::model::response {folder {prefix ""}} {
     lassign [read_columns [file join $folder ${prefix}ac.txt]] freqs re im
     set mags [lindex [polar $re $im] 0]
     return [list [peaking_db $freqs $mags] [bandwidth $freqs $mags]]
+}
+
+# A response that the second-order shape cannot follow, such as the twin's nearly single-pole one, is
+# given to the transient benches as the shape at a Q of 0.01, with f0 set so that the -3 dB point falls
+# where the transistors' does. At that Q the shape's slow pole and its zero nearly cancel, leaving a tail of
+# about Q squared of each step, which at Q of 0.1 was 1 % and read 4 mV low 1 us after a 0.4 V step. Only
+# the bandwidth matches; peaking and phase are not fitted.
+proc ::nouba::model::bandwidth_equivalent {folder {prefix ""} {q 0.01}} {
+    lassign [response $folder $prefix] - bandwidth
+    set target [expr {sqrt(0.5)}]
+    set low [expr {$bandwidth / 1e3}]
+    set high [expr {$bandwidth * 1e3}]
+    for {set step 0} {$step < 100} {incr step} {
+        set f0 [expr {sqrt($low * $high)}]
+        lassign [second_order $bandwidth $f0 $q] re im
+        if {hypot($re, $im) < $target} {
+            set low $f0
+        } else {
+            set high $f0
+        }
+    }
+    lassign [second_order $bandwidth $f0 $q] re im
+    if {abs(hypot($re, $im) - $target) > 1e-6} {
+        error "no f0 puts the shape's -3 dB point at [format %.4g $bandwidth] Hz with Q of $q"
+    }
+    return [dict create f0 $f0 q $q bandwidth $bandwidth]
 }
 
 # Residuals of the transistors' line fit at the tester's inputs, in V
