@@ -162,10 +162,10 @@ OBSERVE, OBSERVE_LOW, OUTPUT_SWITCH and FORCE low, PULLDOWN high), and TDO when 
 Results
 -------
 
-From ``signoff sim`` of the logic bench at tt, with the mux and padsw on the schematic and the NMOS follower's
-model fitted to the extracted core. The twin's netlist was not yet in the top for this run, so a stand-in with
-no devices took its place and the twin's model carried the NMOS follower's fit. The decode, gap and exclusivity
-figures do not depend on the fit.
+From ``signoff sim`` of the logic bench at tt, with the mux, the twin and padsw on the schematic and the NMOS
+follower's model fitted to the extracted core. The twin's response has no second-order fit (the fit's Q came
+out at 0.005, below its range), so its model takes the shape at a Q of 0.01 with f0 set so that the -3 dB
+point falls at the transistors' 3.37 MHz, and the bench prints a line that says so.
 
 .. list-table::
    :header-rows: 1
@@ -181,14 +181,14 @@ figures do not depend on the fit.
      - 1340, 1643
    * - pad readings in mode 1, in mode 3
      - 180, 180
-   * - worst pad error in mode 1
-     - -0.79 mV
+   * - worst pad error in mode 1, in mode 3
+     - -0.79 mV, -0.05 mV
    * - smallest gap, applying edge to first closing line
      - 50.1 ns
    * - simulated time
      - 1.933 ms
    * - ngspice time of the register run
-     - 248 s alone, 291 s beside another run
+     - 283 s beside other runs
 
 The smallest gap is half a 10 MHz period, as expected. At 1 MHz the lines close 500 ns after the applying edge.
 
@@ -199,7 +199,8 @@ The first is the planted fault tests/faults/register_no_gap.patch, which signoff
 others were run once on a copy of the project outside the repository.
 
 - Lines that close on the applying edge (``lines`` assigned from the decode alone, without the gap) give
-  failures = 2687, of which 2349 are gap failures and 338 exclusive failures.
+  failures = 2696 in the signoff run of the extension (2687 with the first stand-in for the twin, of which 2349
+  were gap failures and 338 exclusive failures).
 - A register that opens every line for the gap, kept lines too, gives failures = 1480, all gap failures, each a
   line that opens at an applying edge whose words both close it.
 - A register whose falling-edge toggle has no reset gives reset_unknowns = 3, PULLDOWN low in the first three
