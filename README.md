@@ -96,7 +96,8 @@ PAD, and in the whole-circuit testbench's Hi-Z window the pad pin draws 401 nA o
 the pad decays through the tester's 1 MOhm, which puts roughly 13 pF beside the tester's 20 pF. Settling at
 ss_cold went from 800 to 880 ns and at IBIAS 8 uA from 864 to 959 ns, the 20 pF bandwidth stretch from 8.78 to
 7.73 MHz, and the pad leakage from 38 to 54 nA. Every row is still met, and signoff/pending keeps the case.
-The twin's response is overdamped (no peaking) and close to a single pole near 2 MHz. After Hi-Z to mode 3 the
+The twin's response is overdamped (no peaking) and close to a single pole, with a -3 dB bandwidth of 1.8 to
+3.2 MHz from the source through 10 kOhm (ac_low, every corner and load). After Hi-Z to mode 3 the
 pad overshoots by up to 235 mV before it settles (settle_low, ss_cold_low), because the twin starts with BP
 parked at VSS.
 
