@@ -366,7 +366,7 @@ and pad switches schematic) unless the cell names another run.
      - high
      - The twin's two points are 0.2 V and 0.7 V and its residual is read at 0.3 V and 0.6 V, as the datasheet's
        procedure gives.
-     - ``correction_low``: residual 0.50 mV worst (tt). At fs, 1.62 V, -40 C the twin's design runs read 1.47 to
+     - ``correction_low``: residual 0.74 mV worst (ff_hot). At fs, 1.62 V, -40 C the twin's design runs read 1.47 to
        1.63 mV, a miss after three recorded attempts (signoff/pending, fs_cold_residual_low)
    * - XR-3
      - With the twin disabled by letting AP follow BUS, M11P's gate couples PAD back to BUS by about 2 pF, and

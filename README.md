@@ -33,9 +33,8 @@ other follower's 10 kOhm source would turn a larger coupling into peaking.
 
 The NMOS core (follower and bias) is drawn in Magic and every row simulates its extraction. The twin, the mux
 and the pad switches are still schematics, with estimated wire loads on BUS, OUT and PAD and the twin's n-well
-as 1 pF on AP. Each row's worst figure over the corners comes from one `signoff run signoff/nouba.toml` of the
-extension (extracted core, the other blocks schematic), except model_low, which the same bench gave at each
-corner through `signoff sim` after its line fit changed. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+as 1 pF on AP. Each row's worst figure over the corners comes from the `signoff run signoff/nouba.toml` that
+`.ci/run` made on a clean clone of the extension (extracted core, the other blocks schematic). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low); the
 IBIAS rows run every corner at 8 and 12 uA. Margin is the distance to the limit as a share of the limit.
 
@@ -52,7 +51,7 @@ NMOS follower, 0.8 to 1.2 V, mode 1:
 | peaking into 2 and 20 pF | at most 1 dB | 0.78 dB (ff_hot, 20 pF) | 22 % | bench/ac.sp |
 | stability into 2 and 20 pF | at least 45 deg | 64.5 deg (ss_cold, 2 pF) | 43 % | bench/loop.sp |
 | supply_current (observe) | at most 400 uA | 249 uA (tt) | 38 % | bench/idd.sp |
-| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.51 mV (ss_cold) | 66 % | tcl/model.tcl |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.31 mV (ss_cold) | 80 % | tcl/model.tcl |
 | model_dynamics (project row) | 1 | 1 at every corner | | tcl/model.tcl |
 | noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 30 % | bench/noise.sp |
 | bandwidth into 20 pF (stretch) | at least 10 MHz | 7.73 MHz (ff_hot) | missed | bench/ac.sp |
@@ -65,7 +64,7 @@ PMOS-input twin, 0.2 to 0.8 V, mode 3 (project rows with the specification's lim
 | error_low (untrimmed) | within +-4 mV | -2.28 mV (ff_hot) | 43 % | bench/dc_low.sp |
 | error_low_ibias | within +-4 mV | -2.68 mV (ff_hot, 8 uA) | 33 % | bench/dc_low.sp |
 | offset_sigma_low (50 fixed seeds, 0.5 V) | at most 2 mV | 1.30 mV (tt) | 35 % | bench/offset_low.sp |
-| residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.50 mV (tt) | 50 % | bench/correction_low.sp |
+| residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.74 mV (ff_hot) | 26 % | bench/correction_low.sp |
 | settling_low (0.3 to 0.7 V steps, channel changes, Hi-Z to mode 3, modes 1 and 3) | at most 1000 ns | 818 ns (ss_cold) | 18 % | bench/settle_low.sp |
 | settling_low_ibias | at most 1000 ns | 921 ns (ss_cold, 8 uA) | 8 % | bench/settle_low.sp |
 | peaking_low into 2 and 20 pF | at most 1 dB | 0.00 dB (every corner) | 100 % | bench/ac_low.sp |
@@ -101,8 +100,8 @@ The twin's response is overdamped (no peaking) and close to a single pole, with 
 pad overshoots by up to 235 mV before it settles (settle_low, ss_cold_low), because the twin starts with BP
 parked at VSS.
 
-We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking and the twin's
-phase margin keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
+We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking, the twin's
+phase margin and the twin's residual keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
 1.62 V, -40 C misses its 1 mV limit at the crossing (1.47 to 1.63 mV in the twin's design runs) after three
 recorded attempts. The crossing runs outside CI (`make crossings`) are recorded in doc/crossings.rst, every
 figure with its run and netlist.
