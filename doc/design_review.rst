@@ -386,3 +386,80 @@ and pad switches schematic) unless the cell names another run.
      - Mode 0 is the only Hi-Z code, and the README and the datasheet say so.
      - ``leak`` parks in mode 0: 53.8 nA at ff_hot. The logic bench checks the decode table over all 32 words
        (0 failures), and the reset test checks that reset gives mode 0's lines (0 unknown outputs)
+
+Fresh review of the twin and the new register
+---------------------------------------------
+
+Before the twin is drawn, a reviewer who had not seen the design was given the specification, the extension
+section of the plan, and the twin's netlists, benches and figures. It worked cases through the schematic twin
+and the new register at the worst corners with its own runs (signoff sim of the project's benches and its own
+decks, at tt, ss_cold, ff_hot, ss_cold_low and at sf, fs, ff 1.62 V, ss 1.98 V and tt at 1.62 V, -40 C). TR-3
+was fixed in this work. The others are not fixed yet, because each needs a change to the twin or the register
+and a new pass of every row, and each stays on signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TR-1
+     - sf, 1.62 V, -40 C: M4P leaves saturation at 0.805 V (0.791 V at 12 uA) and the twin's error at 0.8 V is
+       6.49 mV (10.9 mV at 12 uA). Vsg1P is 0.749 V there against the plan's 0.73 V.
+     - high
+     - Not fixed. About 60 mV more headroom for M4P (M1P and M11P at lower density) is the aim. The overlap with
+       the follower still holds there (113 mV, 81 mV at 12 uA).
+     - ``dc_low`` and ``range`` in the crossing runs (twin_sf). Pending: sf_cold_error_low
+   * - TR-2
+     - fs, 1.62 V, -40 C: BP sits at 0.53 V and M1P keeps 154 mV of Vsd at 0.2 V, so the error bends to +3.6 mV
+       at the lower correction point and the residual at 0.3 V is -1.57 mV (-1.65 at 12 uA).
+     - high
+     - Not fixed after three recorded attempts on M2P's and M1P's densities and L1. Lowering BP at slow NMOS
+       and cold is the aim; the reviewer's runs show that a lower point at 0.25 V would leave at most 0.75 mV.
+     - ``correction_low`` in the crossing runs (twin_fs). Pending: fs_cold_residual_low
+   * - TR-3
+     - The residual_low row had only a max and read a signed residual, so a negative residual beyond -1 mV
+       could pass, and signoff called the fs crossing "not measured".
+     - low
+     - The correction post script prints the magnitude of the worse residual.
+     - ``correction_low``: 0.74 mV at ff_hot in the CI run, where the signed figure had shown -0.50 mV at tt
+   * - TR-4
+     - A change from mode 3 to mode 1 at 0.8 V: node A of the follower sits at 0.98 V and G1 at VSS, and when
+       the follower wakes A falls to 0.08 V, BUS to -0.23 V and IN3 to -0.15 V at ss_cold, drawing about 2.1 pC
+       from the node (1.5 pC at tt).
+     - medium
+     - Not fixed. Parking A near its working level while the twin observes, and G1 mid-range, is the aim.
+     - The reviewer's mode-change deck. No project testbench has a 3 to 1 window at ss_cold yet. Pending:
+       mode_3_to_1_charge
+   * - TR-5
+     - The twin wakes with BP at VSS, so the pad overshoots by 175 to 226 mV on a change from mode 1 to mode 3 at
+       0.8 V and by up to 243 mV from Hi-Z, and settling keeps 6 to 9 % margin (943 ns at fs cold, 8 uA).
+     - medium
+     - Not fixed. Parking BP at BR, the replica at M2P's density, is the aim.
+     - ``settle_low`` (hiz_overshoot_low_mv printed) in the signoff and crossing runs. Pending:
+       twin_hiz_overshoot
+   * - TR-6
+     - The disabled twin hangs 26 to 31 pF on PAD in Hi-Z through M11P's gate (0.4 to 1.0 pF without it), and
+       5 to 9 pF in mode 1. A Hi-Z pad rises to 0.46 V on a 1 us power-up at ss_cold, the top testbench's Hi-Z
+       pad current reads about 400 nA of discharge, and the follower loses bandwidth and settling margin.
+     - medium
+     - Not fixed. A switch of its own for M11P's gate, closed only in mode 3, or a smaller M11P is the aim.
+     - ``top`` (hiz_leak_na, 401 nA at tt) and ``settle`` (959 ns at ss_cold with 8 uA). DC leakage stays
+       53.8 nA (``leak``). Pending: twin_pad_load
+   * - TR-7
+     - TCK parked high after an update from mode 1 to mode 3 leaves the output switch closed with both followers
+       off for as long as TCK stays high; over 10 us the pad drifts by up to 62 mV.
+     - low
+     - Not fixed. The datasheet says TCK must be parked low; opening the output switch during a gap in which the
+       follower changes, or a fixed-length gap, is the aim.
+     - The reviewer's Icarus and gap decks. Pending: gap_tck_high
+
+Held up in the same runs: the twin's bias starts from 10 ns, 1 us and 100 us supply ramps at ss_cold and ff_hot
+with RST_N low and reaches its currents within 0.5 us; supply current is 127 uA in Hi-Z and force, 249 uA in
+mode 1 and 218 uA in mode 3 at tt (255 and 227 uA at ff_hot); DC pad leakage 53.8 nA at ff_hot; coupling from
+PAD to BUS at most 0.51 fF; the twin never peaks and keeps at least 54.1 deg; offset sigma 1.30 mV; 400 mV steps
+at the ends of the twin's range settle within 812 ns; the whole circuit works at sf and fs cold (worst 3.28 mV);
+the overlap is at least 73 mV at every corner of the configuration.
