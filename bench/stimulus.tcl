@@ -197,13 +197,20 @@ set rows {}
 set applied 2.15e-6
 set shift_lead [expr {5.5 * $period}]
 
-foreach channel $channels {
-    shift_word [expr {$applied - $shift_lead}] [word_value observe [lsearch $channels $channel]]
-    set reading [expr {$applied + $reading_delay}]
-    lappend rows [format "%s observe %.6g %s_source" $channel $reading $channel]
-    lappend rows [format "charge_%s charge %.6g %.6g %s" $channel $applied $reading $channel]
-    set applied [expr {$applied + $spacing}]
+# One observe window for each channel in the given mode, each read after the pad has settled
+proc observe_pass {mode suffix} {
+    upvar 1 applied applied rows rows tck tck tdi tdi update update
+    global channels shift_lead reading_delay spacing
+    foreach channel $channels {
+        shift_word [expr {$applied - $shift_lead}] [word_value $mode [lsearch $channels $channel]]
+        set reading [expr {$applied + $reading_delay}]
+        lappend rows [format "%s%s observe %.6g %s_source" $channel $suffix $reading $channel]
+        lappend rows [format "charge_%s%s charge %.6g %.6g %s" $channel $suffix $applied $reading $channel]
+        set applied [expr {$applied + $spacing}]
+    }
 }
+
+observe_pass observe ""
 
 line_set release [expr {$applied - $shift_lead}] 1
 foreach channel {in0 in1} {
@@ -222,13 +229,7 @@ set move [expr {$applied + 200e-9}]
 lappend rows [format "hiz hiz %.6g pad" [expr {$applied + $reading_delay}]]
 set applied [expr {$applied + $spacing}]
 
-foreach channel $channels {
-    shift_word [expr {$applied - $shift_lead}] [word_value observe_low [lsearch $channels $channel]]
-    set reading [expr {$applied + $reading_delay}]
-    lappend rows [format "%s_low observe %.6g %s_source" $channel $reading $channel]
-    lappend rows [format "charge_%s_low charge %.6g %.6g %s" $channel $applied $reading $channel]
-    set applied [expr {$applied + $spacing}]
-}
+observe_pass observe_low _low
 lappend rows [format "end end %.6g none" $applied]
 
 # Channel sources ramp with the supply over {ramp}; IN0 and IN1 feed the release switches.
