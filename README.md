@@ -104,9 +104,9 @@ We aimed for 30 % margin on every row. Settling of both followers, the NMOS foll
 phase margin and the twin's residual keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
 1.62 V, -40 C misses its 1 mV limit at the crossing (1.47 to 1.63 mV in the twin's design runs) after three
 recorded attempts. The crossing runs outside CI (`make crossings`) are recorded in doc/crossings.rst, every
-figure with its run and netlist, seven of them failed or missed a row. That run started on the twin's first cut
-and its netlists were rebuilt from the present twin about three minutes in, so the first ss_hv cases (dc,
-correction and part of settle, all in mode 1 with the twin disabled) ran with the first cut's disabled twin.
+figure with its run and netlist. Seven of those runs failed or missed a row: the twin's error at sf and
+residual at fs, the follower's settling at tt with passives high and IBIAS 8 uA (1030 ns), and the stretch
+bandwidth four times.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
 row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS pull-down
