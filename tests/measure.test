@@ -346,6 +346,90 @@ test charge-4 {a garbled trace fails before any reading} -body {
     drawn_charge $times $values $values 10e3 0 1e-6
 } -returnCodes error -match glob -result {*is not a number}
 
+test charge-5 {start and stop swapped fail} -body {
+    lassign [case charge_rc.txt] times source node
+    drawn_charge $times $source $node 10e3 2e-6 0
+} -returnCodes error -match glob -result {*no sample between*}
+
+test charge-6 {a node pulled above its source draws a negative charge} -body {
+    lassign [case charge_rc.txt] times source node
+    drawn_charge $times [lmap v $source {expr {-$v}}] [lmap v $node {expr {-$v}}] 10e3 0 2e-6
+} -match within -result {-1e-12 5e-15}
+
+# CAPACITANCE
+
+test capacitance-1 {10 pF in parallel with 1 Mohm reads 10 pF from the imaginary part alone} -body {
+    lassign [case admittance_parallel.txt] freqs re im
+    capacitance $freqs $im
+} -match within -result {10e-12 1e-16}
+
+test capacitance-2 {the current of a reversed ammeter fails as not capacitive} -body {
+    lassign [case admittance_parallel.txt] freqs re im
+    capacitance $freqs [lmap value $im {expr {-$value}}]
+} -returnCodes error -match glob -result {*is not capacitive}
+
+test capacitance-3 {the real part in place of the imaginary one fails} -body {
+    lassign [case admittance_parallel.txt] freqs re im
+    capacitance $freqs $re
+} -returnCodes error -match glob -result {*not capacitive over the span}
+
+test capacitance-4 {10 pF behind 2 Mohm falls between 1 kHz and 10 kHz and fails} -body {
+    lassign [case admittance_series.txt] freqs re im
+    capacitance $freqs $im
+} -returnCodes error -match glob -result {*at 10000.0 Hz against 9.845e-12 F*}
+
+test capacitance-5 {the same pin with a loose tolerance reads its 1 kHz value} -body {
+    lassign [case admittance_series.txt] freqs re im
+    capacitance $freqs $im 0.8
+} -match within -result {9.8445e-12 1e-15}
+
+test capacitance-6 {frequencies that fall fail} -body {
+    lassign [case admittance_parallel.txt] freqs re im
+    capacitance [lreverse $freqs] [lreverse $im]
+} -returnCodes error -match glob -result {*do not rise at 1000.0 Hz}
+
+test capacitance-7 {one frequency fails} -body {
+    capacitance {1e3} {6.283185307e-08}
+} -returnCodes error -match glob -result {*at least 2 are needed}
+
+test capacitance-8 {a garbled current fails} -body {
+    capacitance {1e3 1e4} {6.28e-08 6.28e-O7}
+} -returnCodes error -match glob -result {*"6.28e-O7" is not a number}
+
+test capacitance-9 {unequal lists fail} -body {
+    capacitance {1e3 1e4} {6.28e-08}
+} -returnCodes error -match glob -result {*2 abscissae against 1 values}
+
+# WORST_NAMED
+
+test named-1 {the larger magnitude wins when it is negative and comes last} -body {
+    worst_named {a 0.4 b -1.2 c 0.9}
+} -result {b -1.2}
+
+test named-2 {the larger magnitude wins when it is positive and comes first} -body {
+    worst_named {b 1.2 a -0.4 c -0.9}
+} -result {b 1.2}
+
+test named-3 {a left-out figure is passed over even when it is the largest} -body {
+    worst_named {a 0.4 b -1.2 c 0.9} {b}
+} -result {c 0.9}
+
+test named-4 {a name to leave out that is not there fails} -body {
+    worst_named {a 0.4 b -1.2} {d}
+} -returnCodes error -match glob -result {*no figure d to leave out}
+
+test named-5 {a garbled value fails, also one left out} -body {
+    worst_named {a 0.4 b 1.2x} {b}
+} -returnCodes error -match glob -result {*"1.2x" is not a number}
+
+test named-6 {no figures left fails} -body {
+    worst_named {a 0.4} {a}
+} -returnCodes error -match glob -result {*no figures}
+
+test named-7 {an odd list fails} -body {
+    worst_named {a 0.4 b}
+} -returnCodes error -match glob -result {*not a list of names and values}
+
 # FIT_LINE
 
 test line-1 {a linear die gives its gain and offset} -body {

@@ -4,7 +4,7 @@ namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
         value_at overshoot drawn_charge fit_line fit_line_minimax line_residuals polar \
-        second_order fit_second_order logged_figures error_span
+        second_order fit_second_order logged_figures error_span capacitance worst_named
 }
 
 # HELPERS
@@ -674,6 +674,70 @@ proc ::nouba::measure::error_span {xs errors center limit} {
             [lindex $xs $outside] $e1 $edge]
     }
     return $ends
+}
+
+# ADMITTANCE
+
+# Capacitance of a pin driven with 1 V of AC, Im(I)/(2 pi f), at the lowest frequency. Every other frequency
+# must give the same value within the relative tolerance, which shows that the pin is capacitive there and
+# not behind a resistance.
+proc ::nouba::measure::capacitance {freqs imags {tolerance 0.02}} {
+    CheckPair capacitance $freqs $imags
+    CheckNumbers capacitance $freqs
+    CheckNumbers capacitance $imags
+    if {[llength $freqs] < 2} {
+        error "capacitance: one frequency, at least 2 are needed"
+    }
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    set previous 0.0
+    foreach f $freqs current $imags {
+        if {$f <= $previous} {
+            error "capacitance: frequencies do not rise at $f Hz"
+        }
+        set previous $f
+        lappend values [expr {$current / (2.0 * $pi * $f)}]
+    }
+    set value [lindex $values 0]
+    if {$value <= 0} {
+        error "capacitance: [format %.4g $value] F at [lindex $freqs 0] Hz is not capacitive"
+    }
+    foreach f $freqs other $values {
+        if {abs($other - $value) > $tolerance * $value} {
+            error "capacitance: [format %.4g $other] F at $f Hz against [format %.4g $value] F at\
+                [lindex $freqs 0] Hz, not capacitive over the span"
+        }
+    }
+    return $value
+}
+
+# NAMED FIGURES
+
+# Name and value of the figure of largest magnitude in a dict of names and values, leaving out the names
+# given, each of which must be there
+proc ::nouba::measure::worst_named {figures {excluded {}}} {
+    if {[catch {dict size $figures}]} {
+        error "worst_named: \"$figures\" is not a list of names and values"
+    }
+    foreach name $excluded {
+        if {![dict exists $figures $name]} {
+            error "worst_named: no figure $name to leave out"
+        }
+    }
+    set worst ""
+    dict for {name value} $figures {
+        CheckNumbers worst_named [list $value]
+        if {$name in $excluded} {
+            continue
+        }
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "worst_named: no figures"
+    }
+    return $worst
 }
 
 package provide nouba::measure 1.0

@@ -329,3 +329,19 @@ for {set i 0} {$i <= 200} {incr i} {
     lappend rows [list $x [cubic_error $x 0.5 0.35 0.25 -1]]
 }
 write_case span_twin.txt $rows
+
+# ADMITTANCE
+# Current into a pin for 1 V at 1 kHz and 10 kHz, as frequency, real and imaginary part: 10 pF in parallel
+# with 1 MOhm, and 10 pF behind 2 MOhm, whose corner at 7.96 kHz lies between the two frequencies
+set rows {}
+foreach f {1e3 1e4} {
+    lappend rows [list $f 1e-6 [expr {2.0 * $pi * $f * 10e-12}]]
+}
+write_case admittance_parallel.txt $rows
+set rows {}
+foreach f {1e3 1e4} {
+    set x [expr {2.0 * $pi * $f * 2e6 * 10e-12}]
+    set scale [expr {2.0 * $pi * $f * 10e-12 / (1.0 + $x * $x)}]
+    lappend rows [list $f [expr {$scale * $x}] $scale]
+}
+write_case admittance_series.txt $rows
