@@ -12,13 +12,19 @@ vin2 in2_source 0 1.0
 vsense sense_source 0 1.0
 vin4 in4_source 0 0.3
 vin5 in5_source 0 0.5
-vin6 in6_source 0 0.5
+vin6 in6_source 0 0.2
+
+* TESTER DRIVER
+* The tester holds the pad at 0 V in Hi-Z before the changes into mode 3 at 0.2 V and at 0.8 V.
+vforce force_supply 0 0
+sdrive force_supply pad force_enable 0 drive
+.model drive sw vt={vdd/2} vh=0.1 ron=50 roff=1e10
 
 .option num_threads=1
 .save v(pad)
 
 .control
-tran 1n 19.4u 0 1n
+tran 1n 30.2u 0 1n
 wrdata settle.txt v(pad)
 .endc
 .end

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# Writes the register stimulus of the settle, settle_low and top testbenches and their windows:
-# bench/settle_stimulus.inc, bench/settle_windows.txt, bench/settle_low_stimulus.inc,
-# bench/settle_low_windows.txt, bench/top_stimulus.inc and bench/top_windows.txt.
+# Writes the register stimulus of the settle, settle_low and top testbenches, the switch lines of the charge
+# testbench and their windows: bench/settle_stimulus.inc, bench/settle_windows.txt,
+# bench/settle_low_stimulus.inc, bench/settle_low_windows.txt, bench/top_stimulus.inc, bench/top_windows.txt,
+# bench/charge_stimulus.inc and bench/charge_windows.txt.
 
 set period 100e-9
 set edge 1e-9
@@ -165,13 +166,40 @@ foreach name {in3_to_in4 in4_to_in3} channel {5 4} {
 source_step in3 $start 0.8
 lappend windows [format "in3_step %.6g %.6g" $start [expr {$start + 2e-6}]]
 set start [expr {$start + 2e-6}]
-foreach name {observe_low_to_observe observe_to_observe_low} mode_name {observe observe_low} {
+foreach name {observe_low_to_observe observe_to_observe_low} mode_name {observe observe_low} \
+    label {{} mode1_0v8} {
     set applied [shift_word $start [word_value $mode_name 4]]
-    lappend windows [format "%s %.6g %.6g" $name $applied [expr {$applied + 2e-6}]]
+    lappend windows [string trim [format "%s %.6g %.6g %s" $name $applied [expr {$applied + 2e-6}] $label]]
     set start [expr {$applied + 2.05e-6}]
 }
+
+# Changes into mode 3 at both ends of the twin's range, from Hi-Z and from mode 1, with IN6 at 0.2 V. In Hi-Z
+# the tester holds the pad at 0 V until 100 ns before the next applying edge. Hi-Z and mode 1 at 0.2 V are
+# only start states and have no window, so the next word is shifted in while they last.
+set drive [line_new 0]
+set applied [expr {$start + 5.5 * $period}]
+foreach {name mode_name channel label} {
+    {} hiz 0 {}
+    hiz_to_observe_low_0v2 observe_low 7 hiz_0v2
+    {} observe 7 {}
+    observe_to_observe_low_0v2 observe_low 7 mode1_0v2
+    {} hiz 0 {}
+    hiz_to_observe_low_0v8 observe_low 4 hiz_0v8
+} {
+    shift_word [expr {$applied - 5.5 * $period}] [word_value $mode_name $channel]
+    if {$mode_name eq "hiz"} {
+        line_set drive [expr {$applied + 150e-9}] 1
+        line_set drive [expr {$applied + 900e-9}] 0
+    }
+    if {$name eq ""} {
+        set applied [expr {$applied + 1e-6}]
+        continue
+    }
+    lappend windows [format "%s %.6g %.6g %s" $name $applied [expr {$applied + 2e-6}] $label]
+    set applied [expr {$applied + 2.6e-6}]
+}
 write_stimulus $here/settle_low_stimulus.inc [list vtck tck_drive $tck vtdi tdi_drive $tdi \
-    vupdate update_drive $update vreset rst_n_drive $reset]
+    vupdate update_drive $update vreset rst_n_drive $reset vdrive force_enable $drive]
 set out [open $here/settle_low_stimulus.inc a]
 puts $out [source_pwl vin3 in3_source $in3]
 close $out
@@ -248,6 +276,99 @@ set out [open $here/top_stimulus.inc a]
 puts $out [join $sources \n]
 close $out
 write_windows $here/top_windows.txt $rows
+
+# CHARGE
+# The switch lines are driven as the register orders them, without the register: at the applying edge every
+# line that opens falls, and one gap later every line that closes rises. A line that keeps its state does not
+# move. Each channel sits at its own level, so a transition at a level is one on that channel. The tester
+# forces the pad at the channel's level from 150 ns after a force word until 100 ns before the next word.
+# In Hi-Z it holds the pad at 0 V, where its own 1 MOhm leaves the pad at rest, so that every change out
+# of Hi-Z starts from the same pad level. The transient starts from that state.
+# Rows: name, kind (charge, held or setup), applying edge, end of the integral and the observed node. Held
+# transitions wake a follower outside its own range, and setup transitions only bring the next start state.
+set charge_level {in0 0.2 in1 0.5 in2 0.8 sense 1.0 in3 1.2 in4 0.7 in5 0.7 in6 0.7}
+set gap [expr {$period / 2}]
+set charge_window 1.5e-6
+set setup_window 1e-6
+set settled 100e-9
+
+# Line levels for a mode and a channel, in the order of line_names
+set line_names {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown}
+proc switch_lines {mode_name channel} {
+    global mode channels
+    set code $mode($mode_name)
+    set levels {}
+    foreach name $channels {
+        lappend levels [expr {$code != 0 && $name eq $channel}]
+    }
+    lappend levels [expr {$code == 1}] [expr {$code == 3}] [expr {$code == 1 || $code == 3}] \
+        [expr {$code == 2}] [expr {$code == 0}]
+    return $levels
+}
+
+foreach name $line_names { set line($name) [line_new [expr {$name eq "pulldown"}]] }
+set drive [line_new 0]
+set force_level [list {0 0}]
+set state {hiz in0}
+set applied 200e-9
+set rows {}
+set events {
+    charge hiz_to_mode1_1v2 observe in3
+    held mode1_to_mode3_1v2 observe_low in3
+    charge mode3_to_mode1_1v2 observe in3
+    charge channel_mode1_1v2_to_0v8 observe in2
+    charge mode1_to_mode3_0v8 observe_low in2
+    charge channel_mode3_0v8_to_0v2 observe_low in0
+    held mode3_to_mode1_0v2 observe in0
+    charge mode1_to_mode3_0v2 observe_low in0
+    charge channel_mode3_0v2_to_0v8 observe_low in2
+    charge mode3_to_mode1_0v8 observe in2
+    charge channel_mode1_0v8_to_1v2 observe in3
+    setup hiz hiz in3
+    charge hiz_to_mode1_0v8 observe in2
+    setup hiz hiz in2
+    charge hiz_to_mode3_0v2 observe_low in0
+    setup hiz hiz in0
+    charge hiz_to_mode3_0v8 observe_low in2
+    setup channel_mode3_0v8_to_1v0 observe_low sense
+    charge mode3_to_mode1_1v0 observe sense
+    setup force_1v0 force sense
+    charge force_to_mode1_1v0 observe sense
+    setup channel_mode1_1v0_to_0v5 observe in1
+    charge mode1_to_mode3_0v5 observe_low in1
+    setup force_0v5 force in1
+    charge force_to_mode3_0v5 observe_low in1
+}
+foreach {kind name mode_name channel} $events {
+    set old [switch_lines {*}$state]
+    set new [switch_lines $mode_name $channel]
+    foreach line_name $line_names before $old after $new {
+        if {$before && !$after} { line_set line($line_name) $applied 0 }
+        if {!$before && $after} { line_set line($line_name) [expr {$applied + $gap}] 1 }
+    }
+    if {[lindex $state 0] in {force hiz}} { line_set drive [expr {$applied - 100e-9}] 0 }
+    if {$mode_name in {force hiz}} {
+        source_step force_level $applied [expr {$mode_name eq "hiz" ? 0 : [dict get $charge_level $channel]}]
+        line_set drive [expr {$applied + 150e-9}] 1
+    }
+    set window [expr {$kind eq "setup" ? $setup_window : $charge_window}]
+    set node [expr {$mode_name eq "hiz" ? "none" : $channel}]
+    lappend rows [format "%s %s %.6g %.6g %s" $name $kind $applied [expr {$applied + $window}] $node]
+    set state [list $mode_name $channel]
+    set applied [expr {$applied + $window + $settled}]
+}
+lappend rows [format "end end %.6g %.6g none" $applied $applied]
+
+set out [open $here/charge_stimulus.inc w]
+puts $out "* Generated by bench/stimulus.tcl, do not edit"
+foreach name $line_names { puts $out [pwl v$name ${name}_drive $line($name)] }
+puts $out [pwl vdrive force_enable $drive]
+puts $out [source_pwl vtester force_supply $force_level]
+foreach channel $channels {
+    puts $out [format "v%s %s_source 0 %s" $channel $channel [dict get $charge_level $channel]]
+}
+close $out
+write_windows $here/charge_windows.txt $rows
 
 # SETTLE AT 1 MHZ
 # Crossing run with TCK at 1 MHz, outside CI: Hi-Z to observe on IN0 at 1.2 V, then IN0 to IN1 at 0.8 V and back.

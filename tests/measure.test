@@ -324,6 +324,33 @@ test overshoot-5 {a window with no samples fails} -body {
     overshoot {0 1e-9} {0.0 1.0} 2e-9 3e-9
 } -returnCodes error -match glob -result {*outside the simulated span}
 
+# EXCURSION
+
+test excursion-1 {an overshoot past the end counts as in overshoot} -body {
+    lassign [case overshoot_step.txt] times values
+    excursion $times $values 0 1e-6
+} -match within -result {0.05 1e-9}
+
+test excursion-2 {a falling step that kicks 130 mV up before it falls} -body {
+    lassign [case kick_step.txt] times values
+    list [excursion $times $values 0 1e-6] [overshoot $times $values 0 1e-6]
+} -match pairs -result {{0.13 1e-9} {0.0 1e-12}}
+
+test excursion-3 {the same kick mirrored into a rising step} -body {
+    lassign [case kick_step.txt] times values
+    excursion $times [lmap v $values {expr {1.0 - $v}}] 0 1e-6
+} -match within -result {0.13 1e-9}
+
+test excursion-4 {a window after the kick holds no excursion} -body {
+    lassign [case kick_step.txt] times values
+    excursion $times $values 300e-9 1e-6
+} -match within -result {0.0 1e-12}
+
+test excursion-5 {a window outside the trace fails} -body {
+    lassign [case kick_step.txt] times values
+    excursion $times $values 0 2e-6
+} -returnCodes error -match glob -result {*outside the simulated span}
+
 # DRAWN_CHARGE
 
 test charge-1 {an RC recharge of 0.1 V through 10 kohm with tau 100 ns draws 1 pC} -body {

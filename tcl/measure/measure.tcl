@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
-        value_at overshoot drawn_charge fit_line fit_line_minimax line_residuals polar \
+        value_at overshoot excursion drawn_charge fit_line fit_line_minimax line_residuals polar \
         second_order fit_second_order logged_figures error_span capacitance worst_named
 }
 
@@ -345,6 +345,23 @@ proc ::nouba::measure::overshoot {times values start stop} {
         error "overshoot: no sample between $start and $stop"
     }
     return [expr {max(0.0, $peak)}]
+}
+
+# Largest distance outside the band between the values at the window's start and end, in either direction,
+# so that a kick against the step counts as well as an overshoot past its end
+proc ::nouba::measure::excursion {times values start stop} {
+    set initial [value_at $times $values $start]
+    set final [value_at $times $values $stop]
+    set low [expr {min($initial, $final)}]
+    set high [expr {max($initial, $final)}]
+    set peak 0.0
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        set peak [expr {max($peak, $v - $high, $low - $v)}]
+    }
+    return $peak
 }
 
 # Charge that a source delivers through its resistance into a node from start to stop, less the

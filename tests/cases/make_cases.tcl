@@ -345,3 +345,22 @@ foreach f {1e3 1e4} {
     lappend rows [list $f [expr {$scale * $x}] $scale]
 }
 write_case admittance_series.txt $rows
+
+# KICK
+# A falling step that first kicks the wrong way: 0.4 V until 100 ns, up to 0.53 V at 200 ns, down to 0.2 V at
+# 400 ns and flat to 1 us
+set rows {}
+for {set i 0} {$i <= 1000} {incr i} {
+    set t [expr {$i * 1e-9}]
+    if {$i < 100} {
+        set v 0.4
+    } elseif {$i < 200} {
+        set v [expr {0.4 + 0.13 * ($i - 100) / 100.0}]
+    } elseif {$i < 400} {
+        set v [expr {0.53 - 0.33 * ($i - 200) / 200.0}]
+    } else {
+        set v 0.2
+    }
+    lappend rows [list $t $v]
+}
+write_case kick_step.txt $rows
