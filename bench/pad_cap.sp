@@ -51,7 +51,9 @@ cbias_alone ibias_alone 0 1p
 .save i(vammeter) i(vknownmeter) i(vtwinmeter) i(vfollowermeter)
 
 * Every level is one operating point and an AC run at 1 kHz and 10 kHz, appended to its file with the level
-* as a column.
+* as a column. The capacitance is read at 1 kHz and must agree at 10 kHz. Higher frequencies read low,
+* because the resistance behind M11P's gate hides part of it: the Hi-Z pad at 0.2 V gives 32.4 pF at 1 kHz and
+* 29.6 pF at 100 kHz (this testbench swept from 1 kHz to 100 MHz, tt, schematic).
 .control
 shell rm -f hiz.txt twin.txt follower.txt
 set appendwrite

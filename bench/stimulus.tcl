@@ -290,7 +290,7 @@ set charge_level {in0 0.2 in1 0.5 in2 0.8 sense 1.0 in3 1.2 in4 0.7 in5 0.7 in6 
 set gap [expr {$period / 2}]
 set charge_window 1.5e-6
 set setup_window 1e-6
-set settled 100e-9
+set charge_pause 100e-9
 
 # Line levels for a mode and a channel, in the order of line_names
 set line_names {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown}
@@ -355,7 +355,7 @@ foreach {kind name mode_name channel} $events {
     set node [expr {$mode_name eq "hiz" ? "none" : $channel}]
     lappend rows [format "%s %s %.6g %.6g %s" $name $kind $applied [expr {$applied + $window}] $node]
     set state [list $mode_name $channel]
-    set applied [expr {$applied + $window + $settled}]
+    set applied [expr {$applied + $window + $charge_pause}]
 }
 lappend rows [format "end end %.6g %.6g none" $applied $applied]
 
