@@ -26,14 +26,20 @@ rpulldown pulldown_drive pulldown 2k
 sdrive force_supply pad force_enable 0 drive
 .model drive sw vt={vdd/2} vh=0.1 ron=50 roff=1e10
 
+* KNOWN CHARGE
+* Its far plate is stepped by the stimulus, as a check of the charge measurement.
+vknown known_source 0 1.0
+rknown known_source known 10k
+cknown known known_plate 1p
+
 .option num_threads=1
 .save v(pad) v(in0_source) v(in0) v(in1_source) v(in1) v(in2_source) v(in2) v(sense_source) v(sense)
-+ v(in3_source) v(in3)
++ v(in3_source) v(in3) v(known_source) v(known)
 
 .control
 set wr_singlescale
 tran 1n 36.7u 0 2n
 wrdata charge.txt v(pad) v(in0_source) v(in0) v(in1_source) v(in1) v(in2_source) v(in2) v(sense_source)
-+ v(sense) v(in3_source) v(in3)
++ v(sense) v(in3_source) v(in3) v(known_source) v(known)
 .endc
 .end

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set columns [read_columns [run_file charge.txt]]
 set times [lindex $columns 0]
-set channels {in0 in1 in2 sense in3}
+set channels {in0 in1 in2 sense in3 known}
 set names [list pad {*}[concat {*}[lmap channel $channels {list ${channel}_source $channel}]]]
 if {[llength $columns] != [llength $names] + 1} {
     error "charge.txt has [llength $columns] columns, expected [expr {[llength $names] + 1}]"
@@ -20,6 +20,7 @@ set settled_tolerance 0.5e-3
 
 set charges [dict create]
 set held {}
+set known 0
 foreach row [window_rows [file join [file dirname [info script]] .. .. bench charge_windows.txt]] {
     lassign $row name kind start stop node
     switch -- $kind {
@@ -37,6 +38,13 @@ foreach row [window_rows [file join [file dirname [info script]] .. .. bench cha
             if {$kind eq "held"} { lappend held $name }
             figure ${name}_pc [expr {1e12 * $charge}]
         }
+        known {
+            set charge [drawn_charge $times $signal(${node}_source) $signal($node) $source_ohm $start $stop]
+            if {abs($charge - 1e-12) > 5e-15} {
+                error [format "the 1 pC check reads %.4f pC" [expr {1e12 * $charge}]]
+            }
+            incr known
+        }
         setup {}
         end {
             if {[lindex $times end] < $start} { error "the transient stopped at [lindex $times end] s" }
@@ -44,6 +52,8 @@ foreach row [window_rows [file join [file dirname [info script]] .. .. bench cha
         default { error "unknown window kind $kind" }
     }
 }
+
+if {$known != 1} { error "$known checks of a known charge, expected 1" }
 
 # A follower woken outside its own range is printed but left out of the row.
 lassign [worst_named $charges $held] worst charge
