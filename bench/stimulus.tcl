@@ -282,17 +282,19 @@ write_windows $here/top_windows.txt $rows
 # line that opens falls, and one gap later every line that closes rises. A line that keeps its state does not
 # move. Each channel sits at its own level, so a transition at a level is one on that channel. The tester
 # forces the pad at the channel's level from 150 ns after a force word until 100 ns before the next word.
-# In Hi-Z it holds the pad at 0 V, where its own 1 MOhm leaves the pad at rest, so that every change out
-# of Hi-Z starts from the same pad level. The transient starts from that state.
+# In Hi-Z it holds the pad at 0 V, where its own 1 MOhm leaves the pad at rest, or at VDD, where a forced
+# pad may be left, so that every change out of Hi-Z starts from a known pad level. A Hi-Z event gives that
+# level in place of a channel. The transient starts from Hi-Z at rest.
 # Rows: name, kind (charge, held, setup or known), applying edge, end of the integral and the observed node.
 # Held transitions wake a follower outside its own range, and setup transitions only bring the next start
 # state. The known row is a 1 pF capacitor behind 10 kOhm whose far plate falls by 1 V at the first applying
 # edge, which draws exactly 1 pC through the same integral.
 set charge_level {in0 0.2 in1 0.5 in2 0.8 sense 1.0 in3 1.2 in4 0.7 in5 0.7 in6 0.7}
 set gap [expr {$period / 2}]
-set charge_window 1.5e-6
-set setup_window 1e-6
-set charge_pause 100e-9
+set charge_window 1.4e-6
+set setup_window 0.8e-6
+set hiz_window 1e-6
+set charge_pause 20e-9
 
 # Line levels for a mode and a channel, in the order of line_names
 set line_names {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown}
@@ -328,12 +330,20 @@ set events {
     charge channel_mode3_0v2_to_0v8 observe_low in2
     charge mode3_to_mode1_0v8 observe in2
     charge channel_mode1_0v8_to_1v2 observe in3
-    setup hiz hiz in3
+    setup hiz hiz 0
     charge hiz_to_mode1_0v8 observe in2
-    setup hiz hiz in2
+    setup hiz hiz 0
     charge hiz_to_mode3_0v2 observe_low in0
-    setup hiz hiz in0
+    setup hiz hiz 0
     charge hiz_to_mode3_0v8 observe_low in2
+    setup hiz_vdd hiz vdd
+    charge hiz_vdd_to_mode1_0v8 observe in2
+    setup hiz_vdd hiz vdd
+    charge hiz_vdd_to_mode1_1v2 observe in3
+    setup hiz_vdd hiz vdd
+    charge hiz_vdd_to_mode3_0v2 observe_low in0
+    setup hiz_vdd hiz vdd
+    charge hiz_vdd_to_mode3_0v8 observe_low in2
     setup channel_mode3_0v8_to_1v0 observe_low sense
     charge mode3_to_mode1_1v0 observe sense
     setup force_1v0 force sense
@@ -352,10 +362,21 @@ foreach {kind name mode_name channel} $events {
     }
     if {[lindex $state 0] in {force hiz}} { line_set drive [expr {$applied - 100e-9}] 0 }
     if {$mode_name in {force hiz}} {
-        source_step force_level $applied [expr {$mode_name eq "hiz" ? 0 : [dict get $charge_level $channel]}]
+        if {$mode_name eq "force"} {
+            set level [dict get $charge_level $channel]
+        } else {
+            set level [expr {$channel eq "vdd" ? "{vdd}" : $channel}]
+        }
+        source_step force_level $applied $level
         line_set drive [expr {$applied + 150e-9}] 1
     }
-    set window [expr {$kind eq "setup" ? $setup_window : $charge_window}]
+    if {$kind ne "setup"} {
+        set window $charge_window
+    } elseif {$mode_name eq "hiz"} {
+        set window $hiz_window
+    } else {
+        set window $setup_window
+    }
     set node [expr {$mode_name eq "hiz" ? "none" : $channel}]
     lappend rows [format "%s %s %.6g %.6g %s" $name $kind $applied [expr {$applied + $window}] $node]
     set state [list $mode_name $channel]
