@@ -14,7 +14,8 @@ foreach name $names column [lrange $columns 1 end] {
 # Channel source resistance of the testbench fixture
 set source_ohm 10e3
 
-# A node still moving at the end of its window would leave part of its charge out.
+# A node still moving at the end of its window would leave part of its charge out. A held transition may
+# wake a follower that never settles outside its range, so it gets a note instead.
 set settled_span 300e-9
 set settled_tolerance 0.5e-3
 
@@ -27,11 +28,17 @@ foreach row [window_rows [file join [file dirname [info script]] .. .. bench cha
         charge - held {
             if {![info exists signal($node)]} { error "$name: no trace of $node" }
             set last [value_at $times $signal($node) $stop]
+            set moved 0.0
             foreach t $times v $signal($node) {
-                if {$t >= $stop - $settled_span && $t <= $stop && abs($v - $last) > $settled_tolerance} {
-                    error [format "%s: %s moves by %.2f mV in the last %.0f ns of its window" \
-                        $name $node [expr {1e3 * ($v - $last)}] [expr {1e9 * $settled_span}]]
+                if {$t >= $stop - $settled_span && $t <= $stop && abs($v - $last) > abs($moved)} {
+                    set moved [expr {$v - $last}]
                 }
+            }
+            if {abs($moved) > $settled_tolerance} {
+                set message [format "%s: %s moves by %.2f mV in the last %.0f ns of its window" \
+                    $name $node [expr {1e3 * $moved}] [expr {1e9 * $settled_span}]]
+                if {$kind eq "charge"} { error $message }
+                puts "note: $message"
             }
             set charge [drawn_charge $times $signal(${node}_source) $signal($node) $source_ohm $start $stop]
             dict set charges $name $charge
