@@ -3,8 +3,8 @@ package require Tcl 8.6
 namespace eval ::nouba::measure {
     namespace export read_columns settle_time settle_worst peaking_db \
         bandwidth phase_margin two_point correct residual_worst \
-        value_at overshoot drawn_charge fit_line fit_line_minimax line_residuals polar \
-        second_order fit_second_order logged_figures error_span
+        value_at overshoot excursion drawn_charge fit_line fit_line_minimax line_residuals polar \
+        second_order fit_second_order logged_figures error_span capacitance worst_named
 }
 
 # HELPERS
@@ -347,6 +347,23 @@ proc ::nouba::measure::overshoot {times values start stop} {
     return [expr {max(0.0, $peak)}]
 }
 
+# Largest distance outside the band between the values at the window's start and end, in either direction,
+# so that a kick against the step counts as well as an overshoot past its end
+proc ::nouba::measure::excursion {times values start stop} {
+    set initial [value_at $times $values $start]
+    set final [value_at $times $values $stop]
+    set low [expr {min($initial, $final)}]
+    set high [expr {max($initial, $final)}]
+    set peak 0.0
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        set peak [expr {max($peak, $v - $high, $low - $v)}]
+    }
+    return $peak
+}
+
 # Charge that a source delivers through its resistance into a node from start to stop, less the
 # steady current at stop over the same span, in C
 proc ::nouba::measure::drawn_charge {times source node resistance start stop} {
@@ -674,6 +691,70 @@ proc ::nouba::measure::error_span {xs errors center limit} {
             [lindex $xs $outside] $e1 $edge]
     }
     return $ends
+}
+
+# ADMITTANCE
+
+# Capacitance of a pin driven with 1 V of AC, Im(I)/(2 pi f), at the lowest frequency. Every other frequency
+# must give the same value within the relative tolerance, which shows that the pin is capacitive there and
+# not behind a resistance.
+proc ::nouba::measure::capacitance {freqs imags {tolerance 0.02}} {
+    CheckPair capacitance $freqs $imags
+    CheckNumbers capacitance $freqs
+    CheckNumbers capacitance $imags
+    if {[llength $freqs] < 2} {
+        error "capacitance: one frequency, at least 2 are needed"
+    }
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    set previous 0.0
+    foreach f $freqs current $imags {
+        if {$f <= $previous} {
+            error "capacitance: frequencies do not rise at $f Hz"
+        }
+        set previous $f
+        lappend values [expr {$current / (2.0 * $pi * $f)}]
+    }
+    set value [lindex $values 0]
+    if {$value <= 0} {
+        error "capacitance: [format %.4g $value] F at [lindex $freqs 0] Hz is not capacitive"
+    }
+    foreach f $freqs other $values {
+        if {abs($other - $value) > $tolerance * $value} {
+            error "capacitance: [format %.4g $other] F at $f Hz against [format %.4g $value] F at\
+                [lindex $freqs 0] Hz, not capacitive over the span"
+        }
+    }
+    return $value
+}
+
+# NAMED FIGURES
+
+# Name and value of the figure of largest magnitude in a dict of names and values, leaving out the names
+# given, each of which must be there
+proc ::nouba::measure::worst_named {figures {excluded {}}} {
+    if {[catch {dict size $figures}]} {
+        error "worst_named: \"$figures\" is not a list of names and values"
+    }
+    foreach name $excluded {
+        if {![dict exists $figures $name]} {
+            error "worst_named: no figure $name to leave out"
+        }
+    }
+    set worst ""
+    dict for {name value} $figures {
+        CheckNumbers worst_named [list $value]
+        if {$name in $excluded} {
+            continue
+        }
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "worst_named: no figures"
+    }
+    return $worst
 }
 
 package provide nouba::measure 1.0

@@ -329,3 +329,38 @@ for {set i 0} {$i <= 200} {incr i} {
     lappend rows [list $x [cubic_error $x 0.5 0.35 0.25 -1]]
 }
 write_case span_twin.txt $rows
+
+# ADMITTANCE
+# Current into a pin for 1 V at 1 kHz and 10 kHz, as frequency, real and imaginary part: 10 pF in parallel
+# with 1 MOhm, and 10 pF behind 2 MOhm, whose corner at 7.96 kHz lies between the two frequencies
+set rows {}
+foreach f {1e3 1e4} {
+    lappend rows [list $f 1e-6 [expr {2.0 * $pi * $f * 10e-12}]]
+}
+write_case admittance_parallel.txt $rows
+set rows {}
+foreach f {1e3 1e4} {
+    set x [expr {2.0 * $pi * $f * 2e6 * 10e-12}]
+    set scale [expr {2.0 * $pi * $f * 10e-12 / (1.0 + $x * $x)}]
+    lappend rows [list $f [expr {$scale * $x}] $scale]
+}
+write_case admittance_series.txt $rows
+
+# KICK
+# A falling step that first kicks the wrong way: 0.4 V until 100 ns, up to 0.53 V at 200 ns, down to 0.2 V at
+# 400 ns and flat to 1 us
+set rows {}
+for {set i 0} {$i <= 1000} {incr i} {
+    set t [expr {$i * 1e-9}]
+    if {$i < 100} {
+        set v 0.4
+    } elseif {$i < 200} {
+        set v [expr {0.4 + 0.13 * ($i - 100) / 100.0}]
+    } elseif {$i < 400} {
+        set v [expr {0.53 - 0.33 * ($i - 200) / 200.0}]
+    } else {
+        set v 0.2
+    }
+    lappend rows [list $t $v]
+}
+write_case kick_step.txt $rows
