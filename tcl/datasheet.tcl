@@ -1,6 +1,58 @@
 source [file join [file dirname [info script]] post common.tcl]
 package require json
 
+# CHARGE TABLE
+# Group, words and level of a window of the charge testbench, from its name
+proc charge_transition {name} {
+    if {[regexp {^hiz(_vdd)?_to_mode([13])_(\d)v(\d)$} $name -> vdd mode whole tenth]} {
+        set pad [expr {$vdd eq "" ? "0 V" : "VDD"}]
+        return [list hiz_mode$mode "Hi-Z (pad at $pad) to mode $mode" "$whole.$tenth V"]
+    }
+    if {[regexp {^mode([13])_to_mode([13])_(\d)v(\d)$} $name -> from to whole tenth] && $from != $to} {
+        return [list mode${from}_mode$to "mode $from to mode $to" "$whole.$tenth V"]
+    }
+    if {[regexp {^force_to_mode([13])_(\d)v(\d)$} $name -> mode whole tenth]} {
+        return [list force "force to mode $mode" "$whole.$tenth V"]
+    }
+    if {[regexp {^channel_mode([13])_(\d)v(\d)_to_(\d)v(\d)$} $name -> mode whole tenth to_whole to_tenth]} {
+        return [list channel_mode$mode "channel change in mode $mode" "$whole.$tenth to $to_whole.$to_tenth V"]
+    }
+    error "charge window $name names no known transition"
+}
+
+# Rows of the charge table from the windows (name and kind) and each corner's figures, as two lists: the
+# transitions that the row holds, in group order, and the held ones, each {words level value...} in pC.
+proc charge_table {windows figures corners} {
+    set groups {hiz_mode1 hiz_mode3 mode1_mode3 mode3_mode1 force channel_mode1 channel_mode3}
+    set found [dict create]
+    set held {}
+    foreach window $windows {
+        lassign $window name kind
+        if {$kind ni {charge held}} continue
+        lassign [charge_transition $name] group words level
+        set row [list $words $level]
+        foreach corner $corners {
+            if {![dict exists $figures $corner ${name}_pc]} { error "the charge testbench prints no ${name}_pc at $corner" }
+            lappend row [dict get $figures $corner ${name}_pc]
+        }
+        if {$kind eq "held"} {
+            lappend held $row
+        } else {
+            dict lappend found $group $row
+        }
+    }
+    set rows {}
+    foreach group $groups {
+        if {![dict exists $found $group]} { error "the charge testbench has no $group transition" }
+        lappend rows {*}[lsort -index 0 [lsort -index 1 [dict get $found $group]]]
+    }
+    if {[llength $held] == 0} { error "the charge testbench has no held transition" }
+    return [list $rows $held]
+}
+
+# The definitions above are sourced alone by the tests.
+if {[info exists ::datasheet_definitions_only]} { return }
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file join $root build signoff nouba]
 set core_run [file join $root build signoff core]
@@ -296,6 +348,41 @@ foreach corner $corners {
 }
 set charge_header [list Corner {*}[lmap channel $channels {string toupper $channel}]]
 
+# Charge at every kind of connection, from the charge testbench
+set charge_windows [lmap row [window_rows [file join $root bench charge_windows.txt]] {lrange $row 0 1}]
+set charge_figures [dict create]
+foreach corner $corners {
+    dict set charge_figures $corner [logged_figures [file join $run spec charge $corner post.log]]
+}
+lassign [charge_table $charge_windows $charge_figures $corners] transition_rows held_rows
+proc charge_cells {row} {
+    return [list {*}[lrange $row 0 1] {*}[lmap value [lrange $row 2 end] {number $value}]]
+}
+set transition_rows [lmap row $transition_rows {charge_cells $row}]
+set held_words [lmap row $held_rows {string cat "from " [lindex $row 0] " at " [lindex $row 1]}]
+set held_rows [lmap row $held_rows {charge_cells $row}]
+set transition_header [list Transition Level {*}$corners]
+
+# Pad capacitance in Hi-Z and the load of the disabled follower, from the pad_cap testbench
+set pad_cap_rows {}
+foreach corner $corners {
+    set names {pad_hiz_0v2_pf pad_hiz_0v5_pf pad_hiz_1v0_pf pad_cap_hiz_pf twin_load_mode1_pf follower_load_mode3_pf}
+    lappend pad_cap_rows [list $corner {*}[lmap value \
+        [logged_figures [file join $run spec pad_cap $corner post.log] $names] {number $value}]]
+}
+
+# The twin's overshoot and excursion into mode 3, from the settle_low testbench
+set overshoot_rows {}
+foreach corner $corners {
+    set log [file join $run spec settle_low $corner post.log]
+    foreach {start label} {hiz Hi-Z mode1 {mode 1}} {
+        set names [concat {*}[lmap level {0v2 0v8} {
+            list ${start}_${level}_overshoot_low_mv ${start}_${level}_excursion_low_mv
+        }]]
+        lappend overshoot_rows [list $corner $label {*}[lmap value [logged_figures $log $names] {number $value}]]
+    }
+}
+
 set area [dict get $core_report figures core.area_um2]
 
 # Register checks and the fitted model, from the command benches' logs
@@ -512,6 +599,19 @@ the fitted model with the DC transfer.
 The twin's response from BUS to the pad is close to a single pole, which the second-order shape cannot follow, so its f0 and Q are not fitted. The logic testbench gives the twin's model the shape at a Q of 0.01
 with f0 set at the transistors' -3 dB point.
 
+Pad capacitance
+---------------
+
+The pad_cap testbench reads the capacitance into the pad pin in Hi-Z with the tester's 20 pF and 1 MOhm
+removed, from AC runs at 1 kHz with the pad held at levels from 0 V to VDD in steps of at most 0.2 V. It also
+reads the load that each disabled follower puts on PAD through the closed output switch, at the levels that the
+other one observes: the twin over 0.8 to 1.2 V for mode 1 and the NMOS follower over 0.2 to 0.8 V for mode 3.
+The load columns give the largest value over those levels. Values are in pF, from the signoff run
+($netlist_words).
+
+[rst_table {Corner {Hi-Z, 0.2 V} {Hi-Z, 0.5 V} {Hi-Z, 1.0 V} {Hi-Z, largest} {Twin, mode 1} {Follower, mode 3}} \
+    $pad_cap_rows]
+
 Charge drawn at connection
 --------------------------
 
@@ -527,6 +627,29 @@ Mode 1, NMOS follower:
 Mode 3, twin:
 
 [rst_table $charge_header $charge_low_rows]
+
+The charge testbench drives the switch lines in the register's order without the register, through every kind
+of connection. Each channel sits at its own level, so the level names the observed channel. The charge is the
+current through that channel's 10 kOhm integrated over 1.4 us from the applying edge, less the steady current
+at the end, and it is positive where the circuit takes charge from the node. Out of Hi-Z the pad starts either
+at 0 V, where the tester's 1 MOhm leaves it, or at VDD, where a forced pad may be left. The connect_charge row
+holds the largest magnitude in the table. Values are in pC, from the signoff run ($netlist_words).
+
+[rst_table $transition_header $transition_rows]
+
+The [expr {[llength $held_words] > 1 ? "changes" : "change"}] [join $held_words { and }] [expr {[llength $held_words] > 1 ? "are" : "is"}] outside the row, because the follower that wakes starts outside its own range:
+
+[rst_table $transition_header $held_rows]
+
+Changes into mode 3
+-------------------
+
+The settle_low testbench changes into mode 3 at 0.2 V and at 0.8 V, both from Hi-Z and from mode 1. The
+overshoot is the largest excursion of the pad past its final value in the direction of the change. The
+excursion is the largest distance outside the span between the pad's starting and final values, so it also
+counts a kick against the change. Values are in mV, from the signoff run ($netlist_words).
+
+[rst_table {Corner From {Overshoot, 0.2 V} {Excursion, 0.2 V} {Overshoot, 0.8 V} {Excursion, 0.8 V}} $overshoot_rows]
 
 Curves
 ------
