@@ -50,6 +50,40 @@ proc charge_table {windows figures corners} {
     return [list $rows $held]
 }
 
+# Paragraphs of running text are filled again to 110 columns; tables, lists, headings and directives stay.
+proc reflow {text} {
+    set blocks {}
+    foreach block [split [string map [list \n\n \x00] $text] \x00] {
+        set lines [split [string trim $block \n] \n]
+        set plain 1
+        foreach line $lines {
+            if {[regexp {^(=|-|\.\.|\d+\. |\s)} $line]} { set plain 0 }
+        }
+        if {!$plain} {
+            lappend blocks [join $lines \n]
+            continue
+        }
+        set filled {}
+        set current ""
+        foreach word [regexp -all -inline {\S+} [join $lines " "]] {
+            if {$current ne "" && [string length "$current $word"] > 110} {
+                # A line must not begin with a word that reStructuredText reads as a list marker ("3.").
+                set carried ""
+                if {[regexp {^(\d+\.|[-*+])$} $word] && [regexp {^(.*\S) (\S+)$} $current -> current carried]} {
+                    set carried "$carried "
+                }
+                lappend filled $current
+                set current $carried$word
+            } else {
+                set current [expr {$current eq "" ? $word : "$current $word"}]
+            }
+        }
+        lappend filled $current
+        lappend blocks [join $filled \n]
+    }
+    return "[join $blocks \n\n]\n"
+}
+
 # The definitions above are sourced alone by the tests.
 if {[info exists ::datasheet_definitions_only]} { return }
 
@@ -348,6 +382,17 @@ foreach corner $corners {
 }
 set charge_header [list Corner {*}[lmap channel $channels {string toupper $channel}]]
 
+# A run that signoff voided may still have left figures in its log, so the logs of the charge, pad_cap and
+# settle_low testbenches are read only where the bench's row holds a value at that corner.
+foreach {bench row} {charge connect_charge pad_cap pad_cap_hiz settle_low settling_low} {
+    foreach corner $corners {
+        set entries [expr {[dict exists $values $row] ? [dict get $values $row] : {}}]
+        if {[lsearch -exact -index 0 $entries $corner] < 0} {
+            error "the $row row has no value at $corner, so a run of the $bench testbench failed and its figures are not used"
+        }
+    }
+}
+
 # Charge at every kind of connection, from the charge testbench
 set charge_windows [lmap row [window_rows [file join $root bench charge_windows.txt]] {lrange $row 0 1}]
 set charge_figures [dict create]
@@ -355,8 +400,11 @@ foreach corner $corners {
     dict set charge_figures $corner [logged_figures [file join $run spec charge $corner post.log]]
 }
 lassign [charge_table $charge_windows $charge_figures $corners] transition_rows held_rows
+# Charges to the hundredth of a pC, without a sign on zero
 proc charge_cells {row} {
-    return [list {*}[lrange $row 0 1] {*}[lmap value [lrange $row 2 end] {number $value}]]
+    return [list {*}[lrange $row 0 1] {*}[lmap value [lrange $row 2 end] {
+        string map {-0.00 0.00} [format %.2f $value]
+    }]]
 }
 set transition_rows [lmap row $transition_rows {charge_cells $row}]
 set held_words [lmap row $held_rows {string cat "from " [lindex $row 0] " at " [lindex $row 1]}]
@@ -606,8 +654,8 @@ The pad_cap testbench reads the capacitance into the pad pin in Hi-Z with the te
 removed, from AC runs at 1 kHz with the pad held at levels from 0 V to VDD in steps of at most 0.2 V. It also
 reads the load that each disabled follower puts on PAD through the closed output switch, at the levels that the
 other one observes: the twin over 0.8 to 1.2 V for mode 1 and the NMOS follower over 0.2 to 0.8 V for mode 3.
-The load columns give the largest value over those levels. Values are in pF, from the signoff run
-($netlist_words).
+The load columns give the largest value over those levels, and the pad_cap_hiz row holds the largest in Hi-Z.
+Values are in pF, from the signoff run ($netlist_words).
 
 [rst_table {Corner {Hi-Z, 0.2 V} {Hi-Z, 0.5 V} {Hi-Z, 1.0 V} {Hi-Z, largest} {Twin, mode 1} {Follower, mode 3}} \
     $pad_cap_rows]
@@ -679,35 +727,6 @@ The routed register (stock OpenROAD flow, sky130hd):
 
 .. image:: register_layout.png
 }]
-
-# Paragraphs of running text are filled again to 110 columns; tables, lists, headings and directives stay.
-proc reflow {text} {
-    set blocks {}
-    foreach block [split [string map [list \n\n \x00] $text] \x00] {
-        set lines [split [string trim $block \n] \n]
-        set plain 1
-        foreach line $lines {
-            if {[regexp {^(=|-|\.\.|\d+\. |\s)} $line]} { set plain 0 }
-        }
-        if {!$plain} {
-            lappend blocks [join $lines \n]
-            continue
-        }
-        set filled {}
-        set current ""
-        foreach word [regexp -all -inline {\S+} [join $lines " "]] {
-            if {$current ne "" && [string length "$current $word"] > 110} {
-                lappend filled $current
-                set current $word
-            } else {
-                set current [expr {$current eq "" ? $word : "$current $word"}]
-            }
-        }
-        lappend filled $current
-        lappend blocks [join $filled \n]
-    }
-    return "[join $blocks \n\n]\n"
-}
 
 set text [reflow $text]
 set handle [open [file join $output datasheet.rst] w]

@@ -87,4 +87,20 @@ test table-6 {no held window fails} -body {
     charge_table $short [figures $short] {tt}
 } -returnCodes error -result {the charge testbench has no held transition}
 
+# Twenty words and "abc mode" fill 108 columns, so the paragraph would break before "3."
+set filler [string repeat "word " 20]
+
+test reflow-1 {a number and its period do not begin a line} -body {
+    set text [reflow "${filler}abc mode 3. Then more."]
+    lmap line [split [string trim $text] \n] {regexp {^\d+\. } $line}
+} -result {0 0}
+
+test reflow-2 {the word before the number goes down with it} -body {
+    lindex [split [string trim [reflow "${filler}abc mode 3. Then more."]] \n] end
+} -result {mode 3. Then more.}
+
+test reflow-3 {a list stays as written} -body {
+    reflow "Steps:\n\n1. one\n2. two"
+} -result "Steps:\n\n1. one\n2. two\n"
+
 cleanupTests
