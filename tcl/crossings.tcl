@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tcl/crossings.tcl doc/crossings.rst
+# Usage: tclsh tcl/crossings.tcl [-parallel N] [-cores N] [-case NAME[/BENCH]]... doc/crossings.rst
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -8,24 +8,52 @@ package require nouba::measure
 namespace import ::nouba::measure::logged_figures
 set config bench/crossings.toml
 
+# OPTIONS
+# Three benches at once with two cores each. A -case limits the record to the cases named, for a check of
+# the script; the record then says which cases it holds.
+set output ""
+set parallel 3
+set cores 2
+set chosen {}
+while {[llength $argv]} {
+    set argv [lassign $argv option]
+    switch -glob -- $option {
+        -parallel { set argv [lassign $argv parallel] }
+        -cores { set argv [lassign $argv cores] }
+        -case {
+            set argv [lassign $argv case]
+            lappend chosen $case
+        }
+        -* { error "unknown option $option" }
+        default {
+            if {$output ne ""} { error "usage: tclsh tcl/crossings.tcl \[options\] OUTPUT.rst" }
+            set output $option
+        }
+    }
+}
+if {$output eq ""} { error "usage: tclsh tcl/crossings.tcl \[options\] OUTPUT.rst" }
+foreach number [list $parallel $cores] {
+    if {![string is integer -strict $number] || $number < 1} { error "-parallel and -cores take a count, not '$number'" }
+}
+
 # CROSSINGS
 # name, corner, extra settings for --at, benches, and the case in words
 set crossings {
-    ss_hv    ss_hv    {}          {dc correction settle ac loop leak}
+    ss_hv    ss_hv    {}          {dc correction settle ac loop leak pad_cap charge}
         "slow transistors, -40 C, passives high, 1.98 V"
-    ff_lv    ff_lv    {}          {dc correction settle ac loop leak}
+    ff_lv    ff_lv    {}          {dc correction settle ac loop leak pad_cap charge}
         "fast transistors, 105 C, passives low, 1.62 V"
-    sf_cold_lv sf_cold_lv {}      {dc correction settle ac loop}
+    sf_cold_lv sf_cold_lv {}      {dc correction settle ac loop pad_cap charge}
         "slow NMOS and fast PMOS, -40 C, passives high, 1.62 V"
-    fs_cold_lv fs_cold_lv {}      {dc correction settle ac loop}
+    fs_cold_lv fs_cold_lv {}      {dc correction settle ac loop pad_cap charge}
         "fast NMOS and slow PMOS, -40 C, passives high, 1.62 V"
-    tt_high  tt_high  {}          {dc correction settle ac loop}
+    tt_high  tt_high  {}          {dc correction settle ac loop pad_cap charge}
         "typical transistors, 27 C, 1.8 V, passives high"
-    tt_low   tt_low   {}          {dc correction settle ac loop}
+    tt_low   tt_low   {}          {dc correction settle ac loop pad_cap charge}
         "typical transistors, 27 C, 1.8 V, passives low"
-    ibias_8  tt       {ibias=8u}  {dc settle idd}
+    ibias_8  tt       {ibias=8u}  {dc settle idd pad_cap charge}
         "IBIAS 8 uA at the typical corner"
-    ibias_12 tt       {ibias=12u} {dc settle idd}
+    ibias_12 tt       {ibias=12u} {dc settle idd pad_cap charge}
         "IBIAS 12 uA at the typical corner"
     tck_1mhz tt       {}          {settle_slow}
         "TCK at 1 MHz at the typical corner, parked low after each update"
@@ -101,15 +129,20 @@ set crossings {
 set schematic_benches {margins margins_low loop_budget}
 
 # RUN
-# Each bench runs once through signoff sim. A run that fails is written down as failed, never skipped.
-proc run_bench {config bench corner at} {
-    global schematic_benches
-    # Two cores a bench, so that the crossing runs can share the machine with other work
-    set command [list signoff sim -j 2 $config $bench --corner $corner]
+# Each bench runs once through signoff sim, in a folder of its own under build/crossings. signoff sim
+# otherwise shares build/signoff/crossings.sim.BENCH between the corners of one bench, and a second run on a
+# folder in use stops at once. A run that fails is written down as failed, never skipped.
+proc command_of {name bench corner at} {
+    global config cores schematic_benches
+    set folder [file join build crossings $name $bench]
+    set command [list signoff sim -j $cores --out $folder $config $bench --corner $corner]
     if {$bench in $schematic_benches} { lappend command --schematic }
     if {$at ne ""} { lappend command --at $at }
-    set status ok
-    if {[catch {exec {*}$command 2>@1} output]} { set status failed }
+    return [list $command $folder]
+}
+
+# Status, figures, row lines and netlist words of a finished run, from what signoff printed and the logs
+proc read_run {bench folder output status} {
     set rows {}
     set netlist "netlist not stated"
     foreach line [split $output \n] {
@@ -125,19 +158,17 @@ proc run_bench {config bench corner at} {
 
     # Figures come from each run's own logs, because the summary line that signoff prints is shortened.
     set figures {}
-    if {[regexp {runs in (\S+)} $output -> folder]} {
-        foreach run [lsort [glob -nocomplain -type d [file join $folder $bench *]]] {
-            set values {}
-            foreach log {run.log post.log} {
-                set path [file join $run $log]
-                if {![file exists $path]} continue
-                dict for {name value} [logged_figures $path] {
-                    lappend values "$name=$value"
-                }
+    foreach run [lsort [glob -nocomplain -type d [file join $folder spec $bench *]]] {
+        set values {}
+        foreach log {run.log post.log} {
+            set path [file join $run $log]
+            if {![file exists $path]} continue
+            dict for {name value} [logged_figures $path] {
+                lappend values "$name=$value"
             }
-            if {[llength $values]} {
-                lappend figures "[file tail $run]: [join $values {; }]"
-            }
+        }
+        if {[llength $values]} {
+            lappend figures "[file tail $run]: [join $values {; }]"
         }
     }
     if {$status eq "failed" || [llength $figures] == 0} {
@@ -147,22 +178,92 @@ proc run_bench {config bench corner at} {
     return [list $status $figures $rows $netlist]
 }
 
-set records {}
-set failures 0
+# Every bench of every chosen case, in the record's order
+set jobs {}
 foreach {name corner at benches words} $crossings {
     foreach bench $benches {
-        puts "crossing $name: $bench"
-        lassign [run_bench $config $bench $corner $at] status figures rows netlist
-        if {$status ne "ok" || [lsearch -regexp $rows {missed|fail}] >= 0} { incr failures }
-        lappend records [list $name $words $bench $status $figures $rows $netlist]
+        if {[llength $chosen] && $name ni $chosen && "$name/$bench" ni $chosen} continue
+        lappend jobs [list $name $corner $at $bench $words]
     }
+}
+foreach case $chosen {
+    set found 0
+    foreach job $jobs {
+        lassign $job name corner at bench
+        if {$case in [list $name $name/$bench]} { set found 1 }
+    }
+    if {!$found} { error "no crossing case $case" }
+}
+if {[llength $jobs] == 0} { error "no runs chosen" }
+
+proc start_run {index} {
+    global jobs running started results finished
+    lassign [lindex $jobs $index] name corner at bench
+    lassign [command_of $name $bench $corner $at] command folder
+    puts "crossing $name: $bench started"
+    set started($index) [clock seconds]
+    # An earlier record's logs must not be read as this run's if signoff stops before it empties the folder.
+    file delete -force $folder
+    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
+        set results($index) [list {*}[read_run $bench $folder $channel failed] 0]
+        puts "crossing $name: $bench failed to start"
+        incr finished
+        return
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel]
+    dict set running $channel [list $index $folder ""]
+}
+
+# Output is gathered as it comes; at its end the run is read and its slot freed.
+proc collect {channel} {
+    global jobs running results started finished
+    lassign [dict get $running $channel] index folder output
+    append output [read $channel]
+    if {![eof $channel]} {
+        dict set running $channel [list $index $folder $output]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status failed
+        append output \n$message
+    }
+    dict unset running $channel
+    lassign [lindex $jobs $index] name corner at bench
+    set results($index) [list {*}[read_run $bench $folder $output $status] [expr {[clock seconds] - $started($index)}]]
+    puts "crossing $name: $bench [lindex $results($index) 0] after [lindex $results($index) end] s"
+    incr finished
+}
+
+set start [clock seconds]
+set running [dict create]
+set finished 0
+set next 0
+while {$finished < [llength $jobs]} {
+    while {[dict size $running] < $parallel && $next < [llength $jobs]} {
+        start_run $next
+        incr next
+    }
+    if {[dict size $running]} { vwait finished }
+}
+set elapsed [expr {[clock seconds] - $start}]
+
+set records {}
+set failures 0
+set index -1
+foreach job $jobs {
+    incr index
+    lassign $job name corner at bench words
+    lassign $results($index) status figures rows netlist seconds
+    if {$status ne "ok" || [lsearch -regexp $rows {missed|fail}] >= 0} { incr failures }
+    lappend records [list $name $words $bench $status $figures $rows $netlist $seconds]
 }
 
 # REPORT
 proc cell {text} { return [string map {"*" "\\*" "|" "\\|"} $text] }
 
-set output [lindex $argv 0]
-if {$output eq ""} { error "usage: tclsh tcl/crossings.tcl OUTPUT.rst" }
 set handle [open $output w]
 puts $handle "Crossing runs"
 puts $handle "============="
@@ -170,14 +271,20 @@ puts $handle ""
 puts $handle "Generated by tcl/crossings.tcl (make crossings); do not edit. Every figure below comes from one"
 puts $handle "signoff sim run of bench/crossings.toml outside CI, read from the logs of each run (named by its"
 puts $handle "corner and settings), with the row lines as signoff printed them against the specification's"
-puts $handle "limits. Each bench names the netlists it ran on, as signoff stated them. A failed run is listed"
-puts $handle "as failed."
+puts $handle "limits. Each bench names the netlists it ran on, as signoff stated them, and the time it took. A"
+puts $handle "failed run is listed as failed."
+puts $handle ""
+if {[llength $chosen]} {
+    puts $handle "This record holds only [join $chosen {, }]."
+    puts $handle ""
+}
+puts $handle "The record took $elapsed s with up to $parallel benches at once on $cores cores each."
 puts $handle ""
 puts $handle "Runs that failed or missed a row: $failures."
 puts $handle ""
 set current ""
 foreach record $records {
-    lassign $record name words bench status figures rows netlist
+    lassign $record name words bench status figures rows netlist seconds
     if {$name ne $current} {
         set current $name
         puts $handle $name
@@ -186,11 +293,11 @@ foreach record $records {
         puts $handle "[string toupper [string index $words 0]][string range $words 1 end]."
         puts $handle ""
     }
-    puts $handle "- $bench ($status; $netlist)"
+    puts $handle "- $bench ($status; $netlist; $seconds s)"
     puts $handle ""
     foreach figure $figures { puts $handle "  - [cell $figure]" }
     foreach row $rows { puts $handle "  - [cell $row]" }
     puts $handle ""
 }
 close $handle
-puts "wrote $output, $failures runs failed or missed a row"
+puts "wrote $output, $failures runs failed or missed a row, $elapsed s"
