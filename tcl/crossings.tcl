@@ -278,7 +278,7 @@ if {[llength $chosen]} {
     puts $handle "This record holds only [join $chosen {, }]."
     puts $handle ""
 }
-puts $handle "The record took $elapsed s with up to $parallel benches at once on $cores cores each."
+puts $handle "The record took $elapsed s with up to $parallel benches at once on $cores [expr {$cores == 1 ? "core" : "cores"}] each."
 puts $handle ""
 puts $handle "Runs that failed or missed a row: $failures."
 puts $handle ""
