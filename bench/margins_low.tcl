@@ -50,9 +50,9 @@ vin6 in6_source 0 0.5
 
 * SATURATION MARGINS
 * |Vds| beyond |Vdsat| at both ends of the range, in mV, for M1P, M11P, M2P, M3P, M4P and every device
-* of bias_low. The switches that close while the twin observes (ME1, ME3, ME4, MTN, MF and the footer MS)
-* sit in triode by design and are left out, as are the open park switches (MPK, MNB, MPA) and the enable
-* inverter. bias_low has no replica of a switch. The probes name the schematic's devices, which extraction
+* of bias_low. The switches that close while the twin observes (ME1, ME3, ME4, MTN, MF, MD, the sense
+* switch MSN and MSP, and the footer MS) sit in triode by design and are left out, as are the open park
+* switches (MPK, MPG, MNB, MPA) and the enable inverter. bias_low has no replica of a switch. The probes name the schematic's devices, which extraction
 * renumbers, so this testbench runs with --schematic.
 * A point whose operating point fails leaves the previous plot current, so the input read back from the
 * plot must match the level set.}

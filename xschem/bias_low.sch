@@ -10,6 +10,7 @@ C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=PBIAS}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=NBIAS}
 C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=APR}
+C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=BR}
 T {BIAS LOW} -400 -750 0 0 0.5 0.5 {}
 T {M4P REFERENCE} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNG4

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 130 130 130 {}
-L 4 -130 -10 -130 130 {}
-L 4 130 -10 130 130 {}
+L 4 -130 150 130 150 {}
+L 4 -130 -10 -130 150 {}
+L 4 130 -10 130 150 {}
 T {@symname} -40 44 0 0 0.3 0.3 {}
 T {@name} 135 -28 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -31,3 +31,6 @@ T {NBIAS} -125 86 0 0 0.2 0.2 {}
 B 5 -152.5 107.5 -147.5 112.5 {name=APR dir=out}
 L 4 -150 110 -130 110 {}
 T {APR} -125 106 0 0 0.2 0.2 {}
+B 5 -152.5 127.5 -147.5 132.5 {name=BR dir=out}
+L 4 -150 130 -130 130 {}
+T {BR} -125 126 0 0 0.2 0.2 {}

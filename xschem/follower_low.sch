@@ -16,6 +16,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=PBIAS}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=NBIAS}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=AP}
 C {devices/ipin.sym} -400 -270 0 0 {name=p12 lab=APR}
+C {devices/ipin.sym} -400 -240 0 0 {name=p13 lab=BR}
 T {FOLLOWER LOW} -400 -750 0 0 0.5 0.5 {}
 T {INPUT PAIR} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1P
@@ -51,8 +52,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 200 0 1 {name=l6 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=D11}
+C {devices/lab_pin.sym} -20 200 0 1 {name=l6 sig_type=std_logic lab=G11P}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=AP}
 T {M1P density at 78 uA, I11 = 6 I1 so that I4 slews the pad up while I3 barely discharges Cc} 70 220 0 0 0.2 0.2 {}
@@ -292,17 +293,17 @@ C {devices/lab_pin.sym} 820 1230 0 0 {name=l70 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {parks M1P's gate at NBIAS, mid-range, while disabled, so PAD cannot reach BUS and little charge is drawn at enable} 870 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RS
-L=9
+L=36
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l72 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l73 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1580 1200 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {input snubber, 10 kohm and 2 pF damp the ring of the 10 kohm source with M1P's gate} 1670 1220 0 0 0.2 0.2 {}
+T {input snubber to AP, which follows the input, so a channel change draws no charge through it; 40 kohm and 2 pF hold the 20 pF peaking at ss -40 C to 0.3 dB, where 10 kohm gave 0.8 dB} 1670 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1200 0 0 {name=CS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1170 0 0 {name=l75 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1900 1230 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 1230 0 0 {name=l76 sig_type=std_logic lab=AP}
 T {PARK AND ENABLE} 0 1380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNB
 L=0.15
@@ -320,9 +321,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l77 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} -20 1500 0 1 {name=l78 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l79 sig_type=std_logic lab=BR}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {holds BP at VSS while disabled, so M2P wakes off and the pad does not droop when the twin takes over from the NMOS follower} 70 1520 0 0 0.2 0.2 {}
+T {holds BP at BR, its level at M2P's density, while disabled; parked at VSS, M2P woke off and the pad overshot by 230 to 285 mV} 70 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPA
 L=0.15
 W=2
@@ -379,3 +380,80 @@ C {devices/lab_pin.sym} 1180 1500 0 1 {name=l90 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {enable inverter} 1270 1520 0 0 0.2 0.2 {}
+T {SENSE SWITCH} 0 1680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MSN
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l93 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} -20 1800 0 1 {name=l94 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l95 sig_type=std_logic lab=G11P}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {M11P's gate reaches PAD only in mode 3; 270 ohm at 0.8 V, ss -40 C, against 14 pF of gate} 70 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MSP
+L=0.35
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l97 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} 380 1800 0 1 {name=l98 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l99 sig_type=std_logic lab=G11P}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l100 sig_type=std_logic lab=VDD}
+T {standard Vt at L 0.35: an lvt or 0.15 um p-side leaked 0.3 to 3 uA at ff 105 C} 470 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MPG
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l101 sig_type=std_logic lab=G11P}
+C {devices/lab_pin.sym} 780 1800 0 1 {name=l102 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l103 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {parks M11P's gate at NBIAS, mid-range, while the switch is open} 870 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=MD
+L=0.15
+W=48
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l105 sig_type=std_logic lab=D11}
+C {devices/lab_pin.sym} 1180 1800 0 1 {name=l106 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l107 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {M11P drain switch: with its gate parked, M11P stays on while disabled and would feed OUT from AP's park in mode 1} 1270 1820 0 0 0.2 0.2 {}
