@@ -293,14 +293,14 @@ C {devices/lab_pin.sym} 820 1230 0 0 {name=l70 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {parks M1P's gate at NBIAS, mid-range, while disabled, so PAD cannot reach BUS and little charge is drawn at enable} 870 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RS
-L=36
+L=18
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l72 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l73 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1580 1200 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {input snubber to AP, which follows the input, so a channel change draws no charge through it; 40 kohm and 2 pF hold the 20 pF peaking at ss -40 C to 0.3 dB, where 10 kohm gave 0.8 dB} 1670 1220 0 0 0.2 0.2 {}
+T {input snubber to AP, which follows the input, so a channel change draws no charge through it; 20 kohm holds the 20 pF peaking at ss -40 C to 0.56 dB (0.78 dB at 10 kohm), and 40 kohm slowed a rising step to 1029 ns} 1670 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1200 0 0 {name=CS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1170 0 0 {name=l75 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1900 1230 0 0 {name=l76 sig_type=std_logic lab=AP}
