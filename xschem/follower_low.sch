@@ -254,6 +254,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 900 0 0 {name=CC10 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 2300 870 0 0 {name=l62 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2300 930 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {INPUT SWITCH} 0 1080 0 0 0.3 0.3 {}
+T {GP has no snubber: without one the twin shows no peaking into 2 or 20 pF at any corner, while a snubber to VSS draws charge on every channel change and one to AP slowed rising steps} 0 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MTN
 L=0.15
 W=10
@@ -292,18 +293,6 @@ C {devices/lab_pin.sym} 780 1200 0 1 {name=l69 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l70 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {parks M1P's gate at NBIAS, mid-range, while disabled, so PAD cannot reach BUS and little charge is drawn at enable} 870 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1200 0 0 {name=RS
-L=18
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1600 1170 0 0 {name=l72 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1600 1230 0 0 {name=l73 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1580 1200 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {input snubber to AP, which follows the input, so a channel change draws no charge through it; 20 kohm holds the 20 pF peaking at ss -40 C to 0.56 dB (0.78 dB at 10 kohm), and 40 kohm slowed a rising step to 1029 ns} 1670 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1200 0 0 {name=CS model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1170 0 0 {name=l75 sig_type=std_logic lab=NS}
-C {devices/lab_pin.sym} 1900 1230 0 0 {name=l76 sig_type=std_logic lab=AP}
 T {PARK AND ENABLE} 0 1380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNB
 L=0.15
