@@ -213,14 +213,14 @@ C {devices/lab_pin.sym} 1620 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {footer, so D2 floats near OUT while disabled} 1670 420 0 0 0.2 0.2 {}
 T {COMPENSATION} 0 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=RZ
-L=1.5
+L=1
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l41 sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l42 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} -20 900 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {about 1.8 kohm; more Rz costs phase margin at ss -40 C with M2P's gate on BP} 70 920 0 0 0.2 0.2 {}
+T {L of 1 um; more Rz costs phase margin at ss -40 C with M2P's gate on BP (48 deg into 20 pF at 1.5 um once GP lost its snubber), less peaks and slows settling at ff 105 C} 70 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 870 0 0 {name=l44 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 300 930 0 0 {name=l45 sig_type=std_logic lab=AP}
