@@ -261,3 +261,59 @@ Eight inputs and the twin
   1.503 mV at ss_cold and ss_cold_low against 1.5 mV, because the twin's transfer bends at 0.8 V, where M4P runs
   out of headroom (1.50 mV of curvature there, 0.95 mV at 0.2 V). The model's static line is now the one with
   the smallest worst-case miss, which the row judges, and the same corners read 0.87 mV.
+
+
+Second cut of the twin
+----------------------
+
+- **The pad in Hi-Z carried M11P's gate.** The pad_cap testbench read 34.3 pF at tt and 35.1 pF at ss_cold
+  with the tester's load removed, against 2 pF, and the disabled twin added 10.9 pF to PAD in mode 1. M11P's
+  gate now takes PAD through a sense switch of its own (MSN, MSP), closed only in mode 3 and parked at NBIAS
+  while open. With the pad on its gate removed the pad reads about 1 pF in Hi-Z, and the twin adds 0.03 pF in
+  mode 1 (twin's own AC decks, schematic).
+- **M11P stayed on while its gate was parked.** With G11P at NBIAS and AP at APR, M11P sits at its working
+  Vsg while disabled. Returning its drain to D2 instead charged D2 to AP, and at enable BP fell from 0.375 to
+  0 V through M2P's gate-drain capacitance (tt). A drain switch MD now disconnects M11P from OUT.
+- **Leakage of the sense switch.** An lvt p side at L = 0.35 um leaked 3.1 uA into PAD at ff_hot, a standard one
+  at L = 0.15 um 332 nA. The p side is a standard pfet at L = 0.35 um, 17 nA in a deck of the switch alone.
+- **The input snubber returned to AP.** The 2 pF snubber to VSS on M1P's gate swung with the input and drew
+  1.37 pC on a channel change in mode 3 (charge, tt). Returned to AP at 10 kOhm it left 0.78 dB of peaking at
+  ss_cold_low into 20 pF, because the old snubber had hidden the loop's own peaking by filtering the input. At
+  40 kOhm a rising step at ss_cold with IBIAS 8 uA took 1029 ns, and at 20 kOhm settle_low at ff_hot with 8 uA
+  read 1074 ns. The snubber is gone. Without it no corner peaks, and the 0.3 to 0.7 V change at ff_hot with
+  8 uA settles in 789 ns.
+- **Phase margin without the snubber.** loop_low at ss_cold into 20 pF fell to 47.9 deg. Rz at L = 1 um brings
+  it to 52.4 deg.
+- **BP parked at VSS.** The twin overshot by 284 mV at 0.2 V and 230 mV at 0.8 V after Hi-Z (settle_low, tt).
+  BP is parked at BR, the replica of M2P, which gives 131 mV and 11 mV.
+- **Overshoot at 0.2 V, still open.** After the change above the pad still overshoots by 145 to 160 mV when
+  the twin wakes at 0.2 V from Hi-Z and by 131 to 142 mV from mode 1 (settle_low, every corner), against an aim
+  of 50 mV. Three terms add up. M1P's gate, parked at NBIAS, dumps its charge onto BUS at wake, and BUS and the
+  observed pin jump from 0.2 to 0.42 V at tt before the charge returns through the 10 kOhm. M11P's gate, also
+  parked at NBIAS, shares its charge with the pad. AP falls by about 0.38 V and pulls NZ and BP down through the
+  four Cc plates on AP. Runs with ideal parks that follow BUS, made only to find the cause, brought the
+  overshoot to 2 to 50 mV, but with BUS held at VSS in Hi-Z they slowed the wake at 0.8 V to 915 to 1026 ns at
+  ff_hot. Parks made of transistors that follow BUS (a replica follower of M1P's density for AP, a matched
+  diode for GP and G11P, a replica of M2P for BP) are the route and are not built.
+- **Droop at the change from mode 1 to mode 3 at 0.8 V.** The pad falls by 238 mV at ff_hot, because BR lies
+  64 mV above BP's working level at 0.8 V while M2P runs in weak inversion, and GP and G11P are parked below the
+  input. Settling holds.
+- **The top and bottom of the twin at the mismatched corners (TR-1, TR-2).** With the new sizes the twin reads
+  6.46 mV at 0.8 V at sf, 1.62 V, -40 C (3.59 mV at 8 uA, 10.88 mV at 12 uA, dc_low) and a residual of 1.56 mV
+  at fs, 1.62 V, -40 C (correction_low), both crossing runs on the schematic. Four attempts on TR-1 and two on
+  TR-2 were run on scratch copies of dc_low and correction_low, none adopted. The first three TR-1 attempts
+  still had a 20 kOhm snubber from M1P's gate to AP.
+
+  ==================================================== ======== =========== ==================================
+  Attempt                                              sf error fs residual Cost
+  ==================================================== ======== =========== ==================================
+  M1P, M11P and MPC3 twice as wide                     1.62 mV  -2.06 mV    1.53 dB peaking, 1037 ns settling
+  ME4 four times, M4P, M4R and MP3S twice as wide      4.68 mV  -1.65 mV    none
+  the above with M1P, M11P and MPC3 1.25 times as wide 3.07 mV  -1.76 mV    0.88 dB peaking
+  the above with M1P, M11P and MPC3 twice as wide      1.91 mV  -2.14 mV    1.68 dB peaking, 50.4 deg, 1161 ns
+  M2P and M2PR twice as wide                           6.49 mV  -1.13 mV    982 ns settling
+  M1P, M11P, MPC3 twice and M2P three times as wide    1.35 mV  -1.11 mV    1.80 dB peaking, 1316 ns settling
+  ==================================================== ======== =========== ==================================
+
+  A wider input pair moves the top up but bends the bottom at fs, and a wider M2P lowers BP but costs settling.
+  Both rows stay on signoff/pending with their best figures.
