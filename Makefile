@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS    := follower bias follower_low bias_low mux padsw
+XSCHEM   := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+CELLS    := follower bias follower_low bias_low mux_channel mux padsw
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG   := signoff/nouba.toml
 CONFIGS  := signoff/core.toml signoff/nouba.toml
@@ -17,6 +17,8 @@ all: netlist rtl model layout
 	signoff sim $(CONFIG) top --corner tt
 
 netlist: $(NETLISTS)
+
+build/mux.spice: xschem/mux_channel.sch xschem/mux_channel.sym
 
 build/%.spice: xschem/%.sch xschem/%.sym | build
 	$(XSCHEM) -o build -N $*.spice $<

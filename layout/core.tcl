@@ -40,7 +40,7 @@ array set size {
 # Per-device nets of the input pair, as in the follower's schematic
 set pair_roles {
     M1    {source A drain B   gate G1}
-    M11   {source A drain OUT gate PAD}
+    M11   {source A drain OUT gate G11}
     dummy {source A drain A   gate A}
 }
 
@@ -307,7 +307,7 @@ proc draw_pair {} {
 
     # STRAPS
     set gate_y [expr {$dy2 + 0.8}]
-    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT G1 PAD} \
+    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT G1 G11} \
         [expr {$dx1 - 0.4}] [expr {$dx2 + 0.4}]]
     set tie [lindex [dict get $rails_of "gate A"] 3]
     tap_ring $tx1 $ty1 $tx2 $ty2 $tie
@@ -320,7 +320,7 @@ proc draw_pair {} {
 
     # LABELS
     set rails(pair) [dict create]
-    foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" G1 "gate G1" PAD "gate PAD"} {
+    foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" G1 "gate G1" G11 "gate G11"} {
         lassign [dict get $rails_of $key] rx1 ry1 rx2 ry2
         pin $name m2 $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2
         dict set rails(pair) $name [list [grid $ry1] [grid $ry2]]
@@ -444,7 +444,12 @@ array set mos {
     MCD  {nfet_01v8     2    2    1  VCN   VCN   VSS}
     MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
     MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
-    MGL  {nfet_01v8     0.42 0.15 1  G1    ENB   VSS}
+    MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
+    MSN11 {nfet_01v8_lvt 4   0.15 1  PAD   EN    G11}
+    MSP11 {pfet_01v8_lvt 8   0.35 2  G11   ENB   PAD}
+    MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   VCN}
+    MK   {nfet_01v8     8    4    4  DK    IBIAS VSS}
+    MKS  {nfet_01v8     0.42 0.15 1  A     ENB   DK}
 }
 
 # Extent in um of one layer's paint inside a box, subcells included
@@ -775,7 +780,7 @@ proc draw_m2 {} {
     draw_group m2 n VDD $specs $size(stack_gap) {} {VDD S2 OUT S2R BR} {G2}
 }
 
-# MSP, the p side of the input switch, shares MH's gate line ENB
+# MSP and MSP11, the p sides of the input and sense switches, share MH's gate line ENB
 proc draw_mh {} {
     global size
     set specs {
@@ -783,8 +788,9 @@ proc draw_mh {} {
         {MHR VDD VDD}
         {{MH MH MH MH dummy} VDD VDD}
         {{MSP MSP} G1 VDD}
+        {{MSP11 MSP11} G11 VDD}
     }
-    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS} {ENB VSS}
+    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS G11 PAD} {ENB VSS}
 }
 
 # Units of one row cut into segments wherever the finger width changes, a dummy finger at each end
@@ -864,8 +870,9 @@ proc draw_nmisc {} {
     set specs {}
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
     lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
-    lappend specs {MGL VSS VSS} {MSN G1 VSS}
-    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1} {} {EN}
+    # A gate that drops to its rail needs the gap to its right, clear of the tap ring, so MSN11 comes last
+    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 VCN VSS} {MSN G1 VSS} {MSN11 G11 VSS}
+    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1 G11 PAD DK} {} {EN}
 }
 
 draw_m3
@@ -903,7 +910,7 @@ foreach cell {pair cc cin rz m3 m2 mh m4 pmisc nmisc} {measure $cell}
 # rail reaching the trunks by an m2 stub, and the capacitors sit right of the narrow groups above m4, reaching
 # the trunks by m4 straps that pass over the groups. BUS runs between the supply trunks, away from A, OUT and
 # PAD, which follow the pad while the follower is disabled.
-set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN}
+set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN G11 DK}
 set x $size(trunk_space)
 foreach net $trunk_nets {
     set width [expr {$net in {VDD VSS} ? $size(supply_trunk_w) : $size(trunk_w)}]

@@ -8,7 +8,7 @@
 * either loop at its feedback device's gate.
 .subckt nouba_open VDD VSS IBIAS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 PAD
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 OBSERVE OBSERVE_LOW OUTPUT_SWITCH FORCE PULLDOWN B G2 BP G2P
-xmux VDD VSS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 bus SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PULLDOWN mux
+xmux VDD VSS IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6 bus SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 PULLDOWN IBIAS mux
 xcore VDD VSS IBIAS bus out PAD OBSERVE B G2 a core
 xcore_low VDD VSS IBIAS bus out PAD OBSERVE_LOW BP G2P ap core_low
 xpadsw VDD VSS out PAD bus OUTPUT_SWITCH FORCE padsw

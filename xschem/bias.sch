@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=PBIAS}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=BR}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=VCN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MNR
 L=4
 W=40

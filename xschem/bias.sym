@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 110 130 110 {}
-L 4 -130 -10 -130 110 {}
-L 4 130 -10 130 110 {}
+L 4 -130 130 130 130 {}
+L 4 -130 -10 -130 130 {}
+L 4 130 -10 130 130 {}
 T {@symname} -40 34 0 0 0.3 0.3 {}
 T {@name} 135 -28 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -28,3 +28,6 @@ T {PBIAS} -125 66 0 0 0.2 0.2 {}
 B 5 -152.5 87.5 -147.5 92.5 {name=BR dir=out}
 L 4 -150 90 -130 90 {}
 T {BR} -125 86 0 0 0.2 0.2 {}
+B 5 -152.5 107.5 -147.5 112.5 {name=VCN dir=out}
+L 4 -150 110 -130 110 {}
+T {VCN} -125 106 0 0 0.2 0.2 {}

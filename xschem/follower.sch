@@ -16,6 +16,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=NBIAS}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=PBIAS}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=A}
 C {devices/iopin.sym} -400 -270 0 0 {name=p12 lab=BR}
+C {devices/ipin.sym} -400 -240 0 0 {name=p13 lab=VCN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=3
 W=80
@@ -50,10 +51,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=G11}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=A}
-T {level shift, same device as M1 (I11 = I1)} 470 20 0 0 0.2 0.2 {}
+T {level shift, same device as M1 (I11 = I1), gate senses PAD through MSN11 and MSP11} 470 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M2
 L=0.5
 W=48
@@ -167,7 +168,7 @@ C {devices/lab_pin.sym} 2400 -370 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {input shunt of 0.8 pF, damps the resonance of the 10 kohm source with M1 gate near 8 MHz into 20 pF; on BUS, ahead of the switch, it cost 5 deg at ss_cold 2 pF} 1070 20 0 0 0.2 0.2 {}
+T {input shunt of 0.8 pF to VSS, damps the resonance of the 10 kohm source with M1 gate; returned to A it gave 2.4 dB of peaking at ff_hot 2 pF and 34 deg at ss_cold 2 pF} 1070 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MIP
 L=0.15
 W=2
@@ -319,7 +320,102 @@ C {devices/lab_pin.sym} -1020 -100 0 1 {name=l101 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -980 -70 0 0 {name=l102 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} -980 -100 0 0 {name=l103 sig_type=std_logic lab=VDD}
 T {p side of the input switch, W 16 for Ron under 900 ohm from 0.8 to 1.2 V at ss 1.62 V -40 C} -930 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 500 0 0 {name=MGL
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 500 0 0 {name=MGL
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -980 470 0 0 {name=l104 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -1020 500 0 1 {name=l105 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -980 530 0 0 {name=l106 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -980 500 0 0 {name=l107 sig_type=std_logic lab=VSS}
+T {parks G1 at VCN while disabled, inside the range; lvt to conduct at 0.9 V, L 1 limits the kick on VCN} -930 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 200 0 0 {name=MSN11
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -580 170 0 0 {name=l108 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} -620 200 0 1 {name=l109 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -580 230 0 0 {name=l110 sig_type=std_logic lab=G11}
+C {devices/lab_pin.sym} -580 200 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {n side of the sense switch, as MSN; takes M11 off PAD while disabled} -530 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -100 0 0 {name=MSP11
+L=0.35
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -580 -130 0 0 {name=l112 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} -620 -100 0 1 {name=l113 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -580 -70 0 0 {name=l114 sig_type=std_logic lab=G11}
+C {devices/lab_pin.sym} -580 -100 0 0 {name=l115 sig_type=std_logic lab=VDD}
+T {p side of the sense switch, as MSP; Ron times M11 gate about 1 ns} -530 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 500 0 0 {name=MGL11
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -580 470 0 0 {name=l116 sig_type=std_logic lab=G11}
+C {devices/lab_pin.sym} -620 500 0 1 {name=l117 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} -580 530 0 0 {name=l118 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -580 500 0 0 {name=l119 sig_type=std_logic lab=VSS}
+T {parks G11 at VCN with G1, so A sits near its working level and PAD stays off A} -530 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MK
+L=4
+W=32
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l120 sig_type=std_logic lab=DK}
+C {devices/lab_pin.sym} -20 800 0 1 {name=l121 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {keeper, 8 uA at M4 density while disabled; M1 and M11 then hold A within about 0.15 V of its working level below G1} 70 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MKS
 L=0.15
 W=0.42
 nf=1
@@ -333,8 +429,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -980 470 0 0 {name=l104 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} -1020 500 0 1 {name=l105 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -980 530 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -980 500 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {parks G1 at VSS while disabled, so PAD cannot reach BUS through M11, A and M1} -930 520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l124 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 380 800 0 1 {name=l125 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l126 sig_type=std_logic lab=DK}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l127 sig_type=std_logic lab=VSS}
+T {keeper switch, open while the follower observes} 470 820 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 250 130 250 {}
-L 4 -130 -10 -130 250 {}
-L 4 130 -10 130 250 {}
+L 4 -130 270 130 270 {}
+L 4 -130 -10 -130 270 {}
+L 4 130 -10 130 270 {}
 T {@symname} -40 94 0 0 0.3 0.3 {}
 T {@name} 135 -28 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
@@ -49,3 +49,6 @@ T {A} -125 206 0 0 0.2 0.2 {}
 B 5 -152.5 227.5 -147.5 232.5 {name=BR dir=inout}
 L 4 -150 230 -130 230 {}
 T {BR} -125 226 0 0 0.2 0.2 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=VCN dir=in}
+L 4 -150 250 -130 250 {}
+T {VCN} -125 246 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -120 80 -120 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -120 -80 120 {}
-L 4 80 -120 80 120 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -120 -80 140 {}
+L 4 80 -120 80 140 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=VDD dir=inout}
 L 7 -100 -100 -80 -100 {}
 T {VDD} -75 -106 0 0 0.2 0.2 {}
@@ -71,5 +71,8 @@ T {SEL7} 75 54 0 1 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=PULLDOWN dir=in}
 L 7 80 80 100 80 {}
 T {PULLDOWN} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=PARK dir=inout}
+L 7 80 100 100 100 {}
+T {PARK} 75 94 0 1 0.2 0.2 {}
 T {@symname} 0 -145 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 125 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 145 0 0 0.3 0.3 {hcenter=true}

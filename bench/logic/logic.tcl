@@ -143,7 +143,9 @@ write_file [file join $folder logic.sp] [subst -nocommands {Nouba logic: registe
 $pins
 
 * SWITCH CELLS AND BUFFER MODELS
-xmux vdd 0 in0 in1 in2 sense in3 in4 in5 in6 bus sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pulldown mux
+xmux vdd 0 in0 in1 in2 sense in3 in4 in5 in6 bus sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pulldown park mux
+* BUS park level, the bias line that the core provides in the top netlist
+vpark park 0 0.6
 xpadsw vdd 0 out pad bus output_switch force padsw
 nbuffer vdd 0 bus out observe buffer
 nbuffer_low vdd 0 bus out observe_low buffer_low
