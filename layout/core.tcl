@@ -441,7 +441,7 @@ array set mos {
     ME4  {nfet_01v8     6    0.15 8  A     EN    D4}
     MIN  {nfet_01v8     1    0.15 1  ENB   EN    VSS}
     MNRC {nfet_01v8     10   1    4  IBIAS VCN   NR}
-    MCD  {nfet_01v8     2    2    1  VCN   VCN   VSS}
+    MCD  {nfet_01v8     1    2    1  VCN   VCN   VSS}
     MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
     MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
     MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
@@ -450,6 +450,8 @@ array set mos {
     MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   VCN}
     MK   {nfet_01v8     8    4    4  DK    IBIAS VSS}
     MKS  {nfet_01v8     0.42 0.15 1  A     ENB   DK}
+    MGP  {pfet_01v8_lvt 0.42 1    1  VCN   EN    G1}
+    MGP11 {pfet_01v8_lvt 0.42 1   1  VCN   EN    G11}
 }
 
 # Extent in um of one layer's paint inside a box, subcells included
@@ -859,10 +861,10 @@ proc draw_m4 {} {
 # ME3's gates drop to ENB in the wide gap after its last finger
 proc draw_pmisc {} {
     global size
-    set specs {{MPB BR VDD} {MIP VDD VDD}}
+    set specs {{MPB BR VDD} {MGP VCN VDD} {MGP11 VCN VDD} {MIP VDD VDD}}
     for {set i 0} {$i < 3} {incr i} {lappend specs {ME3 D3 VDD 0.5}}
     lappend specs {ME3 D3 VDD} {MPV VDD VDD} {MP0 VDD VDD} [list [lrepeat 4 MCR] BR VDD] [list [lrepeat 24 MPC] D3R VDD]
-    draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS} {} {EN}
+    draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS G1 G11} {} {EN}
 }
 
 proc draw_nmisc {} {

@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} -980 470 0 0 {name=l104 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} -1020 500 0 1 {name=l105 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -980 530 0 0 {name=l106 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -980 500 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {parks G1 at VCN while disabled, inside the range; lvt to conduct at 0.9 V, L 1 limits the kick on VCN} -930 520 0 0 0.2 0.2 {}
+T {n side of the G1 park at VCN while disabled, mid-range; L 1 limits the kick on VCN} -930 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 200 0 0 {name=MSN11
 L=0.15
 W=4
@@ -434,3 +434,41 @@ C {devices/lab_pin.sym} 380 800 0 1 {name=l125 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l126 sig_type=std_logic lab=DK}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {keeper switch, open while the follower observes} 470 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 500 0 0 {name=MGP
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1380 470 0 0 {name=l128 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -1420 500 0 1 {name=l129 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -1380 530 0 0 {name=l130 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -1380 500 0 0 {name=l131 sig_type=std_logic lab=VDD}
+T {p side of the G1 park, brings G1 down from 1.2 V at ss 1.62 V where MGL is nearly off} -1330 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 800 0 0 {name=MGP11
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1380 770 0 0 {name=l132 sig_type=std_logic lab=G11}
+C {devices/lab_pin.sym} -1420 800 0 1 {name=l133 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -1380 830 0 0 {name=l134 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -1380 800 0 0 {name=l135 sig_type=std_logic lab=VDD}
+T {p side of the G11 park, as MGP} -1330 820 0 0 0.2 0.2 {}
