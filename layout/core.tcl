@@ -26,8 +26,8 @@ array set size {
     cc_w               32
     cc_l               32
     cc_row_gap         3
-    cin_w              20
-    cin_l              20
+    cin_w              18.7
+    cin_l              18.7
     rz_l               6
     group_space        6
     column_gap         4

@@ -165,10 +165,10 @@ C {devices/lab_pin.sym} 2200 -370 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=CC8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -430 0 0 {name=l44 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2400 -370 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=18.7 L=18.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {input shunt of 0.8 pF to VSS, damps the resonance of the 10 kohm source with M1 gate; returned to A it gave 2.4 dB of peaking at ff_hot 2 pF and 34 deg at ss_cold 2 pF} 1070 20 0 0 0.2 0.2 {}
+T {input shunt of 0.7 pF to VSS, damps the resonance of the 10 kohm source with M1 gate; it swings with the input, so it is as small as the 20 pF peaking at ss_cold_low allows, and returned to A it gave 2.4 dB into 2 pF at ff_hot} 1070 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MIP
 L=0.15
 W=2
