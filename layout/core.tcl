@@ -445,8 +445,8 @@ array set mos {
     MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
     MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
     MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
-    MSN11 {nfet_01v8_lvt 4   0.15 2  PAD   EN    G11}
-    MSP11 {pfet_01v8_lvt 8   1    3  G11   ENB   PAD}
+    MSN11 {nfet_01v8_lvt 4   0.15 3  PAD   EN    G11}
+    MSP11 {pfet_01v8_lvt 8   1    4  G11   ENB   PAD}
     MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   VCN}
     MK   {nfet_01v8     8    4    4  DK    IBIAS VSS}
     MKS  {nfet_01v8     0.42 0.15 1  A     ENB   DK}
@@ -790,7 +790,7 @@ proc draw_mh {} {
         {MHR VDD VDD}
         {{MH MH MH MH dummy} VDD VDD}
         {{MSP MSP} G1 VDD}
-        {{MSP11 MSP11 MSP11} G11 VDD}
+        {{MSP11 MSP11 MSP11 MSP11} G11 VDD}
     }
     draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS G11 PAD} {ENB VSS}
 }
@@ -873,7 +873,7 @@ proc draw_nmisc {} {
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
     lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
     # A gate that drops to its rail needs the gap to its right, clear of the tap ring, so MSN11 comes last
-    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 VCN VSS} {MSN G1 VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
+    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 VCN VSS} {MSN G1 VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
     draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1 G11 PAD DK} {} {EN}
 }
 

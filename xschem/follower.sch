@@ -341,8 +341,8 @@ C {devices/lab_pin.sym} -980 500 0 0 {name=l107 sig_type=std_logic lab=VSS}
 T {n side of the G1 park at VCN while disabled, mid-range; L 1 limits the kick on VCN} -930 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 200 0 0 {name=MSN11
 L=0.15
-W=8
-nf=2
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,11 +357,11 @@ C {devices/lab_pin.sym} -580 170 0 0 {name=l108 sig_type=std_logic lab=PAD}
 C {devices/lab_pin.sym} -620 200 0 1 {name=l109 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -580 230 0 0 {name=l110 sig_type=std_logic lab=G11}
 C {devices/lab_pin.sym} -580 200 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {n side of the sense switch, takes M11 off PAD while disabled; W 8 with MSP11 keeps Ron under 6.1k at ss 1.62 V -40 C (0.9 V), 8 ns with M11 gate} -530 220 0 0 0.2 0.2 {}
+T {n side of the sense switch, takes M11 off PAD while disabled; W 12 with MSP11 for the 20 pF peaking at ss_cold_low, which W 8 took to 0.92 dB} -530 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -100 0 0 {name=MSP11
 L=1
-W=24
-nf=3
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
