@@ -961,7 +961,8 @@ foreach cell {pair m2 mh m3 pmisc rz} {
 }
 set cap_y [expr {[lindex [dict get $placed nmisc] 3] + $size(group_space) + 3}]
 set cc_box [instance cc cc_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cc) 0]}] [expr {$cap_y - [lindex $cell_box(cc) 1]}]]
-set cin_y [expr {[lindex $cc_box 3] + $size(group_space) + 3}]
+# The input shunt sits high enough that its G1 strap's via3 clears the via2 of pmisc's G1 stub on the trunk.
+set cin_y [expr {[lindex $cc_box 3] + $size(group_space) + 6}]
 set cin_box [instance cin cin_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cin) 0]}] [expr {$cin_y - [lindex $cell_box(cin) 1]}]]
 
 # An m4 strap from the net's trunk to x2, with a via3 onto the trunk
