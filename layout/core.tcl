@@ -441,14 +441,14 @@ array set mos {
     ME4  {nfet_01v8     6    0.15 8  A     EN    D4}
     MIN  {nfet_01v8     1    0.15 1  ENB   EN    VSS}
     MNRC {nfet_01v8     10   1    4  IBIAS VCN   NR}
-    MCD  {nfet_01v8     1    2    1  VCN   VCN   VSS}
+    MCD  {nfet_01v8     0.8  2    1  VCN   VCN   VSS}
     MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
     MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
     MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
     MSN11 {nfet_01v8_lvt 4   0.15 3  PAD   EN    G11}
     MSP11 {pfet_01v8_lvt 8   1    4  G11   ENB   PAD}
     MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   VCN}
-    MK   {nfet_01v8     8    4    4  DK    IBIAS VSS}
+    MK   {nfet_01v8     12   4    4  DK    IBIAS VSS}
     MKS  {nfet_01v8     0.42 0.15 1  A     ENB   DK}
     MGP  {pfet_01v8_lvt 0.42 1    1  VCN   EN    G1}
     MGP11 {pfet_01v8_lvt 0.42 1   1  VCN   EN    G11}

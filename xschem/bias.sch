@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 420 -700 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {cascode, wide for weak inversion so that NR moves little with IBIAS} 470 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=MCD
 L=2
-W=1
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 820 -730 0 0 {name=l9 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l10 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 820 -670 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -700 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {VCN, W/L 0.5 puts VCN near 1.0 V, the middle of the follower's range where G1 parks, and NR near 0.3 to 0.38 V} 870 -680 0 0 0.2 0.2 {}
+T {VCN, W/L 0.4 puts VCN at 1.0 to 1.05 V, the middle of the follower's range where G1 parks, with NR near 0.35 to 0.42 V} 870 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MPV
 L=1
 W=10

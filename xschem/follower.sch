@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} -580 500 0 0 {name=l119 sig_type=std_logic lab=VSS}
 T {parks G11 at VCN with G1, so A sits near its working level and PAD stays off A} -530 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MK
 L=4
-W=32
+W=48
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -414,7 +414,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l120 sig_type=std_logic lab=DK}
 C {devices/lab_pin.sym} -20 800 0 1 {name=l121 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {keeper, 8 uA at M4 density while disabled; M1 and M11 then hold A within about 0.15 V of its working level below G1} 70 820 0 0 0.2 0.2 {}
+T {keeper, 12 uA at M4 density while disabled, so A parks about 0.1 V above its working level below G1 and a connection draws little charge through Cgs1} 70 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MKS
 L=0.15
 W=0.42
