@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} -580 -130 0 0 {name=l112 sig_type=std_logic lab=PAD}
 C {devices/lab_pin.sym} -620 -100 0 1 {name=l113 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -580 -70 0 0 {name=l114 sig_type=std_logic lab=G11}
 C {devices/lab_pin.sym} -580 -100 0 0 {name=l115 sig_type=std_logic lab=VDD}
-T {p side of the sense switch, lvt at L 1: L 0.35 leaked 3 uA from a Hi-Z pad at VDD at ff 105 C, L 1 about 50 nA} -530 -80 0 0 0.2 0.2 {}
+T {p side of the sense switch, lvt at L 1: at L 0.35 a Hi-Z pad at VDD leaked 3 uA through it at ff 105 C} -530 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 500 0 0 {name=MGL11
 L=1
 W=0.42
