@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} -980 470 0 0 {name=l104 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} -1020 500 0 1 {name=l105 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -980 530 0 0 {name=l106 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -980 500 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {n side of the G1 park at VCN while disabled, mid-range; L 1 limits the kick on VCN} -930 520 0 0 0.2 0.2 {}
+T {n side of the G1 park at VCN while disabled, mid-range; at L 1 its kick on VCN leaves IBIAS no lower than M4's drain switch already takes it} -930 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 200 0 0 {name=MSN11
 L=0.15
 W=12
