@@ -393,9 +393,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -580 470 0 0 {name=l116 sig_type=std_logic lab=G11}
 C {devices/lab_pin.sym} -620 500 0 1 {name=l117 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -580 530 0 0 {name=l118 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -580 530 0 0 {name=l118 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -580 500 0 0 {name=l119 sig_type=std_logic lab=VSS}
-T {parks G11 at VCN with G1, so A sits near its working level and PAD stays off A} -530 520 0 0 0.2 0.2 {}
+T {parks G11 at A while disabled, so M11 is off and the keeper current never comes from OUT, which the twin drives in mode 3} -530 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MK
 L=4
 W=48
@@ -469,6 +469,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -1380 770 0 0 {name=l132 sig_type=std_logic lab=G11}
 C {devices/lab_pin.sym} -1420 800 0 1 {name=l133 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} -1380 830 0 0 {name=l134 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -1380 830 0 0 {name=l134 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -1380 800 0 0 {name=l135 sig_type=std_logic lab=VDD}
-T {p side of the G11 park, as MGP} -1330 820 0 0 0.2 0.2 {}
+T {p side of the G11 park} -1330 820 0 0 0.2 0.2 {}
