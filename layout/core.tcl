@@ -26,8 +26,8 @@ array set size {
     cc_w               32
     cc_l               32
     cc_row_gap         3
-    cin_w              20
-    cin_l              20
+    cin_w              18.7
+    cin_l              18.7
     rz_l               6
     group_space        6
     column_gap         4
@@ -40,7 +40,7 @@ array set size {
 # Per-device nets of the input pair, as in the follower's schematic
 set pair_roles {
     M1    {source A drain B   gate G1}
-    M11   {source A drain OUT gate PAD}
+    M11   {source A drain OUT gate G11}
     dummy {source A drain A   gate A}
 }
 
@@ -307,7 +307,7 @@ proc draw_pair {} {
 
     # STRAPS
     set gate_y [expr {$dy2 + 0.8}]
-    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT G1 PAD} \
+    set rails_of [stack_straps $units $pair_roles $gate_y {A B OUT G1 G11} \
         [expr {$dx1 - 0.4}] [expr {$dx2 + 0.4}]]
     set tie [lindex [dict get $rails_of "gate A"] 3]
     tap_ring $tx1 $ty1 $tx2 $ty2 $tie
@@ -320,7 +320,7 @@ proc draw_pair {} {
 
     # LABELS
     set rails(pair) [dict create]
-    foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" G1 "gate G1" PAD "gate PAD"} {
+    foreach {name key} {A "sd A" B "sd B" OUT "sd OUT" G1 "gate G1" G11 "gate G11"} {
         lassign [dict get $rails_of $key] rx1 ry1 rx2 ry2
         pin $name m2 $rx1 $ry1 [expr {$rx1 + 0.5}] $ry2
         dict set rails(pair) $name [list [grid $ry1] [grid $ry2]]
@@ -441,10 +441,17 @@ array set mos {
     ME4  {nfet_01v8     6    0.15 8  A     EN    D4}
     MIN  {nfet_01v8     1    0.15 1  ENB   EN    VSS}
     MNRC {nfet_01v8     10   1    4  IBIAS VCN   NR}
-    MCD  {nfet_01v8     2    2    1  VCN   VCN   VSS}
+    MCD  {nfet_01v8     0.8  2    1  VCN   VCN   VSS}
     MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
     MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
-    MGL  {nfet_01v8     0.42 0.15 1  G1    ENB   VSS}
+    MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
+    MSN11 {nfet_01v8_lvt 4   0.15 3  PAD   EN    G11}
+    MSP11 {pfet_01v8_lvt 8   1    4  G11   ENB   PAD}
+    MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   A}
+    MK   {nfet_01v8     12   4    4  DK    IBIAS VSS}
+    MKS  {nfet_01v8     0.42 0.15 1  A     ENB   DK}
+    MGP  {pfet_01v8_lvt 0.42 1    1  VCN   EN    G1}
+    MGP11 {pfet_01v8_lvt 0.42 1   1  A     EN    G11}
 }
 
 # Extent in um of one layer's paint inside a box, subcells included
@@ -775,7 +782,7 @@ proc draw_m2 {} {
     draw_group m2 n VDD $specs $size(stack_gap) {} {VDD S2 OUT S2R BR} {G2}
 }
 
-# MSP, the p side of the input switch, shares MH's gate line ENB
+# MSP and MSP11, the p sides of the input and sense switches, share MH's gate line ENB
 proc draw_mh {} {
     global size
     set specs {
@@ -783,8 +790,9 @@ proc draw_mh {} {
         {MHR VDD VDD}
         {{MH MH MH MH dummy} VDD VDD}
         {{MSP MSP} G1 VDD}
+        {{MSP11 MSP11 MSP11 MSP11} G11 VDD}
     }
-    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS} {ENB VSS}
+    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS G11 PAD} {ENB VSS}
 }
 
 # Units of one row cut into segments wherever the finger width changes, a dummy finger at each end
@@ -847,16 +855,16 @@ proc draw_m4 {} {
 }
 
 # OTHER DEVICES
-# ME3 and ME4 are drawn as single fingers. At L = 0.15 the generator alternates gate contacts between
+# ME3, ME4 and MSN11 are drawn as single fingers. At L = 0.15 the generator alternates gate contacts between
 # top and bottom, and the bottom ones would block the columns on their way to the rails.
 
 # ME3's gates drop to ENB in the wide gap after its last finger
 proc draw_pmisc {} {
     global size
-    set specs {{MPB BR VDD} {MIP VDD VDD}}
+    set specs {{MPB BR VDD} {MGP VCN VDD} {MGP11 A VDD} {MIP VDD VDD}}
     for {set i 0} {$i < 3} {incr i} {lappend specs {ME3 D3 VDD 0.5}}
     lappend specs {ME3 D3 VDD} {MPV VDD VDD} {MP0 VDD VDD} [list [lrepeat 4 MCR] BR VDD] [list [lrepeat 24 MPC] D3R VDD]
-    draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS} {} {EN}
+    draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS G1 G11 A} {} {EN}
 }
 
 proc draw_nmisc {} {
@@ -864,8 +872,9 @@ proc draw_nmisc {} {
     set specs {}
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
     lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
-    lappend specs {MGL VSS VSS} {MSN G1 VSS}
-    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1} {} {EN}
+    # A gate that drops to its rail needs the gap to its right, clear of the tap ring, so MSN11 comes last
+    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 A VSS} {MSN G1 VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
+    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1 G11 PAD DK} {} {EN}
 }
 
 draw_m3
@@ -903,7 +912,7 @@ foreach cell {pair cc cin rz m3 m2 mh m4 pmisc nmisc} {measure $cell}
 # rail reaching the trunks by an m2 stub, and the capacitors sit right of the narrow groups above m4, reaching
 # the trunks by m4 straps that pass over the groups. BUS runs between the supply trunks, away from A, OUT and
 # PAD, which follow the pad while the follower is disabled.
-set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN}
+set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN G11 DK}
 set x $size(trunk_space)
 foreach net $trunk_nets {
     set width [expr {$net in {VDD VSS} ? $size(supply_trunk_w) : $size(trunk_w)}]
@@ -952,7 +961,8 @@ foreach cell {pair m2 mh m3 pmisc rz} {
 }
 set cap_y [expr {[lindex [dict get $placed nmisc] 3] + $size(group_space) + 3}]
 set cc_box [instance cc cc_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cc) 0]}] [expr {$cap_y - [lindex $cell_box(cc) 1]}]]
-set cin_y [expr {[lindex $cc_box 3] + $size(group_space) + 3}]
+# The input shunt sits high enough that its G1 strap's via3 clears the via2 of pmisc's G1 stub on the trunk.
+set cin_y [expr {[lindex $cc_box 3] + $size(group_space) + 6}]
 set cin_box [instance cin cin_0 [expr {$cap_x + 2.5 - [lindex $cell_box(cin) 0]}] [expr {$cin_y - [lindex $cell_box(cin) 1]}]]
 
 # An m4 strap from the net's trunk to x2, with a via3 onto the trunk

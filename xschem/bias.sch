@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=PBIAS}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=BR}
+C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=VCN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MNR
 L=4
 W=40
@@ -49,7 +50,7 @@ C {devices/lab_pin.sym} 420 -700 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {cascode, wide for weak inversion so that NR moves little with IBIAS} 470 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=MCD
 L=2
-W=2
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 820 -730 0 0 {name=l9 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 780 -700 0 1 {name=l10 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 820 -670 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -700 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {VCN, W/L 1 puts NR near 0.2 V at every corner} 870 -680 0 0 0.2 0.2 {}
+T {VCN, W/L 0.4 puts VCN at 1.0 to 1.05 V, the middle of the follower's range where G1 parks, with NR near 0.35 to 0.42 V} 870 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MPV
 L=1
 W=10
