@@ -447,11 +447,10 @@ array set mos {
     MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
     MSN11 {nfet_01v8_lvt 4   0.15 3  PAD   EN    G11}
     MSP11 {pfet_01v8_lvt 8   1    4  G11   ENB   PAD}
-    MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   A}
+    MGL11 {nfet_01v8_lvt 0.42 1   1  G11   ENB   VSS}
     MK   {nfet_01v8     12   4    4  DK    IBIAS VSS}
     MKS  {nfet_01v8     0.42 0.15 1  A     ENB   DK}
     MGP  {pfet_01v8_lvt 0.42 1    1  VCN   EN    G1}
-    MGP11 {pfet_01v8_lvt 0.42 1   1  A     EN    G11}
 }
 
 # Extent in um of one layer's paint inside a box, subcells included
@@ -861,7 +860,7 @@ proc draw_m4 {} {
 # ME3's gates drop to ENB in the wide gap after its last finger
 proc draw_pmisc {} {
     global size
-    set specs {{MPB BR VDD} {MGP VCN VDD} {MGP11 A VDD} {MIP VDD VDD}}
+    set specs {{MPB BR VDD} {MGP VCN VDD} {MIP VDD VDD}}
     for {set i 0} {$i < 3} {incr i} {lappend specs {ME3 D3 VDD 0.5}}
     lappend specs {ME3 D3 VDD} {MPV VDD VDD} {MP0 VDD VDD} [list [lrepeat 4 MCR] BR VDD] [list [lrepeat 24 MPC] D3R VDD]
     draw_group pmisc n VDD $specs $size(misc_gap) {VDD B ENB D3 VCN PG BR VC D3R PBIAS G1 G11 A} {} {EN}
@@ -873,7 +872,7 @@ proc draw_nmisc {} {
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
     lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
     # A gate that drops to its rail needs the gap to its right, clear of the tap ring, so MSN11 comes last
-    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 A VSS} {MSN G1 VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
+    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 VSS VSS} {MSN G1 VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
     draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1 G11 PAD DK} {} {EN}
 }
 

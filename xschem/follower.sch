@@ -393,9 +393,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -580 470 0 0 {name=l116 sig_type=std_logic lab=G11}
 C {devices/lab_pin.sym} -620 500 0 1 {name=l117 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -580 530 0 0 {name=l118 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -580 530 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -580 500 0 0 {name=l119 sig_type=std_logic lab=VSS}
-T {parks G11 at A while disabled, so M11 is off and the keeper current never comes from OUT, which the twin drives in mode 3} -530 520 0 0 0.2 0.2 {}
+T {parks G11 at VSS while disabled, so M11 stays off with OUT anywhere in the twin's range, and the keeper current never comes from or goes to OUT} -530 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MK
 L=4
 W=48
@@ -453,22 +453,3 @@ C {devices/lab_pin.sym} -1420 500 0 1 {name=l129 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -1380 530 0 0 {name=l130 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -1380 500 0 0 {name=l131 sig_type=std_logic lab=VDD}
 T {p side of the G1 park, brings G1 down from 1.2 V at ss 1.62 V where MGL is nearly off} -1330 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1400 800 0 0 {name=MGP11
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -1380 770 0 0 {name=l132 sig_type=std_logic lab=G11}
-C {devices/lab_pin.sym} -1420 800 0 1 {name=l133 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} -1380 830 0 0 {name=l134 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -1380 800 0 0 {name=l135 sig_type=std_logic lab=VDD}
-T {p side of the G11 park} -1330 820 0 0 0.2 0.2 {}
