@@ -38,7 +38,7 @@ cknown known known_plate 1p
 
 .control
 set wr_singlescale
-tran 1n 41.9u 0 2n
+tran 1n 48.5u 0 2n
 wrdata charge.txt v(pad) v(in0_source) v(in0) v(in1_source) v(in1) v(in2_source) v(in2) v(sense_source)
 + v(sense) v(in3_source) v(in3) v(known_source) v(known)
 .endc

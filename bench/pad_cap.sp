@@ -50,10 +50,10 @@ cbias_alone ibias_alone 0 1p
 .csparam supply = {vdd}
 .save i(vammeter) i(vknownmeter) i(vtwinmeter) i(vfollowermeter)
 
-* Every level is one operating point and an AC run at 1 kHz and 10 kHz, appended to its file with the level
-* as a column. The capacitance is read at 1 kHz and must agree at 10 kHz. Higher frequencies read low,
-* because the resistance behind M11P's gate hides part of it: the Hi-Z pad at 0.2 V gives 32.4 pF at 1 kHz and
-* 29.6 pF at 100 kHz (this testbench swept from 1 kHz to 100 MHz, tt, schematic).
+* Every level is one operating point and an AC run at 10 Hz and 20 Hz, appended to its file with the level
+* as a column. The capacitance is read at 10 Hz and must agree at 20 Hz. Higher frequencies read low, because
+* a resistance hides what lies behind it: with the pad at VDD the Hi-Z pad gives 1.09 pF at 10 Hz, 0.34 pF at
+* 1 kHz and 0.27 pF at 10 kHz (this testbench swept from 10 Hz to 100 kHz, tt, extracted core).
 .control
 shell rm -f hiz.txt twin.txt follower.txt
 set appendwrite
@@ -61,26 +61,26 @@ set wr_singlescale
 foreach level 0 0.2 0.4 0.5 0.6 0.8 1.0 1.2 1.4 1.6 1.8
   if $level < $&supply
     alter vpad dc = $level
-    ac dec 1 1k 10k
+    ac oct 1 10 20
     let level_column = 0*real(frequency) + $level
     wrdata hiz.txt level_column i(vammeter) i(vknownmeter)
   end
 end
 alter vpad dc = $&supply
-ac dec 1 1k 10k
+ac oct 1 10 20
 let level_column = 0*real(frequency) + $&supply
 wrdata hiz.txt level_column i(vammeter) i(vknownmeter)
 foreach level 0.8 0.9 1.0 1.1 1.2
   alter vbus_twin dc = $level
   alter vtwin dc = $level
-  ac dec 1 1k 10k
+  ac oct 1 10 20
   let level_column = 0*real(frequency) + $level
   wrdata twin.txt level_column i(vtwinmeter)
 end
 foreach level 0.2 0.3 0.4 0.5 0.6 0.7 0.8
   alter vbus_follower dc = $level
   alter vfollower dc = $level
-  ac dec 1 1k 10k
+  ac oct 1 10 20
   let level_column = 0*real(frequency) + $level
   wrdata follower.txt level_column i(vfollowermeter)
 end

@@ -291,7 +291,7 @@ write_windows $here/top_windows.txt $rows
 # edge, which draws exactly 1 pC through the same integral.
 set charge_level {in0 0.2 in1 0.5 in2 0.8 sense 1.0 in3 1.2 in4 0.7 in5 0.7 in6 0.7}
 set gap [expr {$period / 2}]
-set charge_window 1.4e-6
+set charge_window 1.7e-6
 set setup_window 0.8e-6
 set hiz_window 1e-6
 set charge_pause 20e-9
