@@ -21,14 +21,14 @@ array set size {
     nwell_edge         0.265
     ptap_edge          0.215
     tap_to_nwell       0.6
-    cc_count           8
-    cc_columns         4
+    cc_count           10
+    cc_columns         5
     cc_w               32
     cc_l               32
     cc_row_gap         3
     cin_w              18.7
     cin_l              18.7
-    rz_l               6
+    rz_l               4.5
     group_space        6
     column_gap         4
     trunk_w            0.6

@@ -132,18 +132,18 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {I1 + I11, W/L 120 for Vdsat 0.07 V at ss -40 C, L = 4 sets gds4} 70 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -400 0 0 {name=RZ
-L=6
+L=4.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l27 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l28 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 780 -400 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {Rz 6.8 kohm at tt and 5.5 kohm at ss -40 C with passives low; at 7.9 kohm the pole of Rz with B's wiring cost 7 deg at ss_cold 2 pF} 870 -380 0 0 0.2 0.2 {}
+T {Rz at L 4.5, three quarters of L 6 (6.8 kohm at tt); once the twin's gate left the pad, L 6 kept only 39.9 deg at ss_cold into 2 pF} 870 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l30 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {Cc, eight 2.07 pF plates, bottom plate at VDD; the eighth holds the zero of Rz Cc where seven put it} 1070 -380 0 0 0.2 0.2 {}
+T {Cc, ten 2.07 pF plates, bottom plate at VDD; the ninth and tenth hold Q at 20 pF now that Rz is shorter} 1070 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l32 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l33 sig_type=std_logic lab=VDD}
@@ -165,6 +165,12 @@ C {devices/lab_pin.sym} 2200 -370 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=CC8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -430 0 0 {name=l44 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2400 -370 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -400 0 0 {name=CC9 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -430 0 0 {name=l132 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 2600 -370 0 0 {name=l133 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CC10 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -430 0 0 {name=l134 sig_type=std_logic lab=NZ}
+C {devices/lab_pin.sym} 2800 -370 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=18.7 L=18.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
