@@ -317,3 +317,76 @@ Second cut of the twin
 
   A wider input pair moves the top up but bends the bottom at fs, and a wider M2P lowers BP but costs settling.
   Both rows stay on signoff/pending with their best figures.
+
+
+Parks of the NMOS follower and BUS
+----------------------------------
+
+- **The input shunt returned to A lost its damping.** With XCIN from G1 to A in place of VSS (0.8 pF), the ac
+  testbench read 2.40 dB into 2 pF at ff_hot and 4.27 dB into 2 pF at ss_cold_low, and the loop testbench
+  33.9 deg at ss_cold into 2 pF (extracted core). A capacitor to a node that follows the input adds to Cgs1 and
+  damps nothing. Splitting the shunt between VSS and A (1.69 dB), a shunt to a node held by 2 pF and fed from A
+  through 20 to 45 kOhm (1.13 to 2.33 dB) and a gate resistor of 4.5 to 11 kOhm without a shunt (2.2 to 4.0 dB)
+  all peaked too much (scratch ac runs, schematic, ss_cold_low 20 pF or ff_hot 2 pF). The shunt stays to VSS at
+  0.7 pF, the smallest that kept the 20 pF peaking under 1 dB (0.5 pF gave 1.11 dB and 0.6 pF 0.97 dB at
+  ss_cold_low). With BUS, about 1.1 pF still swings with the follower's input, over the 0.8 pF aim, and the
+  channel change from 0.8 to 1.2 V draws 0.47 pC at ss_cold (charge, extracted core).
+- **A floated far from its working level.** With G1 parked at VCN and A left floating, A sat at 0.64 to 1.01 V,
+  because M1 and M11 in deep subthreshold pull it up to a few tens of mV below their gates, while its working
+  level is the input less 0.56 V (tt). Hi-Z to mode 1 at 1.2 V drew 1.04 pC and mode 3 to 1 at 1.2 V 1.12 pC
+  (schematic, tt). A keeper from NBIAS on A, behind a series switch, holds A near its working level while the
+  follower is disabled. At 8 uA, Hi-Z to mode 1 at 1.2 V still drew 0.509 pC at ff_hot, and the keeper is 12 uA.
+- **M11 held A in mode 3.** With M11's gate on PAD, a pad at 1.0 or 1.2 V in mode 3 took the keeper's current
+  through M11 from OUT and held A at PAD - Vgs11, so mode 3 to 1 at 1.2 V drew 0.81 pC (schematic, tt). With
+  A held, M11's gate on PAD would also put about 2 pF of inverted channel on the pad in Hi-Z: the pad_cap
+  testbench read 2.08 pF at tt and 2.16 pF at ff_hot with M11's gate on PAD (schematic core). M11's gate
+  therefore senses PAD through a switch of its own (MSN11, MSP11), closed only in mode 1, like the twin's M11P.
+- **M11 conducted into OUT while the twin observed.** With G11 parked at VCN, M11 carried half the keeper's
+  current from OUT in mode 3, and settling_low read 1191 ns at ss_cold with IBIAS 8 uA. Parked at A, M11 turned
+  on backwards whenever the twin drove OUT more than a threshold below A, and the disabled follower fed 25 uA
+  into the pad at 0.2 V at ff_hot, which the pad_cap testbench caught as a load that is not a capacitance. G11
+  is parked at VSS by an nfet alone.
+- **The park at the bottom of the range.** VCN at 0.82 to 0.89 V left the charge lopsided, 0.63 pC for Hi-Z to
+  mode 1 at 1.2 V and 0.11 pC at 0.8 V (extracted core, tt). MCD at W/L 0.4 puts VCN at about 1.0 to 1.05 V,
+  the middle of the range. NR rises with it, and MNRC keeps 55 mV beyond Vdsat at ff_hot against 230 mV before
+  (margins, schematic). The error moved by less than 0.03 mV at every corner and IBIAS.
+- **An n switch alone could not park G1 at 1.0 V.** At ss_cold and 1.62 V the lvt nfet park left G1 at 1.22 to
+  1.33 V after a change out of mode 1 at 1.2 V, and Hi-Z to mode 1 at 0.8 V then drew -0.33 pC. The G1 park
+  is a transmission gate of L = 1 um lvt devices.
+- **The sense switch leaked from the pad.** An lvt p side at L = 0.35 um leaked 3.05 uA at ff_hot with a Hi-Z
+  pad near VDD. At L = 1 um (W = 32 um, n side W = 12 um) the leak testbench reads 119 nA with G11 parked at A
+  (extracted core), 127 nA with G11 at VSS.
+- **The sense switch took phase margin.** The switch's resistance with M11's gate is a pole inside the loop. At
+  W = 8 and 24 um it took the 2 pF phase margin at ss_cold from 61.1 to 53.7 deg. At W = 12 and 32 um the loop
+  testbench read 55.7 deg with the twin's first cut.
+- **The twin's gate had hidden the light-load margin.** Once M11P's gate left the pad, the NMOS follower into
+  2 pF at ss_cold read 39.8 deg (loop, extracted core), against 55.7 deg with the twin's first cut, whose
+  disabled M11P had put up to 10.9 pF beside the 2 pF load (pad_cap, tt). Capacitance on OUT made it worse (33.8 deg with 1 pF),
+  an R-C snubber on PAD behind a switch leaked 0.43 to 1.9 uA at ff_hot, and Rz alone traded the 2 pF margin
+  against the 20 pF peaking (L = 5 gave 54.8 deg and 1.16 dB, schematic). Rz at L = 4.5 um with Cc raised from
+  eight to ten plates gives 53.8 deg at ss_cold into 2 pF and 0.91 dB of 20 pF peaking at ff_hot (extracted
+  core), and settling at ss_cold with IBIAS 8 uA rose from 875 to 917 ns. The core grows to about 53,100 um2.
+- **The keeper loads BR.** The keeper's current flows through M1 from B, which is parked at BR, so BR sits
+  60 mV low at ss_cold and 78 mV low at ff_hot while the follower is disabled (schematic). PBIAS does not move.
+- **The keeper's drop to the tap ring.** The first row of small n devices put MK last. Its gates drop to their
+  rail in the gap to the right of the last segment, which at the end of the row lies on the tap ring, and LVS
+  found IBIAS shorted to VSS. MK sits inside the row now.
+- **The mux symbol was not found.** xschem looks for symbols on its library path only, so the hand-drawn mux
+  first netlisted its eight channels as missing. The Makefile puts xschem/ on XSCHEM_USER_LIBRARY_PATH.
+- **DRC on the G1 trunk.** Once the row of small p devices grew, the via3 of the input shunt's G1 strap landed
+  0.5 um from the via2 of its G1 stub, and their m3 pads left a notch under 0.3 um (m3.2). The shunt sits 3 um
+  higher.
+
+
+Testbenches of the second cut
+-----------------------------
+
+- **The pad read through its own resistance.** The pad_cap testbench first read the admittance at 1 kHz and
+  required 10 kHz to agree within 2 %. With the pad at VDD, the Hi-Z pad reads 1.09 pF at 10 Hz, 0.34 pF at
+  1 kHz and 0.27 pF at 10 kHz (tt, extracted core), because part of it lies behind a high resistance, and the
+  check stopped the run. The testbench reads 10 Hz and 20 Hz, where what lies behind a resistance counts too.
+- **A window too short.** At ff_hot with IBIAS 8 uA, the channel change in mode 3 from 0.2 to 0.8 V still moved
+  IN2 by 0.53 mV in the last 300 ns of its 1.4 us window, and the charge post stopped. The windows are 1.7 us.
+- **Charge depends on history.** After a Hi-Z with the pad held at VDD instead of 0 V, the first cut's mode 3 to
+  1 change at 1.0 V drew 2.56 pC against 1.94 pC (tt), because a floating node keeps the level that it took in
+  Hi-Z. The charge testbench runs every change out of Hi-Z with the pad held at 0 V and again at VDD.
