@@ -410,15 +410,16 @@ and a new pass of every row, and each stays on signoff/pending under the key nam
      - sf, 1.62 V, -40 C: M4P leaves saturation at 0.805 V (0.791 V at 12 uA) and the twin's error at 0.8 V is
        6.49 mV (10.9 mV at 12 uA). Vsg1P is 0.749 V there against the plan's 0.73 V.
      - high
-     - Not fixed. About 60 mV more headroom for M4P (M1P and M11P at lower density) is the aim. The overlap with
-       the follower still holds there (113 mV, 81 mV at 12 uA).
+     - Not fixed. Four recorded attempts on the second cut (wider input pair, wider M4P and its switch) reached
+       1.62 mV at sf but bent the bottom at fs to -2.06 mV or cost peaking and settling (doc/failures.rst,
+       "Second cut of the twin"). The overlap with the follower still holds there.
      - ``dc_low`` and ``range`` in the crossing runs (twin_sf). Pending: sf_cold_error_low
    * - TR-2
      - fs, 1.62 V, -40 C: BP sits at 0.53 V and M1P keeps 154 mV of Vsd at 0.2 V, so the error bends to +3.6 mV
        at the lower correction point and the residual at 0.3 V is -1.57 mV (-1.65 at 12 uA).
      - high
-     - Not fixed after three recorded attempts on M2P's and M1P's densities and L1. Lowering BP at slow NMOS
-       and cold is the aim; the reviewer's runs show that a lower point at 0.25 V would leave at most 0.75 mV.
+     - Not fixed after three recorded attempts on M2P's and M1P's densities and L1 and two more on the second cut
+       (a wider M2P reached -1.11 mV at the cost of settling). The correction points stay at 0.2 and 0.7 V.
      - ``correction_low`` in the crossing runs (twin_fs). Pending: fs_cold_residual_low
    * - TR-3
      - The residual_low row had only a max and read a signed residual, so a negative residual beyond -1 mV
@@ -431,24 +432,28 @@ and a new pass of every row, and each stays on signoff/pending under the key nam
        the follower wakes A falls to 0.08 V, BUS to -0.23 V and IN3 to -0.15 V at ss_cold, drawing about 2.1 pC
        from the node (1.5 pC at tt).
      - medium
-     - Not fixed. Parking A near its working level while the twin observes, and G1 mid-range, is the aim.
-     - The reviewer's mode-change deck. No project testbench has a 3 to 1 window at ss_cold yet. Pending:
-       mode_3_to_1_charge
+     - Fixed in the second cut. G1 is parked at VCN (1.0 to 1.05 V), a 12 uA keeper holds A near its working
+       level while the follower is disabled, and M11's gate senses PAD through a switch closed only in mode 1.
+     - ``charge`` at every corner and at IBIAS 8 and 12 uA: mode 3 to 1 draws at most -0.195 pC at 0.8 V,
+       0.165 pC at 1.0 V and 0.331 pC at 1.2 V (row connect_charge)
    * - TR-5
      - The twin wakes with BP at VSS, so the pad overshoots by 175 to 226 mV on a change from mode 1 to mode 3 at
        0.8 V and by up to 243 mV from Hi-Z, and settling keeps 6 to 9 % margin (943 ns at fs cold, 8 uA).
      - medium
-     - Not fixed. Parking BP at BR, the replica at M2P's density, is the aim.
-     - ``settle_low`` (hiz_overshoot_low_mv printed) in the signoff and crossing runs. Pending:
-       twin_hiz_overshoot
+     - Improved, not at the aim. BP is parked at BR, and the input snubber is gone. The pad still overshoots by
+       150 to 164 mV when the twin wakes at 0.2 V from Hi-Z, because M1P's gate dumps its NBIAS park onto BUS and
+       AP drags BP down through Cc.
+     - ``settle_low`` windows into mode 3 at 0.2 V and 0.8 V from Hi-Z and from mode 1, overshoot and excursion
+       printed. Pending: twin_hiz_overshoot
    * - TR-6
      - The disabled twin hangs 26 to 31 pF on PAD in Hi-Z through M11P's gate (0.4 to 1.0 pF without it), and
        5 to 9 pF in mode 1. A Hi-Z pad rises to 0.46 V on a 1 us power-up at ss_cold, the top testbench's Hi-Z
        pad current reads about 400 nA of discharge, and the follower loses bandwidth and settling margin.
      - medium
-     - Not fixed. A switch of its own for M11P's gate, closed only in mode 3, or a smaller M11P is the aim.
-     - ``top`` (hiz_leak_na, 401 nA at tt) and ``settle`` (959 ns at ss_cold with 8 uA). DC leakage stays
-       53.8 nA (``leak``). Pending: twin_pad_load
+     - Fixed in the second cut. M11P's gate senses PAD through a switch of its own, closed only in mode 3 and
+       parked at NBIAS while open, with a drain switch that takes M11P off OUT.
+     - ``pad_cap``: the pad in Hi-Z at most 1.09 pF (row pad_cap_hiz), the disabled twin adds at most 0.12 pF in
+       mode 1. ``top``: hiz_leak_na 13.4 nA at tt. ``settle``: 886 ns at ss_cold with 8 uA
    * - TR-7
      - TCK parked high after an update from mode 1 to mode 3 leaves the output switch closed with both followers
        off for as long as TCK stays high; over 10 us the pad drifts by up to 62 mV.
@@ -463,3 +468,77 @@ mode 1 and 218 uA in mode 3 at tt (255 and 227 uA at ff_hot); DC pad leakage 53.
 PAD to BUS at most 0.51 fF; the twin never peaks and keeps at least 54.1 deg; offset sigma 1.30 mV; 400 mV steps
 at the ends of the twin's range settle within 812 ns; the whole circuit works at sf and fs cold (worst 3.28 mV);
 the overlap is at least 73 mV at every corner of the configuration.
+
+TR-4 and TR-6 were fixed by the second cut of the twin and the parks below. TR-1, TR-2, TR-5 and TR-7 stay on
+signoff/pending.
+
+Review of the twin's first cut
+------------------------------
+
+The twin's first cut met every row at the four corners but made Nouba invasive, which no row caught: the pad
+in Hi-Z carried M11P's gate, and every connection drew its charge from the observed node. The review set a
+budget for each, with a project row, and the second cut was built to them. The figures in the last column come
+from single-bench runs (``signoff sim``) of the second cut at tt, ss_cold, ff_hot and ss_cold_low, with IBIAS
+at 8, 10 and 12 uA where the row has them, on the extracted NMOS core and the schematic twin, mux and pad
+switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TC-1
+     - Hi-Z, tester load removed: the pad measures 29 to 32 pF at 0.2 V because M11P's 4,505 um2 gate sits on
+       PAD, and in mode 1 the disabled twin adds 5 to 9 pF, which cost the follower its settling margin.
+     - high
+     - M11P's gate senses PAD through a switch of its own (MSN, MSP), closed only in mode 3 and parked at NBIAS
+       while open, and a drain switch MD takes M11P off OUT. The follower's M11 got a sense switch too
+       (MSN11, MSP11, closed only in mode 1), which the plan did not have: with A held near its working level
+       while disabled, M11's gate on PAD put 2.08 pF (tt) and 2.16 pF (ff_hot) on the pad in Hi-Z. The sense
+       switch's pole, and the twin's gate gone from the pad, left 39.8 deg at ss_cold into 2 pF, so Rz is
+       shorter and Cc has ten plates.
+     - ``pad_cap`` (row pad_cap_hiz): at most 1.09 pF over 0 V to VDD (tt, pad at VDD, read at 10 Hz), 0.25 to
+       0.26 pF at 0.2 to 1.0 V. The disabled twin adds at most 0.12 pF in mode 1 and the disabled follower
+       0.22 pF in mode 3. ``settle``: 886 ns worst (ss_cold, 8 uA). ``loop``: 52.5 deg (ss_cold, 2 pF).
+       ``leak``: 127 nA (ff_hot)
+   * - TC-2
+     - Hi-Z to mode 1 at 1.2 V draws 1.8 pC at tt and 2.3 pC at ss_cold, and mode 3 to 1 draws up to 2.6 pC,
+       because M1's gate is parked at VSS and BUS is pulled to VSS in Hi-Z.
+     - high
+     - G1 is parked at VCN, which MCD now sets at 1.0 to 1.05 V, through an L = 1 um transmission gate. A 12 uA
+       keeper behind a series switch holds A near its working level while the follower is disabled. BUS is
+       parked at the IBIAS pin (0.56 to 0.67 V) in Hi-Z. M1P's gate stays parked at NBIAS.
+     - ``charge`` (rows connect_charge and connect_charge_ibias): 0.469 pC worst (ss_cold, 12 uA), every
+       transition named in the row within 0.5 pC at every corner. Planted fault g1_park_vss (M1's gate parked at
+       VSS again) reads 1.76 pC at ss_cold
+   * - TC-3
+     - A channel change in mode 3 from 0.2 to 0.8 V draws 1.34 pC at tt and 1.49 pC at ss_cold, because the
+       twin's 2 pF snubber to VSS swings with the input (0.42 pC for the follower from its 0.8 pF shunt).
+     - high
+     - The twin's snubber is gone; without it no corner peaks, and Rz of the twin is shorter. The follower's
+       shunt could not be returned to A without 2.4 to 4.3 dB of peaking and stays to VSS at 0.7 pF, so about
+       1.1 pF with BUS swings with the follower's input, over the 0.8 pF aim.
+     - ``charge``: the twin's channel changes draw at most 0.136 pC, the follower's 0.469 pC (ss_cold, 12 uA).
+       ``ac_low``: 0.14 dB worst. ``ac``: 0.89 dB worst (ss_cold_low, 20 pF). Pending:
+       follower_swing_capacitance
+   * - TC-4
+     - Into mode 3 at 0.2 V the pad overshoots by 355 mV (tt) and 374 mV (ss_cold), because the twin wakes with
+       BP at VSS, and parking BP at BR alone does not cure it.
+     - medium
+     - BP is parked at BR. Not at the aim: the pad still overshoots by 150 to 164 mV from Hi-Z at 0.2 V. M1P's
+       gate dumps its park onto BUS at wake, M11P's gate shares its park with the pad, and AP drags BP through
+       Cc. Ideal parks that follow BUS, run only to find the cause, reached 2 to 50 mV but slowed the wake at
+       0.8 V past 1 us at ff_hot.
+     - ``settle_low``: from Hi-Z 150 to 164 mV at 0.2 V and 9 to 59 mV at 0.8 V; from mode 1 at most 16 mV of
+       overshoot at 0.2 V (excursion 62 to 151 mV) and 5 to 17 mV at 0.8 V except 234 mV of droop at ff_hot.
+       Pending: twin_hiz_overshoot
+   * - TC-5
+     - A smaller M11P that keeps the pad under 2 pF (215 um2) leaves I4P near 7.5 uA and a 400 mV rising step
+       slews for about 1.07 us into 20 pF.
+     - medium
+     - The option was dropped and the sense switch taken instead.
+     - ``pad_cap`` and ``settle_low`` together: 1.09 pF and 861 ns worst (ff_hot, 8 uA)
