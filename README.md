@@ -25,92 +25,133 @@ sets channel and mode with break-before-make switching.
  +-------------------------------------------------------------------+
 ```
 
-Each follower takes BUS through a switch of its own, which is open and parks the input device's gate while that
-follower is disabled. A disabled follower therefore couples less than 1 fF from PAD back to BUS, where the
-other follower's 10 kOhm source would turn a larger coupling into peaking.
+Each follower takes BUS through a switch of its own, which is open while that follower is disabled, and its
+level shifter (M11, M11P) senses PAD through a second switch of its own. A disabled follower therefore couples
+less than 2 fF from PAD back to BUS and hangs at most 0.22 pF on the pad. While a follower is disabled its input
+gate is parked inside its range from the bias chain (M1's at VCN, 1.0 to 1.05 V, M1P's at NBIAS), node A is
+held near its working level by a 12 uA keeper, and BUS is parked at the IBIAS pin (0.56 to 0.67 V) in Hi-Z, so
+a connection draws under 0.5 pC from the node that it observes.
 
 ## Results
 
 The NMOS core (follower and bias) is drawn in Magic and every row simulates its extraction. The twin, the mux
 and the pad switches are still schematics, with estimated wire loads on BUS, OUT and PAD and the twin's n-well
-as 1 pF on AP. Each row's worst figure over the corners comes from the `signoff run signoff/nouba.toml` that
-`.ci/run` made on a clean clone of the extension (extracted core, the other blocks schematic). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives low); the
-IBIAS rows run every corner at 8 and 12 uA. Margin is the distance to the limit as a share of the limit.
+as 1 pF on AP. Each row's worst figure over the corners comes from single-bench runs (`signoff sim
+signoff/nouba.toml BENCH --corner CORNER`) of the second cut of the twin, and the `signoff run` that `.ci/run`
+made on a clean clone of the same commit gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives
+low); the IBIAS rows run every corner at 8 and 12 uA. Margin is the distance to the limit as a share of the
+limit.
 
 NMOS follower, 0.8 to 1.2 V, mode 1:
 
 | Row | Limit | Worst (corner) | Margin | Testbench |
 |---|---|---|---|---|
-| error (untrimmed) | within +-4 mV | 1.76 mV (ff_hot) | 56 % | bench/dc.sp |
-| error_ibias (project row) | within +-4 mV | 1.85 mV (ff_hot, 8 uA) | 54 % | bench/dc.sp |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.30 mV (tt) | 35 % | bench/offset.sp |
-| residual after two-point correction | at most 1 mV | 0.57 mV (ss_cold) | 43 % | bench/correction.sp |
-| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 880 ns (ss_cold) | 12 % | bench/settle.sp |
-| settling_ibias (project row) | at most 1000 ns | 959 ns (ss_cold, 8 uA) | 4 % | bench/settle.sp |
-| peaking into 2 and 20 pF | at most 1 dB | 0.78 dB (ff_hot, 20 pF) | 22 % | bench/ac.sp |
-| stability into 2 and 20 pF | at least 45 deg | 64.5 deg (ss_cold, 2 pF) | 43 % | bench/loop.sp |
-| supply_current (observe) | at most 400 uA | 249 uA (tt) | 38 % | bench/idd.sp |
-| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.31 mV (ss_cold) | 80 % | tcl/model.tcl |
+| error (untrimmed) | within +-4 mV | 1.94 mV (ff_hot) | 51 % | bench/dc.sp |
+| error_ibias (project row) | within +-4 mV | 2.07 mV (ff_hot, 8 uA) | 48 % | bench/dc.sp |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.25 mV (tt) | 38 % | bench/offset.sp |
+| residual after two-point correction | at most 1 mV | 0.56 mV (ss_cold) | 44 % | bench/correction.sp |
+| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 837 ns (ss_cold) | 16 % | bench/settle.sp |
+| settling_ibias (project row) | at most 1000 ns | 886 ns (ss_cold, 8 uA) | 11 % | bench/settle.sp |
+| peaking into 2 and 20 pF | at most 1 dB | 0.89 dB (ss_cold_low, 20 pF) | 11 % | bench/ac.sp |
+| stability into 2 and 20 pF | at least 45 deg | 52.5 deg (ss_cold, 2 pF) | 17 % | bench/loop.sp |
+| supply_current (observe) | at most 400 uA | 245 uA (tt) | 39 % | bench/idd.sp |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.30 mV (ss_cold) | 80 % | tcl/model.tcl |
 | model_dynamics (project row) | 1 | 1 at every corner | | tcl/model.tcl |
-| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.2 uVrms (ff_hot) | 30 % | bench/noise.sp |
-| bandwidth into 20 pF (stretch) | at least 10 MHz | 7.73 MHz (ff_hot) | missed | bench/ac.sp |
-| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | 1.94 mV (ff_hot) | 52 % | bench/core_dc.sp |
+| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.3 uVrms (ff_hot) | 30 % | bench/noise.sp |
+| bandwidth into 20 pF (stretch) | at least 10 MHz | 7.76 MHz (ff_hot) | missed | bench/ac.sp |
+| core_error (drawn core alone, signoff/core.toml) | within +-4 mV | 1.95 mV (ff_hot) | 51 % | bench/core_dc.sp |
 
 PMOS-input twin, 0.2 to 0.8 V, mode 3 (project rows with the specification's limits):
 
 | Row | Limit | Worst (corner) | Margin | Testbench |
 |---|---|---|---|---|
-| error_low (untrimmed) | within +-4 mV | -2.28 mV (ff_hot) | 43 % | bench/dc_low.sp |
-| error_low_ibias | within +-4 mV | -2.68 mV (ff_hot, 8 uA) | 33 % | bench/dc_low.sp |
-| offset_sigma_low (50 fixed seeds, 0.5 V) | at most 2 mV | 1.30 mV (tt) | 35 % | bench/offset_low.sp |
-| residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.74 mV (ff_hot) | 26 % | bench/correction_low.sp |
-| settling_low (0.3 to 0.7 V steps, channel changes, Hi-Z to mode 3, modes 1 and 3) | at most 1000 ns | 818 ns (ss_cold) | 18 % | bench/settle_low.sp |
-| settling_low_ibias | at most 1000 ns | 921 ns (ss_cold, 8 uA) | 8 % | bench/settle_low.sp |
-| peaking_low into 2 and 20 pF | at most 1 dB | 0.00 dB (every corner) | 100 % | bench/ac_low.sp |
-| stability_low into 2 and 20 pF | at least 45 deg | 54.1 deg (ss_cold, 20 pF) | 20 % | bench/loop_low.sp |
-| supply_current_low (observe with the twin) | at most 400 uA | 218 uA (tt) | 45 % | bench/idd_low.sp |
-| model_low (Verilog-A against the twin, DC) | at most 1.5 mV | 0.87 mV (ss_cold) | 42 % | tcl/model.tcl low |
+| error_low (untrimmed) | within +-4 mV | -2.33 mV (ff_hot) | 42 % | bench/dc_low.sp |
+| error_low_ibias | within +-4 mV | -2.72 mV (ff_hot, 8 uA) | 32 % | bench/dc_low.sp |
+| offset_sigma_low (50 fixed seeds, 0.5 V) | at most 2 mV | 1.42 mV (tt) | 29 % | bench/offset_low.sp |
+| residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.76 mV (ff_hot) | 24 % | bench/correction_low.sp |
+| settling_low (steps, channel changes, Hi-Z and mode 1 to mode 3) | at most 1000 ns | 791 ns (ff_hot) | 21 % | bench/settle_low.sp |
+| settling_low_ibias | at most 1000 ns | 861 ns (ff_hot, 8 uA) | 14 % | bench/settle_low.sp |
+| peaking_low into 2 and 20 pF | at most 1 dB | 0.14 dB (ff_hot, 20 pF) | 86 % | bench/ac_low.sp |
+| stability_low into 2 and 20 pF | at least 45 deg | 52.8 deg (ss_cold, 20 pF) | 17 % | bench/loop_low.sp |
+| supply_current_low (observe with the twin) | at most 400 uA | 227 uA (tt) | 43 % | bench/idd_low.sp |
+| model_low (Verilog-A against the twin, DC) | at most 1.5 mV | 0.83 mV (ss_cold) | 45 % | tcl/model.tcl low |
 
-Both followers and the whole circuit:
+Both followers, the pad and the whole circuit:
 
 | Row | Limit | Worst (corner) | Margin | Testbench |
 |---|---|---|---|---|
-| overlap (both followers meet the error row) | at least 50 mV | 106 mV (ss_cold) | 112 % | bench/range.sp |
-| overlap_ibias | at least 50 mV | 73 mV (ss_cold, 12 uA) | 47 % | bench/range.sp |
-| follower_coupling (PAD to BUS, follower disabled) | at most 200 fF | 0.51 fF (ff_hot) | | bench/coupling.sp |
-| twin_coupling (PAD to BUS, twin disabled) | at most 200 fF | 0.0013 fF (ff_hot) | | bench/coupling.sp |
-| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 53.8 nA (ff_hot) | 73 % | bench/leak.sp |
-| function_typical (eight channels in modes 1 and 3) | at most 10 mV | 1.11 mV (tt) | 89 % | bench/top.sp |
-| function (eight channels in modes 1 and 3) | at most 10 mV | 2.24 mV (ff_hot) | 78 % | bench/top.sp |
-| force_gap (project row) | at most 10 uA | 1.71 uA (ff_hot) | 83 % | bench/top.sp |
+| overlap (both followers meet the error row) | at least 50 mV | 112 mV (ss_cold) | 123 % | bench/range.sp |
+| overlap_ibias | at least 50 mV | 78 mV (ss_cold, 12 uA) | 56 % | bench/range.sp |
+| follower_coupling (PAD to BUS, follower disabled) | at most 200 fF | 1.48 fF (ff_hot) | 99 % | bench/coupling.sp |
+| twin_coupling (PAD to BUS, twin disabled) | at most 200 fF | 0.00001 fF (ff_hot) | 100 % | bench/coupling.sp |
+| pad_cap_hiz (pad in Hi-Z, tester load removed, 0 V to VDD) | at most 2 pF | 1.09 pF (tt) | 45 % | bench/pad_cap.sp |
+| connect_charge (charge drawn from the observed node) | at most 0.5 pC | 0.468 pC (ss_cold) | 6 % | bench/charge.sp |
+| connect_charge_ibias | at most 0.5 pC | 0.469 pC (ss_cold, 12 uA) | 6 % | bench/charge.sp |
+| leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 127 nA (ff_hot) | 36 % | bench/leak.sp |
+| function_typical (eight channels in modes 1 and 3) | at most 10 mV | 1.10 mV (tt) | 89 % | bench/top.sp |
+| function (eight channels in modes 1 and 3) | at most 10 mV | 2.28 mV (ff_hot) | 77 % | bench/top.sp |
+| force_gap (project row) | at most 10 uA | 1.74 uA (ff_hot) | 83 % | bench/top.sp |
 | logic_bench (failures over every word) | 0 | 0 (tt, both models fitted on the transistors) | | bench/logic/logic.tcl |
 | logic_reset | 0 | 0 (Icarus) | | bench/logic/reset_tb.sv |
 | setup_slack (routed register) | at least 0 ns | 19.97 ns (fast Liberty) | | flow/check.sh |
 | hold_slack (routed register) | at least 0 ns | 0.129 ns (fast Liberty) | | flow/check.sh |
 | route_violations (routed register) | 0 | 0 | | flow/check.sh |
 
-The NMOS rows moved with the extension because the disabled twin loads PAD. M11P's gate (4,505 um2) sits on
-PAD, and in the whole-circuit testbench's Hi-Z window the pad pin draws 401 nA of displacement current while
-the pad decays through the tester's 1 MOhm, which puts roughly 13 pF beside the tester's 20 pF. Settling at
-ss_cold went from 800 to 880 ns and at IBIAS 8 uA from 864 to 959 ns, the 20 pF bandwidth stretch from 8.78 to
-7.73 MHz, and the pad leakage from 38 to 54 nA. Every row is still met, and signoff/pending keeps the case.
-The twin's response is overdamped (no peaking) and close to a single pole, with a -3 dB bandwidth of 1.8 to
-3.2 MHz from the source through 10 kOhm (ac_low, every corner and load). After Hi-Z to mode 3 the
-pad overshoots by up to 235 mV before it settles (settle_low, ss_cold_low), because the twin starts with BP
-parked at VSS.
+## Pad load and charge
 
-We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking, the twin's
-phase margin and the twin's residual keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
-1.62 V, -40 C misses its 1 mV limit at the crossing (1.47 to 1.63 mV in the twin's design runs) after three
-recorded attempts. The crossing runs outside CI (`make crossings`) are recorded in doc/crossings.rst, every
-figure with its run and netlist. Seven of those runs failed or missed a row: the twin's error at sf and
-residual at fs, the follower's settling at tt with passives high and IBIAS 8 uA (1030 ns), and the stretch
-bandwidth four times.
+The pad in Hi-Z carries no follower's level shifter, because M11 and M11P sense PAD only while their own
+follower observes. The pad_cap testbench reads the admittance of the IP's PAD pin at 10 Hz and 20 Hz with the
+tester's load removed, so that capacitance behind a high resistance counts too.
+
+| Pad state | tt | ss_cold | ff_hot | ss_cold_low |
+|---|---|---|---|---|
+| Hi-Z, at 0.2 V | 0.25 pF | 0.26 pF | 0.25 pF | 0.26 pF |
+| Hi-Z, at 0.5 V | 0.25 pF | 0.26 pF | 0.24 pF | 0.26 pF |
+| Hi-Z, at 1.0 V | 0.25 pF | 0.26 pF | 0.24 pF | 0.26 pF |
+| Hi-Z, largest over 0 V to VDD | 1.09 pF | 0.27 pF | 1.02 pF | 0.27 pF |
+| mode 1, added by the disabled twin (0.8 to 1.2 V) | 0.11 pF | 0.12 pF | 0.10 pF | 0.12 pF |
+| mode 3, added by the disabled NMOS follower (0.2 to 0.8 V) | 0.22 pF | 0.19 pF | 0.22 pF | 0.19 pF |
+
+The largest Hi-Z values are read with the pad at VDD. In mode 1 and mode 3 the observing follower drives the pad
+and the tester's 20 pF, so the table gives only what the other, disabled follower adds.
+
+Every connection, mode change and channel change draws charge from the observed node through its 10 kOhm. The
+charge testbench moves the switch lines as the register orders them (lines that open fall at the applying edge,
+lines that close rise 50 ns later, each through 2 kOhm) and integrates the node's current over 1.7 us. Each
+change out of Hi-Z runs twice, with the tester holding the pad at 0 V and at VDD during Hi-Z. The worst over
+the four corners and IBIAS of 8, 10 and 12 uA:
+
+| Change | Levels | Largest charge |
+|---|---|---|
+| Hi-Z to mode 1 | 0.8 and 1.2 V | 0.436 pC (1.2 V, pad held at VDD, ff_hot, 8 uA) |
+| Hi-Z to mode 3 | 0.2 and 0.8 V | -0.172 pC (0.2 V, ff_hot, 12 uA) |
+| mode 1 to mode 3 | 0.2, 0.5 and 0.8 V | 0.078 pC (0.8 V, ff_hot, 8 uA) |
+| mode 3 to mode 1 | 0.8, 1.0 and 1.2 V | 0.331 pC (1.2 V, ff_hot, 8 uA) |
+| force to observe | mode 1 at 1.0 V, mode 3 at 0.5 V | 0.088 pC (mode 3, ff_hot, 8 uA) |
+| channel change in mode 1 | 0.8 V to 1.2 V and back | 0.469 pC (ss_cold, 12 uA) |
+| channel change in mode 3 | 0.2 V to 0.8 V and back | -0.136 pC (ff_hot, 12 uA) |
+| mode 1 to mode 3 at 1.2 V (twin woken above its range, no row) | 1.2 V | 0.574 pC (ss_cold_low, 8 uA) |
+| mode 3 to mode 1 at 0.2 V (follower woken below its range, no row) | 0.2 V | -1.200 pC (ss_cold, 12 uA) |
+
+The last two changes wake a follower outside its own range, whose input device has no bootstrap, so they stay
+out of the connect_charge row. The second grew from 0.36 pC on the first cut, because M1's gate is now parked
+at 1.0 V rather than at VSS.
+
+When the twin wakes at 0.2 V from Hi-Z the pad overshoots by 150 to 164 mV before it settles (settle_low, every
+corner), against an aim of 50 mV, because M1P's and M11P's gates are parked at NBIAS and AP drags BP through Cc
+at wake. At 0.8 V it overshoots by 9 to 59 mV. A change from mode 1 to mode 3 at 0.8 V droops the pad by up to
+234 mV at ff_hot. Settling holds in every case, and signoff/pending keeps the overshoot.
+
+We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking and 2 pF
+phase margin, the twin's phase margin, the twin's residual and offset spread, and the charge of a channel change
+in mode 1 keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
+1.62 V, -40 C and its top at sf, 1.62 V, -40 C miss at those crossings after the recorded attempts. The crossing
+runs outside CI (`make crossings`) are recorded in doc/crossings.rst, every figure with its run and netlist.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
-row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS pull-down
-can never short a forced pad. The coupling rows bound what a disabled follower feeds from PAD back to BUS.
+row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS park can
+never short a forced pad. The coupling rows bound what a disabled follower feeds from PAD back to BUS.
 
 The whole-circuit testbench ramps VDD from 0 V with RST_N low, observes all eight channels in mode 1 and again in
 mode 3, forces two channels and parks the pad in Hi-Z, and shows both followers coming up from reset. The
@@ -120,7 +161,8 @@ in the IP comes from IBIAS.
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail the
-item named. All five were caught in the signoff runs of the extension, which give the figures.
+item named. The figures come from the signoff runs named in doc/design_review.rst and signoff/nouba.toml; the
+clean-clone CI run of this commit caught all six.
 
 | Fault | Patch | Fails | Figure under the fault |
 |---|---|---|---|
@@ -128,7 +170,8 @@ item named. All five were caught in the signoff runs of the extension, which giv
 | M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 44.4 mV at ss_cold |
 | output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.7 mV at ss_cold |
 | register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 2696 failures |
-| n-well of M1P and M11P tied to VDD in the twin's schematic | tests/faults/twin_well_to_vdd.patch | error_low_ibias row (dc_low testbench) | 4.63 mV at ss_cold with IBIAS 12 uA, against 2.61 mV without it |
+| n-well of M1P and M11P tied to VDD in the twin's schematic | tests/faults/twin_well_to_vdd.patch | error_low_ibias row (dc_low testbench) | 4.46 mV at ss_cold with IBIAS 12 uA, against 2.41 mV without it |
+| M1's gate parked at VSS again, in the schematic and the layout script | tests/faults/g1_park_vss.patch | connect_charge row (charge testbench) | 1.76 pC at ss_cold |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The design failures met so far,
 with their causes and fixes, are in doc/failures.rst, and the design review table with the run that covers each
@@ -156,7 +199,7 @@ on a rising TCK with UPDATE high.
 
 | Mode | Lines | Pad |
 |---|---|---|
-| 0 Hi-Z | PULLDOWN | open, BUS held low, both followers disabled |
+| 0 Hi-Z | PULLDOWN | open, BUS parked at the IBIAS pin's level, both followers disabled |
 | 1 observe | SEL of the channel, OBSERVE, OUTPUT_SWITCH | driven by the NMOS follower, 0.8 to 1.2 V |
 | 2 force | SEL of the channel, FORCE | connected to the channel through the force switch |
 | 3 observe low | SEL of the channel, OBSERVE_LOW, OUTPUT_SWITCH | driven by the twin, 0.2 to 0.8 V |
@@ -176,12 +219,13 @@ and 1.2 V stands for the follower.
 
 ## Area
 
-The drawn core measures 45,025 um2 (core.area_um2 from `signoff run signoff/core.toml`), 658 um2 more than
-before M1's input switch, of which the Cc array takes about 9,950 um2 and M4's group with the bias sinks
-6,140 um2. The twin, the mux and the pad switches are not drawn yet. From its schematic, the twin's devices take
-6,932 um2 of gate in follower_low (M11P 4,505, M2P 878, M1P 751) and 2,167 um2 in bias_low, with 11,264 um2 of
-MIM (Cc of 20.7 pF and the 2 pF input snubber), so about 20,400 um2 before wiring. The four added mux channels
-add eight small TGs and inverters. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
+The drawn core measures 53,103 um2 (AREA core from `make layout`), of which the Cc array of ten plates takes
+12,415 um2 and M4's group with the bias sinks 6,138 um2. It grew from 47,287 um2 when Cc went from eight to ten
+plates to restore the phase margin into 2 pF, and from 45,006 um2 before that with the parks of G1 and A and
+M11's sense switch. The twin, the mux and the pad switches are not drawn yet. From its schematic, the twin's
+devices take 6,932 um2 of gate in follower_low (M11P 4,505, M2P 878, M1P 751) and 2,167 um2 in bias_low, with
+10,240 um2 of MIM (Cc of 20.7 pF), so about 19,400 um2 before wiring. The mux adds eight small TGs and
+inverters. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -235,8 +279,9 @@ The project needs the signoff command `signoff`, which judges every row against 
 in signoff/nouba.limits.toml and signoff/core.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
 off. signoff/core.toml ends in SIGNOFF PASS, and signoff/nouba.toml in SIGNOFF PASS with every row met on the
 extracted core and the other blocks' schematics. signoff/pending keeps the project's own open cases (the stretch
-bandwidth, settling with TCK at 1 MHz, the crossings that miss, the twin's margins and pad load, the floating
-nodes in Hi-Z, and the twin, the mux and the pad switches that are not drawn yet), which CI prints. The locked
+bandwidth, settling with TCK at 1 MHz, the crossings that miss, the rows below the margin aim, the twin's
+overshoot at wake, the follower's input capacitance, OUT floating in Hi-Z, and the twin, the mux and the pad
+switches that are not drawn yet), which CI prints. The locked
 limits of the drawn twin, mux and pad switches (signoff/core_low.limits.toml, mux.limits.toml and
 padsw.limits.toml) are copied but not yet included, because those blocks have no layout.
 
@@ -257,10 +302,10 @@ $FLOW_HOME, OpenVAF for the Verilog-A model, KLayout's Python module for the lay
 Debian's gnuplot-nox for the datasheet's curves, Tcl 8.6 with tcllib and the SKY130 kit under $PDK_ROOT.
 `.ci/run` installs the Debian packages and runs `make test`.
 
-The xschem schematics in xschem/ are the sources of the leaf cells. xschem/mux.sch and mux.sym are typed out by
-xschem/mux.tcl, and the others are drawn by hand. spice/core.spice, spice/core_low.spice and spice/nouba.spice
+The xschem schematics in xschem/ are the sources of the leaf cells, every one drawn by hand. The mux is eight
+instances of one channel cell, xschem/mux_channel.sch, in xschem/mux.sch. spice/core.spice, spice/core_low.spice and spice/nouba.spice
 are hand-written, and layout/core.tcl draws the core from the kit's device generators. bench/stimulus.tcl writes
-the register stimulus of the settle, settle_low and top testbenches, bench/margins_low.tcl writes the twin's
+the register stimulus of the settle, settle_low and top testbenches and the switch lines of the charge testbench, bench/margins_low.tcl writes the twin's
 margins testbench, tests/cases/make_cases.tcl writes the known-answer cases of the measurement package, and
 tests/cases/make_logic_cases.tcl those of the logic checks. The logic bench and its reset test are described in
 doc/logic.rst. model/buffer.va is the Verilog-A model of either follower, which `make model` compiles with
