@@ -284,22 +284,24 @@ close [open [file join $folder empty.txt] w]
 
 # TRANSIENT READINGS
 
-# Step from 0.8 V that peaks at 1.25 V at 300 ns and ends at 1.2 V, so the overshoot is 50 mV
-set rows {}
-for {set i 0} {$i <= 1000} {incr i} {
-    set t [expr {$i * 1e-9}]
-    if {$i < 100} {
-        set v 0.8
-    } elseif {$i < 300} {
-        set v [expr {0.8 + 0.45 * ($i - 100) / 200.0}]
-    } elseif {$i < 400} {
-        set v [expr {1.25 - 0.05 * ($i - 300) / 100.0}]
-    } else {
-        set v 1.2
+# A reading every ns from 0 to 1 us, straight between breakpoints given as ns and volts
+proc piecewise_rows {points} {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        foreach {start low} [lrange $points 0 end-2] {stop high} [lrange $points 2 end] {
+            if {$i >= $start && $i < $stop} {
+                set v [expr {$low + ($high - $low) * ($i - $start) / double($stop - $start)}]
+                break
+            }
+        }
+        if {$i >= [lindex $points end-1]} { set v [lindex $points end] }
+        lappend rows [list [expr {$i * 1e-9}] $v]
     }
-    lappend rows [list $t $v]
+    return $rows
 }
-write_case overshoot_step.txt $rows
+
+# Step from 0.8 V that peaks at 1.25 V at 300 ns and ends at 1.2 V, so the overshoot is 50 mV
+write_case overshoot_step.txt [piecewise_rows {0 0.8 100 0.8 300 1.25 400 1.2}]
 
 # A 1 V source behind 10 kohm recharging its node from 0.9 V with tau = 100 ns: 0.1 V x tau / R = 1 pC
 set rows {}
@@ -349,18 +351,4 @@ write_case admittance_series.txt $rows
 # KICK
 # A falling step that first kicks the wrong way: 0.4 V until 100 ns, up to 0.53 V at 200 ns, down to 0.2 V at
 # 400 ns and flat to 1 us
-set rows {}
-for {set i 0} {$i <= 1000} {incr i} {
-    set t [expr {$i * 1e-9}]
-    if {$i < 100} {
-        set v 0.4
-    } elseif {$i < 200} {
-        set v [expr {0.4 + 0.13 * ($i - 100) / 100.0}]
-    } elseif {$i < 400} {
-        set v [expr {0.53 - 0.33 * ($i - 200) / 200.0}]
-    } else {
-        set v 0.2
-    }
-    lappend rows [list $t $v]
-}
-write_case kick_step.txt $rows
+write_case kick_step.txt [piecewise_rows {0 0.4 100 0.4 200 0.53 400 0.2}]
