@@ -30,14 +30,14 @@ TDO                      output     1.8 V logic         last bit of the shift re
 Modes
 -----
 
-===============  ========================================  ==========================================================
+===============  ========================================  ==================================================================
 Mode             Switch lines                              Test pad
-===============  ========================================  ==========================================================
-Hi-Z (0)         PULLDOWN                                  open; BUS held low, both followers disabled
+===============  ========================================  ==================================================================
+Hi-Z (0)         PULLDOWN                                  open; BUS parked at the IBIAS pin's level, both followers disabled
 observe (1)      OBSERVE, OUTPUT_SWITCH, one SEL line      driven by the NMOS follower, 0.8 to 1.2 V
 force (2)        FORCE, one SEL line                       connected to the selected channel through the force switch
 observe low (3)  OBSERVE_LOW, OUTPUT_SWITCH, one SEL line  driven by the twin, 0.2 to 0.8 V
-===============  ========================================  ==========================================================
+===============  ========================================  ==================================================================
 
 Reset gives Hi-Z. Mode 0 is the only Hi-Z code. In the first release mode 3 was Hi-Z as well, so a tester
 program that parks the pad in mode 3 must park it in mode 0: in mode 3 the twin drives the pad, and a pad
@@ -137,10 +137,10 @@ its sweep is shown at that end.
 ===========  ===============  ============  ===========  ========  =======
 Corner       Follower bottom  Follower top  Twin bottom  Twin top  Overlap
 ===========  ===============  ============  ===========  ========  =======
-tt           708              1400          68           1000      292
-ss_cold      726              1348          10           832       106
-ff_hot       668              1400          124          1000      332
-ss_cold_low  726              1348          10           832       106
+tt           707              1400          68           1000      293
+ss_cold      725              1349          10           836       112
+ff_hot       668              1400          127          1000      332
+ss_cold_low  725              1349          10           836       112
 ===========  ===============  ============  ===========  ========  =======
 
 Results
@@ -150,46 +150,49 @@ Each value is the worst of the row at that corner, over the loads or bias curren
 the signoff run. The mux, the twin and the pad switches are schematics with estimated wire loads; the core is
 the extraction of its drawn layout.
 
-==================  ===============  =====  =======  ======  ===========  ================  ================================================
-Row                 Limit            tt     ss_cold  ff_hot  ss_cold_low  Status            Netlist
-==================  ===============  =====  =======  ======  ===========  ================  ================================================
-error               within +-4 mV    -1.19  1.18     1.76    1.18         met               extracted core, core_low schematic
-offset_sigma        at most 2 mV     1.30                                 met               extracted core, core_low schematic
-residual            at most 1 mV     0.39   0.57     0.32    0.57         met               extracted core, core_low schematic
-settling            at most 1000 ns  832    880      715     675          met               extracted core, core_low schematic
-peaking             at most 1 dB     0.48   0.24     0.78    0.64         met               extracted core, core_low schematic
-stability           at least 45 deg  74.6   64.5     76.9    69.0         met               extracted core, core_low schematic
-leakage             at most 200 nA                   53.8                 met               extracted core, core_low schematic
-supply_current      at most 400 uA   249                                  met               extracted core, core_low schematic
-function_typical    at most 10 mV    1.11                                 met               extracted core, core_low schematic
-function            at most 10 mV    1.11   1.32     2.24    1.32         met               extracted core, core_low schematic
-model               at most 1.5 mV   0.21   0.31     0.18    0.31         met               model against extracted core, core_low schematic
-logic_bench         at most 0        0                                    met               RTL, switches schematic, model
-logic_reset         at most 0        0                                    met               RTL, switches schematic, model
-setup_slack         at least 0 ns    20.0                                 met               routed register
-hold_slack          at least 0 ns    0.13                                 met               routed register
-route_violations    at most 0        0                                    met               routed register
-noise               at most 50 uV    30.6   25.7     35.2    25.9         met (stretch)     extracted core, core_low schematic
-bandwidth           at least 10 MHz  8.71   9.21     7.73    9.45         missed (stretch)  extracted core, core_low schematic
-error_ibias         within +-4 mV    -1.62  1.27     1.85    1.27         met               extracted core, core_low schematic
-settling_ibias      at most 1000 ns  909    959      768     739          met               extracted core, core_low schematic
-force_gap           at most 10 uA    1.32   1.24     1.71    1.24         met               extracted core, core_low schematic
-model_dynamics      at least 1       1      1        1       1            met               model against extracted core, core_low schematic
-error_low           within +-4 mV    1.30   1.91     -2.28   1.91         met               extracted core, core_low schematic
-error_low_ibias     within +-4 mV    1.33   2.61     -2.68   2.61         met               extracted core, core_low schematic
-offset_sigma_low    at most 2 mV     1.30                                 met               extracted core, core_low schematic
-residual_low        at most 1 mV     0.50   0.60     0.74    0.60         met               extracted core, core_low schematic
-settling_low        at most 1000 ns  652    818      685     716          met               extracted core, core_low schematic
-settling_low_ibias  at most 1000 ns  761    921      825     792          met               extracted core, core_low schematic
-peaking_low         at most 1 dB     0      0        0       0            met               extracted core, core_low schematic
-stability_low       at least 45 deg  58.3   54.1     61.4    57.0         met               extracted core, core_low schematic
-supply_current_low  at most 400 uA   218                                  met               extracted core, core_low schematic
-model_low           at most 1.5 mV   0.50   0.87     0.53    0.87         met               model against extracted core, core_low schematic
-overlap             at least 50 mV   292    106      332     106          met               extracted core, core_low schematic
-overlap_ibias       at least 50 mV   267    73.4     302     73.4         met               extracted core, core_low schematic
-follower_coupling   at most 200 fF   0.47   0.45     0.51    0.45         met               extracted core, core_low schematic
-twin_coupling       at most 200 fF   0.00   0.00     0.00    0.00         met               extracted core, core_low schematic
-==================  ===============  =====  =======  ======  ===========  ================  ================================================
+====================  ===============  =====  =======  ======  ===========  ================  ================================================
+Row                   Limit            tt     ss_cold  ff_hot  ss_cold_low  Status            Netlist
+====================  ===============  =====  =======  ======  ===========  ================  ================================================
+error                 within +-4 mV    -1.17  1.17     1.94    1.17         met               extracted core, core_low schematic
+offset_sigma          at most 2 mV     1.25                                 met               extracted core, core_low schematic
+residual              at most 1 mV     0.39   0.56     0.31    0.56         met               extracted core, core_low schematic
+settling              at most 1000 ns  788    837      754     625          met               extracted core, core_low schematic
+peaking               at most 1 dB     0.56   0.30     0.87    0.89         met               extracted core, core_low schematic
+stability             at least 45 deg  76.6   52.5     79.8    63.7         met               extracted core, core_low schematic
+leakage               at most 200 nA                   127                  met               extracted core, core_low schematic
+supply_current        at most 400 uA   245                                  met               extracted core, core_low schematic
+function_typical      at most 10 mV    1.10                                 met               extracted core, core_low schematic
+function              at most 10 mV    1.10   1.22     2.28    1.22         met               extracted core, core_low schematic
+model                 at most 1.5 mV   0.21   0.30     0.17    0.30         met               model against extracted core, core_low schematic
+logic_bench           at most 0        0                                    met               RTL, switches schematic, model
+logic_reset           at most 0        0                                    met               RTL, switches schematic, model
+setup_slack           at least 0 ns    20.0                                 met               routed register
+hold_slack            at least 0 ns    0.13                                 met               routed register
+route_violations      at most 0        0                                    met               routed register
+noise                 at most 50 uV    30.7   26.1     35.3    26.2         met (stretch)     extracted core, core_low schematic
+bandwidth             at least 10 MHz  8.91   10.2     7.76    10.1         missed (stretch)  extracted core, core_low schematic
+error_ibias           within +-4 mV    -1.60  1.26     2.07    1.26         met               extracted core, core_low schematic
+settling_ibias        at most 1000 ns  853    886      809     679          met               extracted core, core_low schematic
+force_gap             at most 10 uA    1.33   1.24     1.74    1.24         met               extracted core, core_low schematic
+model_dynamics        at least 1       1      1        1       1            met               model against extracted core, core_low schematic
+error_low             within +-4 mV    1.29   1.75     -2.33   1.75         met               extracted core, core_low schematic
+error_low_ibias       within +-4 mV    1.33   2.41     -2.72   2.41         met               extracted core, core_low schematic
+offset_sigma_low      at most 2 mV     1.42                                 met               extracted core, core_low schematic
+residual_low          at most 1 mV     0.50   0.59     0.76    0.59         met               extracted core, core_low schematic
+settling_low          at most 1000 ns  735    765      791     713          met               extracted core, core_low schematic
+settling_low_ibias    at most 1000 ns  780    819      861     850          met               extracted core, core_low schematic
+peaking_low           at most 1 dB     0      0        0.14    0.12         met               extracted core, core_low schematic
+stability_low         at least 45 deg  55.9   52.8     57.9    53.2         met               extracted core, core_low schematic
+supply_current_low    at most 400 uA   227                                  met               extracted core, core_low schematic
+model_low             at most 1.5 mV   0.49   0.83     0.53    0.83         met               model against extracted core, core_low schematic
+overlap               at least 50 mV   293    112      332     112          met               extracted core, core_low schematic
+overlap_ibias         at least 50 mV   269    78.1     303     78.1         met               extracted core, core_low schematic
+follower_coupling     at most 200 fF   1.05   1.07     1.48    1.07         met               extracted core, core_low schematic
+twin_coupling         at most 200 fF   0.00   0.00     0.00    0.00         met               extracted core, core_low schematic
+pad_cap_hiz           at most 2 pF     1.09   0.27     1.02    0.27         met               extracted core, core_low schematic
+connect_charge        at most 0.5 pC   0.43   0.47     0.40    0.40         met               extracted core, core_low schematic
+connect_charge_ibias  at most 0.5 pC   0.43   0.47     0.44    0.40         met               extracted core, core_low schematic
+====================  ===============  =====  =======  ======  ===========  ================  ================================================
 
 The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, passives high), ff_hot (fast, 1.98 V,
 105 C, passives low), ss_cold_low (slow, 1.62 V, -40 C, passives low).
@@ -206,19 +209,38 @@ compare the fitted model with the DC transfer.
 ========  ===========  ===========  =======  ==========  ========  ====  =============
 Follower  Corner       Offset (mV)  Gain     Rout (Ohm)  f0 (MHz)  Q     DC error (mV)
 ========  ===========  ===========  =======  ==========  ========  ====  =============
-follower  tt           -5.24        1.00534  19.1        3.42      0.26  0.21
-follower  ss_cold      -4.55        1.00504  22.2        5.63      0.23  0.31
-follower  ff_hot       -3.23        1.00435  40.2        2.9       0.33  0.18
-follower  ss_cold_low  -4.55        1.00504  22.2        5.1       0.31  0.31
-twin      tt           1.24         0.99781  7.52        -         -     0.5
-twin      ss_cold      -0.69        1.00217  5.82        -         -     0.87
-twin      ff_hot       1.61         0.99452  18.6        -         -     0.53
-twin      ss_cold_low  -0.69        1.00217  5.82        -         -     0.87
+follower  tt           -5.2         1.00532  19.2        3.48      0.28  0.21
+follower  ss_cold      -4.52        1.00501  22.3        8.34      0.31  0.3
+follower  ff_hot       -3.53        1.00475  42.1        2.9       0.35  0.17
+follower  ss_cold_low  -4.52        1.00501  22.3        6.37      0.36  0.3
+twin      tt           1.24         0.99776  7.64        -         -     0.49
+twin      ss_cold      -0.59        1.0019   5.93        -         -     0.83
+twin      ff_hot       1.62         0.99442  19.0        -         -     0.53
+twin      ss_cold_low  -0.59        1.0019   5.93        -         -     0.83
 ========  ===========  ===========  =======  ==========  ========  ====  =============
 
 The twin's response from BUS to the pad is close to a single pole, which the second-order shape cannot follow,
 so its f0 and Q are not fitted. The logic testbench gives the twin's model the shape at a Q of 0.01 with f0
 set at the transistors' -3 dB point.
+
+Pad capacitance
+---------------
+
+The pad_cap testbench reads the capacitance into the pad pin in Hi-Z with the tester's 20 pF and 1 MOhm
+removed, from AC runs at 10 Hz, checked at 20 Hz, with the pad held at levels from 0 V to VDD in steps of at
+most 0.2 V. It also reads the load that each disabled follower puts on PAD through the closed output switch,
+at the levels that the other one observes: the twin over 0.8 to 1.2 V for mode 1 and the NMOS follower over
+0.2 to 0.8 V for mode 3. The load columns give the largest value over those levels, and the pad_cap_hiz row
+holds the largest in Hi-Z. Values are in pF, from the signoff run (extracted core, core_low schematic).
+
+===========  ===========  ===========  ===========  =============  ============  ================
+Corner       Hi-Z, 0.2 V  Hi-Z, 0.5 V  Hi-Z, 1.0 V  Hi-Z, largest  Twin, mode 1  Follower, mode 3
+===========  ===========  ===========  ===========  =============  ============  ================
+tt           0.25         0.25         0.25         1.09           0.11          0.22
+ss_cold      0.26         0.26         0.26         0.27           0.12          0.19
+ff_hot       0.25         0.24         0.24         1.02           0.10          0.22
+ss_cold_low  0.26         0.26         0.26         0.27           0.12          0.19
+===========  ===========  ===========  ===========  =============  ============  ================
 
 Charge drawn at connection
 --------------------------
@@ -230,25 +252,89 @@ IN0 connects from Hi-Z in both passes, and every other channel from the one befo
 
 Mode 1, NMOS follower:
 
-===========  ====  ====  ====  =====  =====  ====  =====  ====
-Corner       IN0   IN1   IN2   SENSE  IN3    IN4   IN5    IN6
-===========  ====  ====  ====  =====  =====  ====  =====  ====
-tt           1.64  0.18  0.18  -0.23  -0.06  0.24  -0.33  0.42
-ss_cold      1.75  0.19  0.19  -0.26  -0.06  0.26  -0.35  0.46
-ff_hot       1.55  0.16  0.16  -0.21  -0.05  0.22  -0.30  0.39
-ss_cold_low  1.58  0.16  0.16  -0.22  -0.05  0.22  -0.30  0.39
-===========  ====  ====  ====  =====  =====  ====  =====  ====
+===========  =====  ====  ====  =====  =====  ====  =====  ====
+Corner       IN0    IN1   IN2   SENSE  IN3    IN4   IN5    IN6
+===========  =====  ====  ====  =====  =====  ====  =====  ====
+tt           -0.03  0.16  0.16  -0.22  -0.05  0.22  -0.30  0.39
+ss_cold      -0.09  0.17  0.18  -0.24  -0.06  0.23  -0.33  0.42
+ff_hot       0.03   0.15  0.15  -0.20  -0.05  0.20  -0.28  0.36
+ss_cold_low  -0.05  0.15  0.15  -0.20  -0.05  0.20  -0.28  0.36
+===========  =====  ====  ====  =====  =====  ====  =====  ====
 
 Mode 3, twin:
 
 ===========  =====  ====  ====  =====  =====  ====  ====  =====
 Corner       IN0    IN1   IN2   SENSE  IN3    IN4   IN5   IN6
 ===========  =====  ====  ====  =====  =====  ====  ====  =====
-tt           -0.54  0.45  0.45  -0.68  -0.34  0.79  0.41  -1.28
-ss_cold      -0.74  0.50  0.50  -0.76  -0.38  0.88  0.45  -1.42
-ff_hot       -0.33  0.41  0.41  -0.61  -0.31  0.71  0.37  -1.15
-ss_cold_low  -0.58  0.41  0.41  -0.61  -0.31  0.71  0.36  -1.14
+tt           -0.05  0.04  0.04  -0.07  -0.03  0.07  0.04  -0.12
+ss_cold      -0.07  0.04  0.04  -0.07  -0.03  0.07  0.04  -0.12
+ff_hot       0.01   0.04  0.04  -0.07  -0.04  0.08  0.04  -0.13
+ss_cold_low  -0.07  0.04  0.04  -0.07  -0.03  0.07  0.04  -0.12
 ===========  =====  ====  ====  =====  =====  ====  ====  =====
+
+The charge testbench drives the switch lines in the register's order without the register, through every kind
+of connection. Each channel sits at its own level, so the level names the observed channel. The charge is the
+current through that channel's 10 kOhm integrated over 1.7 us from the applying edge, less the steady current
+at the end, and it is positive where the circuit takes charge from the node. Out of Hi-Z the pad starts either
+at 0 V, where the tester's 1 MOhm leaves it, or at VDD, where a forced pad may be left. The connect_charge row
+holds the largest magnitude in the table. Values are in pC, from the signoff run (extracted core, core_low
+schematic).
+
+===========================  ============  =====  =======  ======  ===========
+Transition                   Level         tt     ss_cold  ff_hot  ss_cold_low
+===========================  ============  =====  =======  ======  ===========
+Hi-Z (pad at 0 V) to mode 1  0.8 V         -0.08  -0.15    -0.01   -0.10
+Hi-Z (pad at 0 V) to mode 1  1.2 V         0.35   0.32     0.38    0.30
+Hi-Z (pad at VDD) to mode 1  0.8 V         -0.07  -0.14    0.00    -0.09
+Hi-Z (pad at VDD) to mode 1  1.2 V         0.36   0.33     0.39    0.31
+Hi-Z (pad at 0 V) to mode 3  0.2 V         -0.15  -0.11    -0.17   -0.12
+Hi-Z (pad at 0 V) to mode 3  0.8 V         -0.04  0.01     -0.07   0.00
+Hi-Z (pad at VDD) to mode 3  0.2 V         -0.07  -0.09    -0.02   -0.09
+Hi-Z (pad at VDD) to mode 3  0.8 V         0.04   0.03     0.07    0.04
+mode 1 to mode 3             0.2 V         -0.04  -0.02    -0.03   -0.02
+mode 1 to mode 3             0.5 V         0.00   -0.01    0.03    -0.01
+mode 1 to mode 3             0.8 V         0.02   0.01     0.07    0.00
+mode 3 to mode 1             0.8 V         -0.10  -0.16    -0.04   -0.11
+mode 3 to mode 1             1.0 V         0.09   0.04     0.12    0.05
+mode 3 to mode 1             1.2 V         0.27   0.24     0.29    0.22
+force to mode 1              1.0 V         -0.01  0.02     -0.05   0.02
+force to mode 3              0.5 V         0.05   0.03     0.09    0.03
+channel change in mode 1     0.8 to 1.2 V  0.43   0.47     0.40    0.40
+channel change in mode 1     1.2 to 0.8 V  -0.43  -0.47    -0.40   -0.40
+channel change in mode 3     0.2 to 0.8 V  0.13   0.13     0.13    0.13
+channel change in mode 3     0.8 to 0.2 V  -0.13  -0.13    -0.13   -0.13
+===========================  ============  =====  =======  ======  ===========
+
+The changes from mode 1 to mode 3 at 1.2 V and from mode 3 to mode 1 at 0.2 V are outside the row, because the
+follower that wakes starts outside its own range:
+
+================  =====  =====  =======  ======  ===========
+Transition        Level  tt     ss_cold  ff_hot  ss_cold_low
+================  =====  =====  =======  ======  ===========
+mode 1 to mode 3  1.2 V  0.25   0.55     0.09    0.55
+mode 3 to mode 1  0.2 V  -1.00  -1.15    -0.87   -1.00
+================  =====  =====  =======  ======  ===========
+
+Changes into mode 3
+-------------------
+
+The settle_low testbench changes into mode 3 at 0.2 V and at 0.8 V, both from Hi-Z and from mode 1. The
+overshoot is the largest excursion of the pad past its final value in the direction of the change. The
+excursion is the largest distance outside the span between the pad's starting and final values, so it also
+counts a kick against the change. Values are in mV, from the signoff run (extracted core, core_low schematic).
+
+===========  ======  ================  ================  ================  ================
+Corner       From    Overshoot, 0.2 V  Excursion, 0.2 V  Overshoot, 0.8 V  Excursion, 0.8 V
+===========  ======  ================  ================  ================  ================
+tt           Hi-Z    164               164               8.97              8.97
+tt           mode 1  3.06              147               6.55              159
+ss_cold      Hi-Z    161               161               34.5              34.5
+ss_cold      mode 1  0.04              149               5.17              107
+ff_hot       Hi-Z    150               150               11.6              11.6
+ff_hot       mode 1  12.2              62.4              234               234
+ss_cold_low  Hi-Z    163               163               58.5              58.5
+ss_cold_low  mode 1  15.6              151               17.0              107
+===========  ======  ================  ================  ================  ================
 
 Curves
 ------
@@ -269,7 +355,7 @@ testbench):
 Layout
 ------
 
-The core (follower and bias) is drawn in Magic and covers 45025 um2. The twin, the mux and the pad switches
+The core (follower and bias) is drawn in Magic and covers 53124 um2. The twin, the mux and the pad switches
 are not drawn yet.
 
 .. image:: core_layout.png

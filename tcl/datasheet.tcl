@@ -526,7 +526,7 @@ Modes
 -----
 
 [rst_table {Mode {Switch lines} {Test pad}} [lines_of {
-    {Hi-Z (0)} {PULLDOWN} {open; BUS held low, both followers disabled}
+    {Hi-Z (0)} {PULLDOWN} {open; BUS parked at the IBIAS pin's level, both followers disabled}
     {observe (1)} {OBSERVE, OUTPUT_SWITCH, one SEL line} {driven by the NMOS follower, 0.8 to 1.2 V}
     {force (2)} {FORCE, one SEL line} {connected to the selected channel through the force switch}
     {observe low (3)} {OBSERVE_LOW, OUTPUT_SWITCH, one SEL line} {driven by the twin, 0.2 to 0.8 V}
@@ -651,7 +651,7 @@ Pad capacitance
 ---------------
 
 The pad_cap testbench reads the capacitance into the pad pin in Hi-Z with the tester's 20 pF and 1 MOhm
-removed, from AC runs at 1 kHz with the pad held at levels from 0 V to VDD in steps of at most 0.2 V. It also
+removed, from AC runs at 10 Hz, checked at 20 Hz, with the pad held at levels from 0 V to VDD in steps of at most 0.2 V. It also
 reads the load that each disabled follower puts on PAD through the closed output switch, at the levels that the
 other one observes: the twin over 0.8 to 1.2 V for mode 1 and the NMOS follower over 0.2 to 0.8 V for mode 3.
 The load columns give the largest value over those levels, and the pad_cap_hiz row holds the largest in Hi-Z.
@@ -678,7 +678,7 @@ Mode 3, twin:
 
 The charge testbench drives the switch lines in the register's order without the register, through every kind
 of connection. Each channel sits at its own level, so the level names the observed channel. The charge is the
-current through that channel's 10 kOhm integrated over 1.4 us from the applying edge, less the steady current
+current through that channel's 10 kOhm integrated over 1.7 us from the applying edge, less the steady current
 at the end, and it is positive where the circuit takes charge from the node. Out of Hi-Z the pad starts either
 at 0 V, where the tester's 1 MOhm leaves it, or at VDD, where a forced pad may be left. The connect_charge row
 holds the largest magnitude in the table. Values are in pC, from the signoff run ($netlist_words).

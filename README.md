@@ -161,16 +161,16 @@ in the IP comes from IBIAS.
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail the
-item named. The figures come from the signoff runs named in doc/design_review.rst and signoff/nouba.toml; the
-clean-clone CI run of this commit caught all six.
+item named. All six were caught in the signoff runs that `.ci/run` made on a clean clone of the second cut,
+which give the figures.
 
 | Fault | Patch | Fails | Figure under the fault |
 |---|---|---|---|
 | p-well of M1 and M11 tapped to VSS in the layout | tests/faults/pwell_to_vss.patch | lvs (signoff/core.toml) | LVS mismatch |
-| M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 44.4 mV at ss_cold |
-| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.7 mV at ss_cold |
-| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 2696 failures |
-| n-well of M1P and M11P tied to VDD in the twin's schematic | tests/faults/twin_well_to_vdd.patch | error_low_ibias row (dc_low testbench) | 4.46 mV at ss_cold with IBIAS 12 uA, against 2.41 mV without it |
+| M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 32.9 mV at ss_cold |
+| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.6 mV at ss_cold |
+| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 2725 failures |
+| n-well of M1P and M11P tied to VDD in the twin's schematic | tests/faults/twin_well_to_vdd.patch | error_low_ibias row (dc_low testbench) | 4.35 mV at ss_cold with IBIAS 12 uA, against 2.41 mV without it |
 | M1's gate parked at VSS again, in the schematic and the layout script | tests/faults/g1_park_vss.patch | connect_charge row (charge testbench) | 1.76 pC at ss_cold |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The design failures met so far,
