@@ -145,9 +145,12 @@ at wake. At 0.8 V it overshoots by 9 to 59 mV. A change from mode 1 to mode 3 at
 
 We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking and 2 pF
 phase margin, the twin's phase margin, the twin's residual and offset spread, and the charge of a channel change
-in mode 1 keep less, and signoff/pending lists them with the stretch bandwidth. The twin's residual at fs,
-1.62 V, -40 C and its top at sf, 1.62 V, -40 C miss at those crossings after the recorded attempts. The crossing
-runs outside CI (`make crossings`) are recorded in doc/crossings.rst, every figure with its run and netlist.
+in mode 1 keep less, and signoff/pending lists them with the stretch bandwidth. The crossing runs outside CI
+(`make crossings`, 2093 s with three runs at a time) are recorded in doc/crossings.rst, every figure with its run
+and netlist. Eight of those runs failed or missed a row: the twin's error at sf, 1.62 V, -40 C (6.17 mV) and
+its residual at fs, 1.62 V, -40 C (1.56 mV) after the recorded attempts, the twin's settling at ff, 1.62 V,
+105 C with IBIAS 8 uA (1081 ns), the pad_cap testbench at fs, 1.62 V, -40 C, which stopped on its own check
+of the reading, and the stretch bandwidth four times. signoff/pending lists each.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
 row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS park can
