@@ -318,6 +318,10 @@ Second cut of the twin
   A wider input pair moves the top up but bends the bottom at fs, and a wider M2P lowers BP but costs settling.
   Both rows stay on signoff/pending with their best figures.
 
+- **The twin's settling at ff, 1.62 V, 105 C.** With IBIAS 8 uA the crossing run of settle_low read 1081 ns
+  after Hi-Z to mode 3 at 0.8 V and 1029 ns after a change from mode 1 to mode 3 at 0.8 V, against 1000 ns,
+  where the first cut read 868 ns without the Hi-Z window at 0.8 V. The slow windows are all rising changes
+  (0.3 to 0.7 V steps read 947 and 999 ns), and the cause is not analysed yet. The case is on signoff/pending.
 
 Parks of the NMOS follower and BUS
 ----------------------------------
@@ -390,10 +394,6 @@ Testbenches of the second cut
 - **Charge depends on history.** After a Hi-Z with the pad held at VDD instead of 0 V, the first cut's mode 3 to
   1 change at 1.0 V drew 2.56 pC against 1.94 pC (tt), because a floating node keeps the level that it took in
   Hi-Z. The charge testbench runs every change out of Hi-Z with the pad held at 0 V and again at VDD.
-- **The twin's settling at ff, 1.62 V, 105 C.** With IBIAS 8 uA the crossing run of settle_low read 1081 ns
-  after Hi-Z to mode 3 at 0.8 V and 1029 ns after a change from mode 1 to mode 3 at 0.8 V, against 1000 ns,
-  where the first cut read 868 ns without the Hi-Z window at 0.8 V. Rising changes slew there, with M4P short
-  of headroom at the low supply and the snubber gone. Not mended yet; the case is on signoff/pending.
 - **The pad's reading stopped when cold.** At fs, 1.62 V, -40 C the pad_cap testbench's own check stopped the
   run, because with the pad at 1.6 and 1.62 V the readings at 10 Hz and 20 Hz disagree by more than 2 % (0.284
   against 0.273 pF and 0.516 against 0.371 pF): when cold, a leakage corner lies below 20 Hz. Every reading is
