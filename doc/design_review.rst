@@ -541,4 +541,5 @@ switches.
        slews for about 1.07 us into 20 pF.
      - medium
      - The option was dropped and the sense switch taken instead.
-     - ``pad_cap`` and ``settle_low`` together: 1.09 pF and 861 ns worst (ff_hot, 8 uA)
+     - ``pad_cap`` and ``settle_low`` together: 1.09 pF and 861 ns worst (ff_hot, 8 uA). The crossing run at
+       ff, 1.62 V, 105 C with 8 uA reads 1081 ns (pending: twin_ff_lv_settling)
