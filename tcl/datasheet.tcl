@@ -394,7 +394,14 @@ foreach {bench row} {charge connect_charge pad_cap pad_cap_hiz settle_low settli
 }
 
 # Charge at every kind of connection, from the charge testbench
-set charge_windows [lmap row [window_rows [file join $root bench charge_windows.txt]] {lrange $row 0 1}]
+set charge_window_rows [window_rows [file join $root bench charge_windows.txt]]
+set charge_windows [lmap row $charge_window_rows {lrange $row 0 1}]
+# Integration length, the same for every window that the row or the held changes read
+set charge_spans [lsort -unique [lmap row $charge_window_rows {
+    if {[lindex $row 1] ni {charge held}} continue
+    format %.2f [expr {1e6 * ([lindex $row 3] - [lindex $row 2])}]
+}]]
+if {[llength $charge_spans] != 1} { error "the charge windows integrate over [join $charge_spans {, }] us, not one length" }
 set charge_figures [dict create]
 foreach corner $corners {
     dict set charge_figures $corner [logged_figures [file join $run spec charge $corner post.log]]
@@ -678,7 +685,7 @@ Mode 3, twin:
 
 The charge testbench drives the switch lines in the register's order without the register, through every kind
 of connection. Each channel sits at its own level, so the level names the observed channel. The charge is the
-current through that channel's 10 kOhm integrated over 1.7 us from the applying edge, less the steady current
+current through that channel's 10 kOhm integrated over [format %g $charge_spans] us from the applying edge, less the steady current
 at the end, and it is positive where the circuit takes charge from the node. Out of Hi-Z the pad starts either
 at 0 V, where the tester's 1 MOhm leaves it, or at VDD, where a forced pad may be left. The connect_charge row
 holds the largest magnitude in the table. Values are in pC, from the signoff run ($netlist_words).
