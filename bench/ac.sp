@@ -17,9 +17,19 @@ vin6 in6_source 0 0.5
 .option num_threads=1
 .save v(pad)
 
+* SOURCES AND LEVELS
+* The tester drives SENSE from a low impedance, and an internal node can sit behind 10 kOhm, whose pole with
+* the follower's input shunt hides the follower's own peaking. Each source runs at both ends and the middle
+* of the range. wrdata writes frequency and magnitude for each case in this order.
 .control
-ac dec 50 1k 1g
-let magnitude = mag(v(pad))
-wrdata ac.txt magnitude
+foreach resistance 50 10k
+  alter rsense = $resistance
+  foreach level 0.8 1.0 1.2
+    alter vsense dc = $level
+    ac dec 50 1k 1g
+    let magnitude = mag(v(pad))
+  end
+end
+wrdata ac.txt ac1.magnitude ac2.magnitude ac3.magnitude ac4.magnitude ac5.magnitude ac6.magnitude
 .endc
 .end

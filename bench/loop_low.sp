@@ -3,7 +3,7 @@ Nouba loop_low: the twin's loop gain opened at M2P's gate
 .include fixture.inc
 
 xdut vdd 0 ibias in0 in1 in2 sense in3 in4 in5 in6 pad
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown b b bp g2p nouba_open
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown b b bp g2p pad nouba_open
 xlines sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 observe observe_low output_switch force pulldown lines sel=4 mode=3
 vin0 in0_source 0 1.0
 vin1 in1_source 0 1.0

@@ -1,8 +1,36 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# ac.txt holds a frequency and magnitude pair for each case of the deck. The arguments name the cases in the
+# deck's order, and a deck with one case needs no name.
+set cases $argv
 set columns [read_columns [run_file ac.txt]]
-set freqs [lindex $columns 0]
-set magnitude [lindex $columns 1]
+if {[llength $columns] % 2 != 0} {
+    error "ac.txt has [llength $columns] columns, not frequency and magnitude pairs"
+}
+set count [expr {[llength $columns] / 2}]
+if {[llength $cases] == 0 && $count != 1} {
+    error "ac.txt holds $count cases and none is named"
+}
+if {[llength $cases] != 0 && [llength $cases] != $count} {
+    error "ac.txt holds $count cases against [llength $cases] names"
+}
 
-figure [variant_name peaking_db] [peaking_db $freqs $magnitude]
-figure [variant_name bw_mhz] [expr {1e-6 * [bandwidth $freqs $magnitude]}]
+# PEAKING AND BANDWIDTH
+# Each case is printed, and the row's figures are the largest peaking and the lowest bandwidth.
+set peaks {}
+set bandwidths {}
+for {set i 0} {$i < $count} {incr i} {
+    set freqs [lindex $columns [expr {2 * $i}]]
+    set magnitude [lindex $columns [expr {2 * $i + 1}]]
+    set peak [peaking_db $freqs $magnitude]
+    set bandwidth [expr {1e-6 * [bandwidth $freqs $magnitude]}]
+    if {[llength $cases] != 0} {
+        set case [lindex $cases $i]
+        figure [variant_name peaking_${case}_db] $peak
+        figure [variant_name bw_${case}_mhz] $bandwidth
+    }
+    lappend peaks $peak
+    lappend bandwidths $bandwidth
+}
+figure [variant_name peaking_db] [tcl::mathfunc::max {*}$peaks]
+figure [variant_name bw_mhz] [tcl::mathfunc::min {*}$bandwidths]
