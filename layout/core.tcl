@@ -22,13 +22,14 @@ array set size {
     ptap_edge          0.215
     tap_to_nwell       0.6
     cc_count           10
-    cc_columns         5
+    cc_columns         4
     cc_w               32
     cc_l               32
     cc_row_gap         3
     cin_w              18.7
     cin_l              18.7
     rz_l               4.5
+    rin_l              4.5
     group_space        6
     column_gap         4
     trunk_w            0.6
@@ -381,17 +382,17 @@ proc draw_caps {} {
     pin VSS m3 {*}[lrange $bottom 0 1] [expr {[lindex $bottom 0] + 2}] [expr {[lindex $bottom 1] + 2}]
 }
 
-# ZERO RESISTOR
+# ZERO AND INPUT RESISTORS
 
-# Vertical body with B at the top head and NZ at the bottom one. Rails for B, NZ and the guard ring's VSS run
-# across the cell on m2, as in the transistor groups.
-proc draw_rz {} {
+# Vertical body with one net at the top head and the other at the bottom one. Rails for both and the guard
+# ring's VSS run across the cell on m2, as in the transistor groups.
+proc draw_resistor {cell top_net bottom_net length} {
     global size rails
-    load rz -quiet
-    lassign [place sky130_fd_pr__res_high_po_0p35 rz_0 0 0 l $size(rz_l)] x1 y1 x2 y2
+    load $cell -quiet
+    lassign [place sky130_fd_pr__res_high_po_0p35 ${cell}_0 0 0 l $length] x1 y1 x2 y2
     set center [expr {($x1 + $x2) / 2.0}]
     set middle [expr {($y1 + $y2) / 2.0}]
-    set head [expr {$size(rz_l) / 2.0 + 0.3}]
+    set head [expr {$length / 2.0 + 0.3}]
     set half [expr {$size(rail_w) / 2.0}]
 
     set top [expr {$middle + $head + 0.25}]
@@ -407,11 +408,11 @@ proc draw_rz {} {
     rect m1 [expr {$x - 0.145}] [expr {$middle - 1}] [expr {$x + 0.145}] [expr {$middle + 1}]
     via1_at $x $middle
 
-    set all [dict create B [list [expr {$top - $half}] [expr {$top + $half}]] \
+    set all [dict create $top_net [list [expr {$top - $half}] [expr {$top + $half}]] \
         VSS [list [expr {$middle - $half}] [expr {$middle + $half}]] \
-        NZ [list [expr {$bottom - $half}] [expr {$bottom + $half}]]]
+        $bottom_net [list [expr {$bottom - $half}] [expr {$bottom + $half}]]]
     draw_rails $all $x1 $x2
-    set rails(rz) $all
+    set rails($cell) $all
 }
 
 # FINGER ROWS
@@ -442,8 +443,8 @@ array set mos {
     MIN  {nfet_01v8     1    0.15 1  ENB   EN    VSS}
     MNRC {nfet_01v8     10   1    4  IBIAS VCN   NR}
     MCD  {nfet_01v8     0.8  2    1  VCN   VCN   VSS}
-    MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1}
-    MSP  {pfet_01v8_lvt 8    0.35 2  G1    ENB   BUS}
+    MSN  {nfet_01v8_lvt 4    0.15 1  BUS   EN    G1S}
+    MSP  {pfet_01v8_lvt 8    0.35 2  G1S   ENB   BUS}
     MGL  {nfet_01v8_lvt 0.42 1    1  G1    ENB   VCN}
     MSN11 {nfet_01v8_lvt 4   0.15 3  PAD   EN    G11}
     MSP11 {pfet_01v8_lvt 8   1    4  G11   ENB   PAD}
@@ -781,17 +782,25 @@ proc draw_m2 {} {
     draw_group m2 n VDD $specs $size(stack_gap) {} {VDD S2 OUT S2R BR} {G2}
 }
 
-# MSP and MSP11, the p sides of the input and sense switches, share MH's gate line ENB
+# MSP, the p side of the input switch, shares MH's gate line ENB
 proc draw_mh {} {
     global size
     set specs {
         {{dummy MH MH MH MH} VDD VDD}
         {MHR VDD VDD}
         {{MH MH MH MH dummy} VDD VDD}
-        {{MSP MSP} G1 VDD}
-        {{MSP11 MSP11 MSP11 MSP11} G11 VDD}
+        {{MSP MSP} G1S VDD}
     }
-    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1 BUS G11 PAD} {ENB VSS}
+    draw_group mh n VDD $specs $size(stack_gap) {} {VDD S2 S2R G1S BUS} {ENB VSS}
+}
+
+# MSP11, the p side of the sense switch, in an n-well of its own tied to PAD
+proc draw_msp11 {} {
+    global size
+    set specs {
+        {{MSP11 MSP11 MSP11 MSP11} G11 PAD}
+    }
+    draw_group msp11 n PAD $specs $size(stack_gap) {} {PAD G11} {ENB}
 }
 
 # Units of one row cut into segments wherever the finger width changes, a dummy finger at each end
@@ -872,13 +881,14 @@ proc draw_nmisc {} {
     for {set i 0} {$i < 7} {incr i} {lappend specs {ME4 D4 VSS 0.5}}
     lappend specs {ME4 D4 VSS} {MIN VSS VSS} {MNB BR VSS} [list [lrepeat 4 MNRC] NR VSS] {MCD VSS VSS}
     # A gate that drops to its rail needs the gap to its right, clear of the tap ring, so MSN11 comes last
-    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 VSS VSS} {MSN G1 VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
-    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1 G11 PAD DK} {} {EN}
+    lappend specs {{MK MK MK MK} VSS VSS} {MKS DK VSS} {MGL VCN VSS} {MGL11 VSS VSS} {MSN G1S VSS} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS 0.5} {MSN11 G11 VSS}
+    draw_group nmisc p VSS $specs $size(misc_gap) {VSS A D4 ENB BUS IBIAS NR VCN B BR G1 G1S G11 PAD DK} {} {EN}
 }
 
 draw_m3
 draw_m2
 draw_mh
+draw_msp11
 draw_m4
 draw_pmisc
 draw_nmisc
@@ -903,15 +913,16 @@ proc measure {cell} {
 
 set pair_rails [draw_pair]
 draw_caps
-draw_rz
-foreach cell {pair cc cin rz m3 m2 mh m4 pmisc nmisc} {measure $cell}
+draw_resistor rz B NZ $size(rz_l)
+draw_resistor rin G1S G1 $size(rin_l)
+foreach cell {pair cc cin rz rin m3 m2 mh msp11 m4 pmisc nmisc} {measure $cell}
 
 # FLOORPLAN
 # Vertical m3 trunks, one per net, run up the left side. The groups sit in one column to their right, each
 # rail reaching the trunks by an m2 stub, and the capacitors sit right of the narrow groups above m4, reaching
 # the trunks by m4 straps that pass over the groups. BUS runs between the supply trunks, away from A, OUT and
 # PAD, which follow the pad while the follower is disabled.
-set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN G11 DK}
+set trunk_nets {VDD BUS VSS A B G2 OUT G1 PAD IBIAS EN NZ PBIAS D3 D3R S2 S2R BR ENB D4 NR PG VC VCN G11 DK G1S}
 set x $size(trunk_space)
 foreach net $trunk_nets {
     set width [expr {$net in {VDD VSS} ? $size(supply_trunk_w) : $size(trunk_w)}]
@@ -923,7 +934,7 @@ set column_x [expr {$x + 1.0}]
 load core -quiet
 set placed {}
 set y 0
-foreach cell {m4 nmisc pair m2 mh m3 pmisc rz} {
+foreach cell {m4 nmisc pair m2 mh m3 pmisc rz rin msp11} {
     lassign $cell_box($cell) cx1 cy1 cx2 cy2
     # The deep n-well of the pair keeps the wider space on both sides
     set gap [expr {$cell in {pair m2} ? $size(group_space) : $size(column_gap)}]
@@ -955,7 +966,7 @@ dict for {cell box} $placed {
 # CAPACITORS
 # The m3 sheet under each array gets a strip below it for via3s, and each plate net an m4 strap to its trunk.
 set cap_x [expr {$column_x + 6}]
-foreach cell {pair m2 mh m3 pmisc rz} {
+foreach cell {pair m2 mh msp11 m3 pmisc rz rin} {
     set cap_x [expr {max($cap_x, [lindex [dict get $placed $cell] 2] + $size(group_space))}]
 }
 set cap_y [expr {[lindex [dict get $placed nmisc] 3] + $size(group_space) + 3}]

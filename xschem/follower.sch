@@ -171,6 +171,15 @@ C {devices/lab_pin.sym} 2600 -370 0 0 {name=l133 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CC10 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l134 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 2800 -370 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=RIN
+L=4.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l136 sig_type=std_logic lab=G1S}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l137 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l138 sig_type=std_logic lab=VSS}
+T {input resistor, the same poly as Rz (about 5 kohm at tt); with the shunt it is a pole under the follower's 2 pF peak whatever drives the node, and held within 0.9 dB into 20 pF at ff_hot from 10 kohm} 1370 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CIN model=cap_mim_m3_1 W=18.7 L=18.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
@@ -304,7 +313,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -980 170 0 0 {name=l96 sig_type=std_logic lab=BUS}
 C {devices/lab_pin.sym} -1020 200 0 1 {name=l97 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} -980 230 0 0 {name=l98 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -980 230 0 0 {name=l98 sig_type=std_logic lab=G1S}
 C {devices/lab_pin.sym} -980 200 0 0 {name=l99 sig_type=std_logic lab=VSS}
 T {n side of the input switch, W 4 for Ron under 300 ohm at ff 105 C} -930 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -100 0 0 {name=MSP
@@ -323,7 +332,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -980 -130 0 0 {name=l100 sig_type=std_logic lab=BUS}
 C {devices/lab_pin.sym} -1020 -100 0 1 {name=l101 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -980 -70 0 0 {name=l102 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} -980 -70 0 0 {name=l102 sig_type=std_logic lab=G1S}
 C {devices/lab_pin.sym} -980 -100 0 0 {name=l103 sig_type=std_logic lab=VDD}
 T {p side of the input switch, W 16 for Ron under 900 ohm from 0.8 to 1.2 V at ss 1.62 V -40 C} -930 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 500 0 0 {name=MGL
@@ -381,8 +390,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -580 -130 0 0 {name=l112 sig_type=std_logic lab=PAD}
 C {devices/lab_pin.sym} -620 -100 0 1 {name=l113 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -580 -70 0 0 {name=l114 sig_type=std_logic lab=G11}
-C {devices/lab_pin.sym} -580 -100 0 0 {name=l115 sig_type=std_logic lab=VDD}
-T {p side of the sense switch, lvt at L 1: at L 0.35 a Hi-Z pad at VDD leaked 3 uA through it at ff 105 C} -530 -80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -580 -100 0 0 {name=l115 sig_type=std_logic lab=PAD}
+T {p side of the sense switch, lvt at L 1: at L 0.35 a Hi-Z pad at VDD leaked 3 uA through it at ff 105 C. Its n-well on PAD removes the body effect that left it near off at 1.0 V, 1.62 V, -40 C} -530 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 500 0 0 {name=MGL11
 L=1
 W=0.42

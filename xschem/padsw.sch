@@ -148,9 +148,9 @@ C {lab_pin.sym} 960 -710 0 1 {name=l63 sig_type=std_logic lab=VSS}
 N 960 -760 990 -760 {lab=VSS}
 C {lab_pin.sym} 990 -760 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -900 0 0 {name=MPO
-W=100
-L=4
-nf=10
+W=200
+L=1
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,11 +169,11 @@ N 1380 -870 1380 -850 {lab=OUT}
 C {lab_pin.sym} 1380 -850 0 1 {name=l72 sig_type=std_logic lab=OUT}
 N 1380 -900 1410 -900 {lab=VDD}
 C {lab_pin.sym} 1410 -900 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {L 4 cuts leakage 700x for 11 to 15x Ron. W 100: 0.92k at 1.2 V ss_cold} 1450 -920 0 0 0.2 0.2 {}
+T {L 1: OUT floats in Hi-Z, so its off current has nowhere to go, and L 4 put a pole inside the loop at 1.0 V and 1.62 V. W 200 for 2 pF at ss, 1.98 V} 1450 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -760 0 0 {name=MNO
-W=60
+W=120
 L=0.5
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,7 +192,7 @@ N 1380 -730 1380 -710 {lab=PAD}
 C {lab_pin.sym} 1380 -710 0 1 {name=l82 sig_type=std_logic lab=PAD}
 N 1380 -760 1410 -760 {lab=VSS}
 C {lab_pin.sym} 1410 -760 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {lvt NMOS leaks under 0.1 nA/um, so it is wide for 0.8 to 0.95 V} 1450 -780 0 0 0.2 0.2 {}
+T {lvt NMOS, wide for 0.8 to 1.0 V at 1.62 V, where its resistance sits inside the loop; OUT floats in Hi-Z, so its off current has nowhere to go} 1450 -780 0 0 0.2 0.2 {}
 T {FORCE SWITCH} 40 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MPFA
 W=0.84
