@@ -232,12 +232,30 @@ set xrange \[0.2:1.2\]
 set yrange \[-4:4\]
 plot [join $lines {, }]"
 
-# Frequency response into 2 pF and 20 pF
+# Cases of the ac and loop testbenches in the order that their posts print them, from the figures named
+# NAME_CASE_UNIT in a post log
+proc bench_cases {log prefix unit} {
+    set cases {}
+    foreach name [dict keys [logged_figures $log]] {
+        if {[regexp "^${prefix}_(.+)_${unit}\$" $name -> case]} { lappend cases $case }
+    }
+    if {[llength $cases] == 0} { error "$log prints no ${prefix}_CASE_$unit figure" }
+    return $cases
+}
+
+# Frequency response into 2 pF and 20 pF from a 50 Ohm source at 1.0 V, the ac testbench's case that shows
+# the follower's own response
+set response_case 50ohm_1v0
 set panels {}
 foreach load {2p 20p} {
     set lines {}
     foreach corner $corners {
-        lassign [read_columns [file join $run spec ac ${corner}_cload_$load ac.txt]] freqs mags
+        set folder [file join $run spec ac ${corner}_cload_$load]
+        set index [lsearch -exact [bench_cases [file join $folder post.log] peaking db] $response_case]
+        if {$index < 0} { error "the ac testbench has no case $response_case at $corner" }
+        set columns [read_columns [file join $folder ac.txt]]
+        if {[llength $columns] < 2 * $index + 2} { error "ac.txt at $corner holds no case $response_case" }
+        lassign [lrange $columns [expr {2 * $index}] [expr {2 * $index + 1}]] freqs mags
         set path [write_data ac_${corner}_$load.txt \
             [lmap f $freqs m $mags {list [expr {$f / 1e6}] [expr {20 * log10($m)}]}]]
         lappend lines "'$path' using 1:2 with lines linewidth 2 title '$corner'"
@@ -367,6 +385,24 @@ foreach spec $specs line $table {
     }
     set shown_status [string map [list " on the schematic" ""] $status]
     lappend result_rows [list $name [limit_words $spec] {*}$cells $shown_status $source]
+}
+
+# Peaking, bandwidth and phase margin for each source and opening, worst over the input levels
+proc worst_of {figures pattern which} {
+    set values [dict values [dict filter $figures key $pattern]]
+    if {[llength $values] == 0} { error "no figure matches $pattern" }
+    return [tcl::mathfunc::$which {*}$values]
+}
+set response_rows {}
+foreach corner $corners {
+    foreach load {2p 20p} {
+        set ac [logged_figures [file join $run spec ac ${corner}_cload_$load post.log]]
+        set loop [logged_figures [file join $run spec loop ${corner}_cload_$load post.log]]
+        lappend response_rows [list $corner [string map {p { pF}} $load] \
+            [number [worst_of $ac peaking_50ohm_*_db max]] [number [worst_of $ac peaking_10kohm_*_db max]] \
+            [number [worst_of $ac bw_50ohm_*_mhz min]] [number [worst_of $ac bw_10kohm_*_mhz min]] \
+            [number [worst_of $loop phase_margin_gate_*_deg min]] [number [worst_of $loop phase_margin_kelvin_*_deg min]]]
+    }
 }
 
 # Charge drawn from an observed node when its channel connects
@@ -640,6 +676,18 @@ layout.
 
 The corners are [join [lmap {corner words} $corner_words {string cat $corner " (" $words ")"}] {, }].
 
+Frequency response
+------------------
+
+The ac testbench drives SENSE in mode 1 from a 50 Ohm source, as a tester drives the sense pad or a regulator
+output drives its node, and from 10 kOhm, each at 0.8, 1.0 and 1.2 V, into 2 pF and into 20 pF with 1 MOhm.
+The loop testbench opens the follower's loop at M2's gate, where the path through M11's gates stays closed,
+and at the input of M11's sense switch, which cuts every path through M11's gates, each at the same three
+levels. The peaking and stability rows hold the worst of all these cases, and the bandwidth row the lowest.
+Each cell below is the worst over the three levels, from the signoff run ($netlist_words).
+
+[rst_table {Corner Load {Peaking, 50 Ohm (dB)} {Peaking, 10 kOhm (dB)} {Bandwidth, 50 Ohm (MHz)} {Bandwidth, 10 kOhm (MHz)} {Margin at M2's gate (deg)} {Margin at the sense input (deg)}} $response_rows]
+
 Behavioural model
 -----------------
 
@@ -713,7 +761,7 @@ DC error at the pad against the input at each corner (dc testbench):
 
 .. image:: datasheet_dc_error.png
 
-Frequency response from the input to the pad into 2 pF and 20 pF (ac testbench):
+Frequency response from SENSE, driven from 50 Ohm at 1.0 V, to the pad into 2 pF and 20 pF (ac testbench):
 
 .. image:: datasheet_response.png
 
