@@ -43,6 +43,8 @@ set crossings {
         "slow transistors, -40 C, passives high, 1.98 V"
     ff_lv    ff_lv    {}          {dc correction settle ac loop leak pad_cap charge}
         "fast transistors, 105 C, passives low, 1.62 V"
+    ff_hv    ff_hv    {}          {dc correction settle ac loop pad_cap charge}
+        "fast transistors, -40 C, passives low, 1.98 V"
     sf_cold_lv sf_cold_lv {}      {dc correction settle ac loop pad_cap charge}
         "slow NMOS and fast PMOS, -40 C, passives high, 1.62 V"
     fs_cold_lv fs_cold_lv {}      {dc correction settle ac loop pad_cap charge}
