@@ -501,10 +501,10 @@ switches.
        while disabled, M11's gate on PAD put 2.08 pF (tt) and 2.16 pF (ff_hot) on the pad in Hi-Z. The sense
        switch's pole, and the twin's gate gone from the pad, left 39.8 deg at ss_cold into 2 pF, so Rz is
        shorter and Cc has ten plates.
-     - ``pad_cap`` (row pad_cap_hiz): at most 1.09 pF over 0 V to VDD (tt, pad at VDD, read at 10 Hz), 0.25 to
-       0.26 pF at 0.2 to 1.0 V. The disabled twin adds at most 0.12 pF in mode 1 and the disabled follower
-       0.22 pF in mode 3. ``settle``: 886 ns worst (ss_cold, 8 uA). ``loop``: 52.5 deg (ss_cold, 2 pF).
-       ``leak``: 127 nA (ff_hot)
+     - ``pad_cap`` (row pad_cap_hiz): at most 1.36 pF over 0 V to VDD (ff_hot, pad at 1.8 V, read at 10 Hz),
+       0.44 to 0.59 pF at 0.2 to 1.0 V. The disabled twin adds at most 0.12 pF in mode 1 and the disabled
+       follower 0.48 pF in mode 3. ``settle``: 877 ns worst (ss_cold, 8 uA). ``loop``: 50.9 deg (ss_cold, 2 pF,
+       opened at the sense input). ``leak``: 127 nA (ff_hot)
    * - TC-2
      - Hi-Z to mode 1 at 1.2 V draws 1.8 pC at tt and 2.3 pC at ss_cold, and mode 3 to 1 draws up to 2.6 pC,
        because M1's gate is parked at VSS and BUS is pulled to VSS in Hi-Z.
@@ -512,7 +512,7 @@ switches.
      - G1 is parked at VCN, which MCD now sets at 1.0 to 1.05 V, through an L = 1 um transmission gate. A 12 uA
        keeper behind a series switch holds A near its working level while the follower is disabled. BUS is
        parked at the IBIAS pin (0.56 to 0.67 V) in Hi-Z. M1P's gate stays parked at NBIAS.
-     - ``charge`` (rows connect_charge and connect_charge_ibias): 0.469 pC worst (ss_cold, 12 uA), every
+     - ``charge`` (rows connect_charge and connect_charge_ibias): 0.478 pC worst (ss_cold, 12 uA), every
        transition named in the row within 0.5 pC at every corner. Planted fault g1_park_vss (M1's gate parked at
        VSS again) reads 1.76 pC at ss_cold
    * - TC-3
@@ -522,8 +522,8 @@ switches.
      - The twin's snubber is gone; without it no corner peaks, and Rz of the twin is shorter. The follower's
        shunt could not be returned to A without 2.4 to 4.3 dB of peaking and stays to VSS at 0.7 pF, so about
        1.1 pF with BUS swings with the follower's input, over the 0.8 pF aim.
-     - ``charge``: the twin's channel changes draw at most 0.136 pC, the follower's 0.469 pC (ss_cold, 12 uA).
-       ``ac_low``: 0.14 dB worst. ``ac``: 0.89 dB worst (ss_cold_low, 20 pF). Pending:
+     - ``charge``: the twin's channel changes draw at most 0.135 pC, the follower's 0.478 pC (ss_cold, 12 uA).
+       ``ac_low``: 0.15 dB worst. ``ac``: 0.88 dB worst (ff_hot, 20 pF, 10 kOhm). Pending:
        follower_swing_capacitance
    * - TC-4
      - Into mode 3 at 0.2 V the pad overshoots by 355 mV (tt) and 374 mV (ss_cold), because the twin wakes with
@@ -533,13 +533,34 @@ switches.
        gate dumps its park onto BUS at wake, M11P's gate shares its park with the pad, and AP drags BP through
        Cc. Ideal parks that follow BUS, run only to find the cause, reached 2 to 50 mV but slowed the wake at
        0.8 V past 1 us at ff_hot.
-     - ``settle_low``: from Hi-Z 150 to 164 mV at 0.2 V and 9 to 59 mV at 0.8 V; from mode 1 at most 16 mV of
-       overshoot at 0.2 V (excursion 62 to 151 mV) and 5 to 17 mV at 0.8 V except 234 mV of droop at ff_hot.
+     - ``settle_low``: from Hi-Z 150 to 164 mV at 0.2 V and 10 to 61 mV at 0.8 V; from mode 1 at most 17 mV of
+       overshoot at 0.2 V (excursion 58 to 136 mV) and 5 to 17 mV at 0.8 V except 234 mV of droop at ff_hot.
        Pending: twin_hiz_overshoot
    * - TC-5
      - A smaller M11P that keeps the pad under 2 pF (215 um2) leaves I4P near 7.5 uA and a 400 mV rising step
        slews for about 1.07 us into 20 pF.
      - medium
      - The option was dropped and the sense switch taken instead.
-     - ``pad_cap`` and ``settle_low`` together: 1.09 pF and 861 ns worst (ff_hot, 8 uA). The crossing run at
+     - ``pad_cap`` and ``settle_low`` together: 1.36 pF (ff_hot) and 856 ns (ss_cold_low, 8 uA) worst. The crossing run at
        ff, 1.62 V, 105 C with 8 uA reads 1081 ns (pending: twin_ff_lv_settling)
+
+Response from a low-impedance source
+------------------------------------
+
+The peaking and stability rows had been read with every channel behind 10 kOhm and the loop opened at M2's
+gate alone. The figures come from single-bench runs at the four corners on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LZ-1
+     - From 50 Ohm, 2.66 dB into 2 pF and 38.3 deg at the sense input (ss_cold).
+     - high
+     - MSP11's well on PAD, shorter MPO, wider MNO, 5 kOhm RIN before G1.
+     - ``ac`` 0.88 dB, ``loop`` 50.9 deg

@@ -398,3 +398,52 @@ Testbenches of the second cut
   run, because with the pad at 1.6 and 1.62 V the readings at 10 Hz and 20 Hz disagree by more than 2 % (0.284
   against 0.273 pF and 0.516 against 0.371 pF): when cold, a leakage corner lies below 20 Hz. Every reading is
   far below 2 pF. A sweep to lower frequencies that reports the largest value is the fix, not built yet.
+
+
+Response from a low-impedance source
+------------------------------------
+
+- **The testbenches drove every channel through 10 kOhm.** The ac testbench drove SENSE through the fixture's
+  10 kOhm at 1.0 V only, and the loop testbench opened the follower at M2's gate only, which leaves the path
+  through M11's gates closed. The 10 kOhm source and the 0.7 pF input shunt make a pole near 14 MHz, under the
+  follower's own peak near 30 MHz, so the peaking row never saw the follower. From a 50 Ohm source the second
+  cut peaked by 1.54 dB into 2 pF at tt (0.8 V), 2.66 dB at ss_cold and 2.30 dB at ss_cold_low (1.0 V), and
+  opened at the input of M11's sense switch its loop kept 38.3 deg at ss_cold into 2 pF (ac and loop with
+  their new cases, extracted core). The ac testbench now drives SENSE from 50 Ohm and 10 kOhm at 0.8, 1.0 and
+  1.2 V, and the loop testbench opens the loop at both points at the same levels.
+- **Two switches inside the loop.** Scratch copies of the ac and loop decks at ss_cold with the sense switch
+  and the output switch replaced by 1 Ohm gave 67.1 deg and at most 0.15 dB (38.3 deg and 2.66 dB with the
+  switches). At 1.0 V and 1.62 V both sides of each switch were nearly off: the n sides have 0.62 V of gate
+  drive, MSP11 carried body effect from its n-well at VDD, and MPO had L = 4 um. MSP11 now sits in an n-well
+  of its own on PAD, MPO is L = 1 um and W = 200 um, and MNO is W = 120 um. MPO's off current goes only into
+  OUT, which floats in Hi-Z, so the leak testbench still reads 127 nA at ff_hot. A wider MSP11 was not taken:
+  twice its width leaked 237 nA.
+- **The direct path's zero.** At tt the switches were not the cause: with both of them ideal the pad still
+  peaked by 1.38 dB at 0.8 V from 50 Ohm with 60 deg of margin. The direct path through M1 and M11 gives the
+  closed loop a zero near its poles, and only the source resistance put a pole under it. RIN, a 5 kOhm poly
+  resistor of Rz's length, now sits between the input switch and G1, so the shunt's pole no longer depends on
+  what drives the node.
+- **Attempts not taken**, each in scratch copies of the decks on the extracted core:
+
+  ============================================== ================================================================
+  Attempt                                        Result
+  ============================================== ================================================================
+  Cc of 14 to 22 plates with Rz at L 2 to 3.5 um peaking met from 18 plates, but settling 1042 to 1238 ns at
+                                                 ss_cold with 8 uA, because the tail after each step follows
+                                                 Cc (Rz + 1/gm2)
+  an R-C branch from B to VDD (2 to 8 kOhm,      1.24 to 1.68 dB into 20 pF at ss_cold_low
+  0.5 to 2 pF)
+  50 to 100 fF from B to OUT                     worse, 3.72 and 4.61 dB at ss_cold
+  0.3 and 0.6 pF across the sense switch         1.1 and 2.3 deg more margin
+  MPO's n-well on PAD and MNO's p-well on OUT    peaking and margin met, but in Hi-Z MPO's accumulated gate put
+                                                 3.71 pF on a pad at 0.2 V (pad_cap, tt), the floating p-well
+                                                 stopped the pad_cap reading at ff_hot, and settling_low read
+                                                 1006 ns at ff_hot with 8 uA
+  the input switch as the resistor (MSN          met at the four corners, but its resistance follows the corner:
+  W 0.42 um, MSP W 2 um)                         2.33 dB at ff, 1.98 V, -40 C, and the 20 pF bandwidth from
+                                                 10 kOhm fell to 4.5 MHz at ss_cold
+  ============================================== ================================================================
+
+- **The cost.** The 20 pF bandwidth from 10 kOhm falls to 6.99 MHz at ss_cold (7.76 MHz worst before); from
+  50 Ohm it is 9.72 MHz at ff_hot. The core grows to 55,206 um2 with the resistor, MSP11's well and four Cc
+  plates a row.

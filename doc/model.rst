@@ -88,31 +88,32 @@ and the pad switches as schematics. The bench takes 12 s to 16 s per corner.
 +---------------------------+---------+---------+---------+-------------+
 | Figure                    | tt      | ss_cold | ff_hot  | ss_cold_low |
 +===========================+=========+=========+=========+=============+
-| offset_mv                 | -4.805  | -4.013  | -3.251  | -4.013      |
+| offset_mv                 | -5.213  | -4.527  | -3.532  | -4.527      |
 +---------------------------+---------+---------+---------+-------------+
-| gain                      | 1.00497 | 1.00460 | 1.00450 | 1.00460     |
+| gain                      | 1.00533 | 1.00501 | 1.00475 | 1.00501     |
 +---------------------------+---------+---------+---------+-------------+
-| rout_ohm                  | 19.07   | 22.18   | 41.64   | 22.18       |
+| rout_ohm                  | 18.41   | 11.61   | 41.64   | 11.61       |
 +---------------------------+---------+---------+---------+-------------+
-| f0_mhz                    | 4.148   | 6.773   | 3.433   | 5.870       |
+| f0_mhz                    | 4.506   | 5.842   | 3.566   | 6.180       |
 +---------------------------+---------+---------+---------+-------------+
-| q                         | 0.2574  | 0.2249  | 0.3296  | 0.2985      |
+| q                         | 0.3385  | 0.3107  | 0.3786  | 0.3891      |
 +---------------------------+---------+---------+---------+-------------+
-| dc_error_mv               | 0.362   | 0.517   | 0.291   | 0.517       |
+| dc_error_mv               | 0.209   | 0.306   | 0.173   | 0.306       |
 +---------------------------+---------+---------+---------+-------------+
-| peaking_db, transistors   | 0.40    | 0.25    | 0.62    | 0.52        |
+| peaking_db, transistors   | 0.52    | 0.38    | 0.75    | 0.68        |
 +---------------------------+---------+---------+---------+-------------+
-| peaking_db, model         | 0.42    | 0.33    | 0.64    | 0.54        |
+| peaking_db, model         | 0.67    | 0.58    | 0.80    | 0.84        |
 +---------------------------+---------+---------+---------+-------------+
-| bw_mhz, transistors       | 16.7    | 27.4    | 11.4    | 20.6        |
+| bw_mhz, transistors       | 13.2    | 16.4    | 10.2    | 16.1        |
 +---------------------------+---------+---------+---------+-------------+
-| bw_mhz, model             | 17.2    | 31.4    | 11.5    | 21.3        |
+| bw_mhz, model             | 14.8    | 20.6    | 10.7    | 18.2        |
 +---------------------------+---------+---------+---------+-------------+
 
-On the schematic core (``--schematic``) dc_error_mv reads 0.364, 0.520, 0.292 and 0.520 mV at the same
+On the schematic core (``--schematic``) dc_error_mv reads 0.210, 0.307, 0.173 and 0.307 mV at the same
 corners. The whole DC error is the transistors' curvature about their line, which the model does not carry.
-Its largest point is at 0.8 V (-517 uV at ss_cold). The bandwidth here is from BUS, so it is higher than the
-ac bench's figure from the sense source, which also carries the 10 kOhm source and the capacitance on BUS.
+Its largest point is at 0.8 V (-505 uV at ss_cold). The bandwidth here is from BUS through the input switch,
+RIN and the input shunt, so it is higher than the ac testbench's figure through 10 kOhm, which also carries
+the capacitance on BUS.
 
 Note the limits of the model:
 
