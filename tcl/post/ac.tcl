@@ -1,19 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# ac.txt holds a frequency and magnitude pair for each case of the deck. The arguments name the cases in the
-# deck's order, and a deck with one case needs no name.
+# ac.txt holds a frequency and magnitude pair for each case of the deck, and the arguments name the cases.
 set cases $argv
 set columns [read_columns [run_file ac.txt]]
-if {[llength $columns] % 2 != 0} {
-    error "ac.txt has [llength $columns] columns, not frequency and magnitude pairs"
-}
-set count [expr {[llength $columns] / 2}]
-if {[llength $cases] == 0 && $count != 1} {
-    error "ac.txt holds $count cases and none is named"
-}
-if {[llength $cases] != 0 && [llength $cases] != $count} {
-    error "ac.txt holds $count cases against [llength $cases] names"
-}
+set count [case_count ac.txt $columns 2 "frequency and magnitude pairs" $cases]
 
 # PEAKING AND BANDWIDTH
 # Each case is printed, and the row's figures are the largest peaking and the lowest bandwidth.

@@ -39,3 +39,19 @@ proc window_rows {path} {
     if {[llength $rows] == 0} { error "no rows in $path" }
     return $rows
 }
+
+# Cases in a file of column groups, each width columns wide, checked against the case names that the post was
+# given in the deck's order; a file of one case needs no name
+proc case_count {name columns width layout cases} {
+    if {[llength $columns] % $width != 0} {
+        error "$name has [llength $columns] columns, not $layout"
+    }
+    set count [expr {[llength $columns] / $width}]
+    if {[llength $cases] == 0 && $count != 1} {
+        error "$name holds $count cases and none is named"
+    }
+    if {[llength $cases] != 0 && [llength $cases] != $count} {
+        error "$name holds $count cases against [llength $cases] names"
+    }
+    return $count
+}
