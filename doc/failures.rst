@@ -445,5 +445,7 @@ Response from a low-impedance source
   ============================================== ================================================================
 
 - **The cost.** The 20 pF bandwidth from 10 kOhm falls to 6.99 MHz at ss_cold (7.76 MHz worst before); from
-  50 Ohm it is 9.72 MHz at ff_hot. The core grows to 55,206 um2 with the resistor, MSP11's well and four Cc
+  50 Ohm it is 9.72 MHz at ff_hot. In Hi-Z MSP11's gate lies over a well on PAD, which puts 0.15 to 0.25 pF
+  more on the pad below 1.0 V (0.44 to 0.59 pF now, pad_cap), and the disabled follower adds 0.48 pF to the
+  pad in mode 3 (0.22 pF before). The core grows to 55,206 um2 with the resistor, MSP11's well and four Cc
   plates a row.

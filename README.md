@@ -27,7 +27,7 @@ sets channel and mode with break-before-make switching.
 
 Each follower takes BUS through a switch of its own, which is open while that follower is disabled, and its
 level shifter (M11, M11P) senses PAD through a second switch of its own. A disabled follower therefore couples
-less than 2 fF from PAD back to BUS and hangs at most 0.22 pF on the pad. While a follower is disabled its input
+less than 1 fF from PAD back to BUS and hangs at most 0.48 pF on the pad. While a follower is disabled its input
 gate is parked inside its range from the bias chain (M1's at VCN, 1.0 to 1.05 V, M1P's at NBIAS), node A is
 held near its working level by a 12 uA keeper, and BUS is parked at the IBIAS pin (0.56 to 0.67 V) in Hi-Z, so
 a connection draws under 0.5 pC from the node that it observes.
@@ -37,8 +37,9 @@ a connection draws under 0.5 pC from the node that it observes.
 The NMOS core (follower and bias) is drawn in Magic and every row simulates its extraction. The twin, the mux
 and the pad switches are still schematics, with estimated wire loads on BUS, OUT and PAD and the twin's n-well
 as 1 pF on AP. Each row's worst figure over the corners comes from single-bench runs (`signoff sim
-signoff/nouba.toml BENCH --corner CORNER`) of the second cut of the twin, and the `signoff run` that `.ci/run`
-made on a clean clone of the same commit gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold
+signoff/nouba.toml BENCH --corner CORNER`) of the follower with its input resistor and the switches inside its
+loop resized, and the `signoff run` that `.ci/run` made on a clean clone of the same commit gave the same
+figures. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and ss_cold_low (1.62 V, -40 C, passives
 low); the IBIAS rows run every corner at 8 and 12 uA. Margin is the distance to the limit as a share of the
 limit.
@@ -49,17 +50,17 @@ NMOS follower, 0.8 to 1.2 V, mode 1:
 |---|---|---|---|---|
 | error (untrimmed) | within +-4 mV | 1.94 mV (ff_hot) | 51 % | bench/dc.sp |
 | error_ibias (project row) | within +-4 mV | 2.07 mV (ff_hot, 8 uA) | 48 % | bench/dc.sp |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.25 mV (tt) | 38 % | bench/offset.sp |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.07 mV (tt) | 47 % | bench/offset.sp |
 | residual after two-point correction | at most 1 mV | 0.56 mV (ss_cold) | 44 % | bench/correction.sp |
-| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 837 ns (ss_cold) | 16 % | bench/settle.sp |
-| settling_ibias (project row) | at most 1000 ns | 886 ns (ss_cold, 8 uA) | 11 % | bench/settle.sp |
-| peaking into 2 and 20 pF | at most 1 dB | 0.89 dB (ss_cold_low, 20 pF) | 11 % | bench/ac.sp |
-| stability into 2 and 20 pF | at least 45 deg | 52.5 deg (ss_cold, 2 pF) | 17 % | bench/loop.sp |
+| settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 829 ns (ss_cold) | 17 % | bench/settle.sp |
+| settling_ibias (project row) | at most 1000 ns | 877 ns (ss_cold, 8 uA) | 12 % | bench/settle.sp |
+| peaking into 2 and 20 pF, SENSE from 50 Ohm and 10 kOhm at 0.8, 1.0 and 1.2 V | at most 1 dB | 0.88 dB (ff_hot, 20 pF, 10 kOhm at 1.2 V) | 12 % | bench/ac.sp |
+| stability into 2 and 20 pF, opened at M2's gate and at the sense input, 0.8 to 1.2 V | at least 45 deg | 50.9 deg (ss_cold, 2 pF, sense input at 0.8 V) | 13 % | bench/loop.sp |
 | supply_current (observe) | at most 400 uA | 245 uA (tt) | 39 % | bench/idd.sp |
-| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.30 mV (ss_cold) | 80 % | tcl/model.tcl |
+| model (Verilog-A against the transistors, DC) | at most 1.5 mV | 0.31 mV (ss_cold) | 80 % | tcl/model.tcl |
 | model_dynamics (project row) | 1 | 1 at every corner | | tcl/model.tcl |
-| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 35.3 uVrms (ff_hot) | 30 % | bench/noise.sp |
-| bandwidth into 20 pF (stretch) | at least 10 MHz | 7.76 MHz (ff_hot) | missed | bench/ac.sp |
+| noise, 10 Hz to 1 MHz (stretch) | at most 50 uVrms | 36.8 uVrms (ff_hot) | 26 % | bench/noise.sp |
+| bandwidth into 20 pF (stretch), lowest of both sources | at least 10 MHz | 6.99 MHz (ss_cold, 10 kOhm); 9.72 MHz from 50 Ohm (ff_hot) | missed | bench/ac.sp |
 | core_error (drawn core alone, signoff/core.toml) | within +-4 mV | 1.95 mV (ff_hot) | 51 % | bench/core_dc.sp |
 
 PMOS-input twin, 0.2 to 0.8 V, mode 3 (project rows with the specification's limits):
@@ -68,12 +69,12 @@ PMOS-input twin, 0.2 to 0.8 V, mode 3 (project rows with the specification's lim
 |---|---|---|---|---|
 | error_low (untrimmed) | within +-4 mV | -2.33 mV (ff_hot) | 42 % | bench/dc_low.sp |
 | error_low_ibias | within +-4 mV | -2.72 mV (ff_hot, 8 uA) | 32 % | bench/dc_low.sp |
-| offset_sigma_low (50 fixed seeds, 0.5 V) | at most 2 mV | 1.42 mV (tt) | 29 % | bench/offset_low.sp |
+| offset_sigma_low (50 fixed seeds, 0.5 V) | at most 2 mV | 1.10 mV (tt) | 45 % | bench/offset_low.sp |
 | residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.76 mV (ff_hot) | 24 % | bench/correction_low.sp |
-| settling_low (steps, channel changes, Hi-Z and mode 1 to mode 3) | at most 1000 ns | 791 ns (ff_hot) | 21 % | bench/settle_low.sp |
-| settling_low_ibias | at most 1000 ns | 861 ns (ff_hot, 8 uA) | 14 % | bench/settle_low.sp |
-| peaking_low into 2 and 20 pF | at most 1 dB | 0.14 dB (ff_hot, 20 pF) | 86 % | bench/ac_low.sp |
-| stability_low into 2 and 20 pF | at least 45 deg | 52.8 deg (ss_cold, 20 pF) | 17 % | bench/loop_low.sp |
+| settling_low (steps, channel changes, Hi-Z and mode 1 to mode 3) | at most 1000 ns | 760 ns (ss_cold) | 24 % | bench/settle_low.sp |
+| settling_low_ibias | at most 1000 ns | 856 ns (ss_cold_low, 8 uA) | 14 % | bench/settle_low.sp |
+| peaking_low into 2 and 20 pF | at most 1 dB | 0.15 dB (ff_hot, 20 pF) | 85 % | bench/ac_low.sp |
+| stability_low into 2 and 20 pF | at least 45 deg | 52.9 deg (ss_cold, 20 pF) | 18 % | bench/loop_low.sp |
 | supply_current_low (observe with the twin) | at most 400 uA | 227 uA (tt) | 43 % | bench/idd_low.sp |
 | model_low (Verilog-A against the twin, DC) | at most 1.5 mV | 0.83 mV (ss_cold) | 45 % | tcl/model.tcl low |
 
@@ -83,15 +84,15 @@ Both followers, the pad and the whole circuit:
 |---|---|---|---|---|
 | overlap (both followers meet the error row) | at least 50 mV | 112 mV (ss_cold) | 123 % | bench/range.sp |
 | overlap_ibias | at least 50 mV | 78 mV (ss_cold, 12 uA) | 56 % | bench/range.sp |
-| follower_coupling (PAD to BUS, follower disabled) | at most 200 fF | 1.48 fF (ff_hot) | 99 % | bench/coupling.sp |
+| follower_coupling (PAD to BUS, follower disabled) | at most 200 fF | 0.70 fF (ff_hot) | 100 % | bench/coupling.sp |
 | twin_coupling (PAD to BUS, twin disabled) | at most 200 fF | 0.00001 fF (ff_hot) | 100 % | bench/coupling.sp |
-| pad_cap_hiz (pad in Hi-Z, tester load removed, 0 V to VDD) | at most 2 pF | 1.09 pF (tt) | 45 % | bench/pad_cap.sp |
-| connect_charge (charge drawn from the observed node) | at most 0.5 pC | 0.468 pC (ss_cold) | 6 % | bench/charge.sp |
-| connect_charge_ibias | at most 0.5 pC | 0.469 pC (ss_cold, 12 uA) | 6 % | bench/charge.sp |
+| pad_cap_hiz (pad in Hi-Z, tester load removed, 0 V to VDD) | at most 2 pF | 1.36 pF (ff_hot) | 32 % | bench/pad_cap.sp |
+| connect_charge (charge drawn from the observed node) | at most 0.5 pC | 0.477 pC (ss_cold) | 5 % | bench/charge.sp |
+| connect_charge_ibias | at most 0.5 pC | 0.478 pC (ss_cold, 12 uA) | 4 % | bench/charge.sp |
 | leakage (Hi-Z, pad 0 to VDD) | at most 200 nA | 127 nA (ff_hot) | 36 % | bench/leak.sp |
 | function_typical (eight channels in modes 1 and 3) | at most 10 mV | 1.10 mV (tt) | 89 % | bench/top.sp |
 | function (eight channels in modes 1 and 3) | at most 10 mV | 2.28 mV (ff_hot) | 77 % | bench/top.sp |
-| force_gap (project row) | at most 10 uA | 1.74 uA (ff_hot) | 83 % | bench/top.sp |
+| force_gap (project row) | at most 10 uA | 1.75 uA (ff_hot) | 83 % | bench/top.sp |
 | logic_bench (failures over every word) | 0 | 0 (tt, both models fitted on the transistors) | | bench/logic/logic.tcl |
 | logic_reset | 0 | 0 (Icarus) | | bench/logic/reset_tb.sv |
 | setup_slack (routed register) | at least 0 ns | 19.97 ns (fast Liberty) | | flow/check.sh |
@@ -106,15 +107,19 @@ tester's load removed, so that capacitance behind a high resistance counts too.
 
 | Pad state | tt | ss_cold | ff_hot | ss_cold_low |
 |---|---|---|---|---|
-| Hi-Z, at 0.2 V | 0.25 pF | 0.26 pF | 0.25 pF | 0.26 pF |
-| Hi-Z, at 0.5 V | 0.25 pF | 0.26 pF | 0.24 pF | 0.26 pF |
-| Hi-Z, at 1.0 V | 0.25 pF | 0.26 pF | 0.24 pF | 0.26 pF |
-| Hi-Z, largest over 0 V to VDD | 1.09 pF | 0.27 pF | 1.02 pF | 0.27 pF |
+| Hi-Z, at 0.2 V | 0.58 pF | 0.59 pF | 0.57 pF | 0.59 pF |
+| Hi-Z, at 0.5 V | 0.55 pF | 0.57 pF | 0.53 pF | 0.57 pF |
+| Hi-Z, at 1.0 V | 0.47 pF | 0.49 pF | 0.44 pF | 0.49 pF |
+| Hi-Z, largest over 0 V to VDD | 1.02 pF | 0.61 pF | 1.36 pF | 0.61 pF |
 | mode 1, added by the disabled twin (0.8 to 1.2 V) | 0.11 pF | 0.12 pF | 0.10 pF | 0.12 pF |
-| mode 3, added by the disabled NMOS follower (0.2 to 0.8 V) | 0.22 pF | 0.19 pF | 0.22 pF | 0.19 pF |
+| mode 3, added by the disabled NMOS follower (0.2 to 0.8 V) | 0.48 pF | 0.46 pF | 0.48 pF | 0.46 pF |
 
-The largest Hi-Z values are read with the pad at VDD. In mode 1 and mode 3 the observing follower drives the pad
-and the tester's 20 pF, so the table gives only what the other, disabled follower adds.
+The largest Hi-Z values are read with the pad at or near VDD, where the pad reaches OUT's capacitance through
+the off output switch. MSP11's gate over its own n-well, which sits on PAD, adds 0.15 to 0.25 pF from 1.0 V
+down to 0.2 V (a scratch pad_cap run at tt with that well on VDD), and the resized output switch about 0.03 pF.
+In mode 1 and mode 3 the observing follower drives the pad and the tester's 20 pF, so the table gives only
+what the other, disabled follower adds. At ff, 1.98 V, -40 C the pad_cap testbench stops on its own check
+with the pad at VDD (crossing run), and a scratch run of its deck down to 1 mHz reads 1.93 pF there.
 
 Every connection, mode change and channel change draws charge from the observed node through its 10 kOhm. The
 charge testbench moves the switch lines as the register orders them (lines that open fall at the applying edge,
@@ -124,15 +129,15 @@ the four corners and IBIAS of 8, 10 and 12 uA:
 
 | Change | Levels | Largest charge |
 |---|---|---|
-| Hi-Z to mode 1 | 0.8 and 1.2 V | 0.436 pC (1.2 V, pad held at VDD, ff_hot, 8 uA) |
-| Hi-Z to mode 3 | 0.2 and 0.8 V | -0.172 pC (0.2 V, ff_hot, 12 uA) |
-| mode 1 to mode 3 | 0.2, 0.5 and 0.8 V | 0.078 pC (0.8 V, ff_hot, 8 uA) |
-| mode 3 to mode 1 | 0.8, 1.0 and 1.2 V | 0.331 pC (1.2 V, ff_hot, 8 uA) |
-| force to observe | mode 1 at 1.0 V, mode 3 at 0.5 V | 0.088 pC (mode 3, ff_hot, 8 uA) |
-| channel change in mode 1 | 0.8 V to 1.2 V and back | 0.469 pC (ss_cold, 12 uA) |
-| channel change in mode 3 | 0.2 V to 0.8 V and back | -0.136 pC (ff_hot, 12 uA) |
-| mode 1 to mode 3 at 1.2 V (twin woken above its range, no row) | 1.2 V | 0.574 pC (ss_cold_low, 8 uA) |
-| mode 3 to mode 1 at 0.2 V (follower woken below its range, no row) | 0.2 V | -1.200 pC (ss_cold, 12 uA) |
+| Hi-Z to mode 1 | 0.8 and 1.2 V | 0.450 pC (1.2 V, pad held at VDD, ff_hot, 8 uA) |
+| Hi-Z to mode 3 | 0.2 and 0.8 V | -0.175 pC (0.2 V, ff_hot, 12 uA) |
+| mode 1 to mode 3 | 0.2, 0.5 and 0.8 V | 0.071 pC (0.8 V, ff_hot, 8 uA) |
+| mode 3 to mode 1 | 0.8, 1.0 and 1.2 V | 0.339 pC (1.2 V, ff_hot, 8 uA) |
+| force to observe | mode 1 at 1.0 V, mode 3 at 0.5 V | -0.091 pC (mode 1, ff_hot, 12 uA) |
+| channel change in mode 1 | 0.8 V to 1.2 V and back | 0.478 pC (ss_cold, 12 uA) |
+| channel change in mode 3 | 0.2 V to 0.8 V and back | -0.135 pC (ff_hot, 12 uA) |
+| mode 1 to mode 3 at 1.2 V (twin woken above its range, no row) | 1.2 V | 0.571 pC (ss_cold_low, 8 uA) |
+| mode 3 to mode 1 at 0.2 V (follower woken below its range, no row) | 0.2 V | -1.226 pC (ss_cold, 12 uA) |
 
 The last two changes wake a follower outside its own range, whose input device has no bootstrap, so they stay
 out of the connect_charge row. The second grew from 0.36 pC on the first cut, because M1's gate is now parked
@@ -140,17 +145,25 @@ at 1.0 V rather than at VSS.
 
 When the twin wakes at 0.2 V from Hi-Z the pad overshoots by 150 to 164 mV before it settles (settle_low, every
 corner), against an aim of 50 mV, because M1P's and M11P's gates are parked at NBIAS and AP drags BP through Cc
-at wake. At 0.8 V it overshoots by 9 to 59 mV. A change from mode 1 to mode 3 at 0.8 V droops the pad by up to
+at wake. At 0.8 V it overshoots by 10 to 61 mV. A change from mode 1 to mode 3 at 0.8 V droops the pad by up to
 234 mV at ff_hot. Settling holds in every case, and signoff/pending keeps the overshoot.
 
-We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's 20 pF peaking and 2 pF
-phase margin, the twin's phase margin, the twin's residual and offset spread, and the charge of a channel change
-in mode 1 keep less, and signoff/pending lists them with the stretch bandwidth. The crossing runs outside CI
-(`make crossings`, 2093 s with three runs at a time) are recorded in doc/crossings.rst, every figure with its run
-and netlist. Eight of those runs failed or missed a row: the twin's error at sf, 1.62 V, -40 C (6.17 mV) and
-its residual at fs, 1.62 V, -40 C (1.56 mV) after the recorded attempts, the twin's settling at ff, 1.62 V,
-105 C with IBIAS 8 uA (1081 ns), the pad_cap testbench at fs, 1.62 V, -40 C, which stopped on its own check
-of the reading, and the stretch bandwidth four times. signoff/pending lists each.
+We aimed for 30 % margin on every row. Settling of both followers, the NMOS follower's peaking and phase
+margin, the twin's phase margin and residual, and the charge of a channel change in mode 1 keep less, and
+signoff/pending lists them with the stretch bandwidth. The crossing runs outside CI (`make crossings`, 2024 s
+with three runs at a time) are recorded in doc/crossings.rst, every figure with its run and netlist. Eleven of
+those runs failed or missed a row: the twin's error at sf, 1.62 V, -40 C (6.17 mV) and its residual at fs,
+1.62 V, -40 C (1.56 mV) after the recorded attempts, the twin's settling at ff, 1.62 V, 105 C with IBIAS 8 uA
+(1054 ns), the pad_cap testbench at ff, 1.98 V, -40 C, which stopped on its own check of the reading, and the
+stretch bandwidth seven times. signoff/pending lists each.
+
+The ac testbench drives SENSE from 50 Ohm, as the tester drives the sense pad or a regulator drives its output,
+and from 10 kOhm, each at 0.8, 1.0 and 1.2 V, into 2 pF and 20 pF with 1 MOhm. The peaking row holds the worst
+of these cases and the bandwidth row the lowest. The loop testbench opens the follower's loop at M2's gate and
+at the input of M11's sense switch, which cuts every path through M11's gates, at the same three levels, and
+the stability row holds the smallest margin. Inside the follower a 5 kOhm poly resistor (RIN) lies between the
+input switch and M1's gate, so the input shunt's pole damps the follower whatever drives the node. The
+datasheet's response curve is the 50 Ohm source at 1.0 V.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
 row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS park can
@@ -222,10 +235,11 @@ and 1.2 V stands for the follower.
 
 ## Area
 
-The drawn core measures 53,103 um2 (AREA core from `make layout`), of which the Cc array of ten plates takes
-12,415 um2 and M4's group with the bias sinks 6,138 um2. It grew from 47,287 um2 when Cc went from eight to ten
-plates to restore the phase margin into 2 pF, and from 45,006 um2 before that with the parks of G1 and A and
-M11's sense switch. The twin, the mux and the pad switches are not drawn yet. From its schematic, the twin's
+The drawn core measures 55,173 um2 (AREA core from `make layout`), of which the Cc array of ten plates, four
+to a row, takes 14,961 um2 and M4's group with the bias sinks 6,138 um2. It grew from 53,103 um2 with RIN,
+MSP11's own n-well and the trunk between RIN and the input switch, and the Cc array went from five plates a row
+to four to keep the core's height. Before that it grew from 47,287 um2 when Cc went from eight to ten plates
+and from 45,006 um2 with the parks of G1 and A and M11's sense switch. The twin, the mux and the pad switches are not drawn yet. From its schematic, the twin's
 devices take 6,932 um2 of gate in follower_low (M11P 4,505, M2P 878, M1P 751) and 2,167 um2 in bias_low, with
 10,240 um2 of MIM (Cc of 20.7 pF), so about 19,400 um2 before wiring. The mux adds eight small TGs and
 inverters. `make layout` writes build/layout/core.gds and `make png` renders it to doc/core_layout.png.
