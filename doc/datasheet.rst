@@ -70,7 +70,7 @@ counts from the closing edge.
 The register's own testbench (bench/logic/logic.tcl) runs the RTL in Icarus through d_cosim with the mux and
 the pad switches as transistors and the Verilog-A model in place of the core, at tt. It applied 1340 words
 from preloaded states, with UPDATE held for one and two TCK cycles and TCK at 10 MHz and 1 MHz, and counted 0
-failures. The shortest gap it saw was 50.1 ns, and the worst of 180 pad readings in observe mode was -0.79 mV
+failures. The shortest gap it saw was 50.1 ns, and the worst of 180 pad readings in observe mode was -0.15 mV
 from the model's value. After reset from 81 unknown or toggling input patterns, 0 outputs were unknown or out
 of Hi-Z (Icarus).
 
@@ -110,20 +110,20 @@ left at 0.3 V and 0.6 V (the residual_low row).
 
 The spread of that residual over many dies comes from the model (``make residual-record``, outside CI). The
 model bench ran 30 fixed-seed mismatch samples (seeds 1 to 30)
-at tt on the extracted core, schematic of mux, padsw, which gave an offset of
--4.3784 mV with a sigma of 1.4193 mV and a gain of
-1.004955 with a sigma of 6.942e-05 (correlation
--0.949). 3000 model dies were drawn from that spread
+at tt on the extracted core, schematic of core_low, mux, padsw, which gave an offset of
+-5.5814 mV with a sigma of 1.2035 mV and a gain of
+1.005343 with a sigma of 5.214e-05 (correlation
+-0.902). 3000 model dies were drawn from that spread
 (seed 1). Every reading of a die also carries the transistors' curvature at
-tt and 30.5 uVrms of Gaussian noise, the noise bench's
+tt and 32.2 uVrms of Gaussian noise, the noise bench's
 figure there, both referred to the input. The residual after the two-point correction is in uV:
 
 ================  =====  =====  ======  ===============  =======
 Input             Mean   Sigma  Median  99th percentile  Largest
 ================  =====  =====  ======  ===============  =======
-0.9 V             401.1  39.2   401.0   493.0            550.0
-1.1 V             246.4  39.1   246.4   336.5            387.3
-worse of the two  401.1  39.1   401.0   493.0            550.0
+0.9 V             389.7  41.4   389.6   486.8            547.0
+1.1 V             239.6  41.3   239.6   334.8            388.5
+worse of the two  389.7  41.4   389.6   486.8            547.0
 ================  =====  =====  ======  ===============  =======
 
 Ranges
@@ -153,49 +153,72 @@ the extraction of its drawn layout.
 ====================  ===============  =====  =======  ======  ===========  ================  ================================================
 Row                   Limit            tt     ss_cold  ff_hot  ss_cold_low  Status            Netlist
 ====================  ===============  =====  =======  ======  ===========  ================  ================================================
-error                 within +-4 mV    -1.17  1.17     1.94    1.17         met               extracted core, core_low schematic
-offset_sigma          at most 2 mV     1.25                                 met               extracted core, core_low schematic
+error                 within +-4 mV    -1.17  1.18     1.94    1.18         met               extracted core, core_low schematic
+offset_sigma          at most 2 mV     1.26                                 met               extracted core, core_low schematic
 residual              at most 1 mV     0.39   0.56     0.31    0.56         met               extracted core, core_low schematic
-settling              at most 1000 ns  788    837      754     625          met               extracted core, core_low schematic
-peaking               at most 1 dB     0.56   0.30     0.87    0.89         met               extracted core, core_low schematic
-stability             at least 45 deg  76.6   52.5     79.8    63.7         met               extracted core, core_low schematic
+settling              at most 1000 ns  781    829      756     613          met               extracted core, core_low schematic
+peaking               at most 1 dB     0.56   0.36     0.88    0.79         met               extracted core, core_low schematic
+stability             at least 45 deg  60.4   51.0     60.5    59.3         met               extracted core, core_low schematic
 leakage               at most 200 nA                   127                  met               extracted core, core_low schematic
 supply_current        at most 400 uA   245                                  met               extracted core, core_low schematic
 function_typical      at most 10 mV    1.10                                 met               extracted core, core_low schematic
 function              at most 10 mV    1.10   1.22     2.28    1.22         met               extracted core, core_low schematic
-model                 at most 1.5 mV   0.21   0.30     0.17    0.30         met               model against extracted core, core_low schematic
+model                 at most 1.5 mV   0.21   0.31     0.17    0.31         met               model against extracted core, core_low schematic
 logic_bench           at most 0        0                                    met               RTL, switches schematic, model
 logic_reset           at most 0        0                                    met               RTL, switches schematic, model
 setup_slack           at least 0 ns    20.0                                 met               routed register
 hold_slack            at least 0 ns    0.13                                 met               routed register
 route_violations      at most 0        0                                    met               routed register
-noise                 at most 50 uV    30.7   26.1     35.3    26.2         met (stretch)     extracted core, core_low schematic
-bandwidth             at least 10 MHz  8.91   10.2     7.76    10.1         missed (stretch)  extracted core, core_low schematic
-error_ibias           within +-4 mV    -1.60  1.26     2.07    1.26         met               extracted core, core_low schematic
-settling_ibias        at most 1000 ns  853    886      809     679          met               extracted core, core_low schematic
-force_gap             at most 10 uA    1.33   1.24     1.74    1.24         met               extracted core, core_low schematic
+noise                 at most 50 uV    32.2   27.5     36.8    27.3         met (stretch)     extracted core, core_low schematic
+bandwidth             at least 10 MHz  7.94   6.99     7.20    7.99         missed (stretch)  extracted core, core_low schematic
+error_ibias           within +-4 mV    -1.60  1.27     2.07    1.27         met               extracted core, core_low schematic
+settling_ibias        at most 1000 ns  838    877      813     667          met               extracted core, core_low schematic
+force_gap             at most 10 uA    1.33   1.25     1.75    1.25         met               extracted core, core_low schematic
 model_dynamics        at least 1       1      1        1       1            met               model against extracted core, core_low schematic
 error_low             within +-4 mV    1.29   1.75     -2.33   1.75         met               extracted core, core_low schematic
 error_low_ibias       within +-4 mV    1.33   2.41     -2.72   2.41         met               extracted core, core_low schematic
-offset_sigma_low      at most 2 mV     1.42                                 met               extracted core, core_low schematic
+offset_sigma_low      at most 2 mV     1.10                                 met               extracted core, core_low schematic
 residual_low          at most 1 mV     0.50   0.59     0.76    0.59         met               extracted core, core_low schematic
-settling_low          at most 1000 ns  735    765      791     713          met               extracted core, core_low schematic
-settling_low_ibias    at most 1000 ns  780    819      861     850          met               extracted core, core_low schematic
-peaking_low           at most 1 dB     0      0        0.14    0.12         met               extracted core, core_low schematic
-stability_low         at least 45 deg  55.9   52.8     57.9    53.2         met               extracted core, core_low schematic
+settling_low          at most 1000 ns  732    760      720     718          met               extracted core, core_low schematic
+settling_low_ibias    at most 1000 ns  779    815      853     856          met               extracted core, core_low schematic
+peaking_low           at most 1 dB     0      0        0.15    0.15         met               extracted core, core_low schematic
+stability_low         at least 45 deg  55.9   52.9     57.9    53.1         met               extracted core, core_low schematic
 supply_current_low    at most 400 uA   227                                  met               extracted core, core_low schematic
 model_low             at most 1.5 mV   0.49   0.83     0.53    0.83         met               model against extracted core, core_low schematic
 overlap               at least 50 mV   293    112      332     112          met               extracted core, core_low schematic
 overlap_ibias         at least 50 mV   269    78.1     303     78.1         met               extracted core, core_low schematic
-follower_coupling     at most 200 fF   1.05   1.07     1.48    1.07         met               extracted core, core_low schematic
+follower_coupling     at most 200 fF   0.29   0.31     0.70    0.31         met               extracted core, core_low schematic
 twin_coupling         at most 200 fF   0.00   0.00     0.00    0.00         met               extracted core, core_low schematic
-pad_cap_hiz           at most 2 pF     1.09   0.27     1.02    0.27         met               extracted core, core_low schematic
-connect_charge        at most 0.5 pC   0.43   0.47     0.40    0.40         met               extracted core, core_low schematic
-connect_charge_ibias  at most 0.5 pC   0.43   0.47     0.44    0.40         met               extracted core, core_low schematic
+pad_cap_hiz           at most 2 pF     1.02   0.61     1.36    0.61         met               extracted core, core_low schematic
+connect_charge        at most 0.5 pC   0.44   0.48     0.41    0.41         met               extracted core, core_low schematic
+connect_charge_ibias  at most 0.5 pC   0.44   0.48     0.45    0.41         met               extracted core, core_low schematic
 ====================  ===============  =====  =======  ======  ===========  ================  ================================================
 
 The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, passives high), ff_hot (fast, 1.98 V,
 105 C, passives low), ss_cold_low (slow, 1.62 V, -40 C, passives low).
+
+Frequency response
+------------------
+
+The ac testbench drives SENSE in mode 1 from a 50 Ohm source, as a tester drives the sense pad or a regulator
+output drives its node, and from 10 kOhm, each at 0.8, 1.0 and 1.2 V, into 2 pF and into 20 pF with 1 MOhm.
+The loop testbench opens the follower's loop at M2's gate, where the path through M11's gates stays closed,
+and at the input of M11's sense switch, which cuts every path through M11's gates, each at the same three
+levels. The peaking and stability rows hold the worst of all these cases, and the bandwidth row the lowest.
+Each cell below is the worst over the three levels, from the signoff run (extracted core, core_low schematic).
+
+===========  =====  ====================  =====================  =======================  ========================  =========================  ===============================
+Corner       Load   Peaking, 50 Ohm (dB)  Peaking, 10 kOhm (dB)  Bandwidth, 50 Ohm (MHz)  Bandwidth, 10 kOhm (MHz)  Margin at M2's gate (deg)  Margin at the sense input (deg)
+===========  =====  ====================  =====================  =======================  ========================  =========================  ===============================
+tt           2 pF   0.01                  0.01                   27.8                     10.1                      75.7                       60.4
+tt           20 pF  0.56                  0.51                   12.0                     7.94                      74.4                       61.2
+ss_cold      2 pF   0.00                  0                      13.2                     6.40                      67.5                       51.0
+ss_cold      20 pF  0.36                  0.20                   11.1                     6.99                      75.1                       64.0
+ff_hot       2 pF   0.31                  0.04                   26.6                     12.2                      81.8                       63.7
+ff_hot       20 pF  0.78                  0.88                   9.72                     7.20                      76.3                       60.5
+ss_cold_low  2 pF   0.02                  0.01                   19.9                     8.34                      77.5                       59.3
+ss_cold_low  20 pF  0.79                  0.64                   11.6                     7.99                      72.2                       59.6
+===========  =====  ====================  =====================  =======================  ========================  =========================  ===============================
 
 Behavioural model
 -----------------
@@ -209,14 +232,14 @@ compare the fitted model with the DC transfer.
 ========  ===========  ===========  =======  ==========  ========  ====  =============
 Follower  Corner       Offset (mV)  Gain     Rout (Ohm)  f0 (MHz)  Q     DC error (mV)
 ========  ===========  ===========  =======  ==========  ========  ====  =============
-follower  tt           -5.2         1.00532  19.2        3.48      0.28  0.21
-follower  ss_cold      -4.52        1.00501  22.3        8.34      0.31  0.3
-follower  ff_hot       -3.53        1.00475  42.1        2.9       0.35  0.17
-follower  ss_cold_low  -4.52        1.00501  22.3        6.37      0.36  0.3
-twin      tt           1.24         0.99776  7.64        -         -     0.49
-twin      ss_cold      -0.59        1.0019   5.93        -         -     0.83
-twin      ff_hot       1.62         0.99442  19.0        -         -     0.53
-twin      ss_cold_low  -0.59        1.0019   5.93        -         -     0.83
+follower  tt           -5.21        1.00533  18.4        4.51      0.34  0.21
+follower  ss_cold      -4.53        1.00501  11.6        5.84      0.31  0.31
+follower  ff_hot       -3.53        1.00475  41.6        3.57      0.38  0.17
+follower  ss_cold_low  -4.53        1.00501  11.6        6.18      0.39  0.31
+twin      tt           1.24         0.99776  7.46        -         -     0.49
+twin      ss_cold      -0.59        1.0019   5.76        -         -     0.83
+twin      ff_hot       1.62         0.99442  18.6        -         -     0.53
+twin      ss_cold_low  -0.59        1.0019   5.76        -         -     0.83
 ========  ===========  ===========  =======  ==========  ========  ====  =============
 
 The twin's response from BUS to the pad is close to a single pole, which the second-order shape cannot follow,
@@ -236,10 +259,10 @@ holds the largest in Hi-Z. Values are in pF, from the signoff run (extracted cor
 ===========  ===========  ===========  ===========  =============  ============  ================
 Corner       Hi-Z, 0.2 V  Hi-Z, 0.5 V  Hi-Z, 1.0 V  Hi-Z, largest  Twin, mode 1  Follower, mode 3
 ===========  ===========  ===========  ===========  =============  ============  ================
-tt           0.25         0.25         0.25         1.09           0.11          0.22
-ss_cold      0.26         0.26         0.26         0.27           0.12          0.19
-ff_hot       0.25         0.24         0.24         1.02           0.10          0.22
-ss_cold_low  0.26         0.26         0.26         0.27           0.12          0.19
+tt           0.58         0.55         0.47         1.02           0.11          0.48
+ss_cold      0.59         0.57         0.49         0.61           0.12          0.46
+ff_hot       0.57         0.53         0.44         1.36           0.10          0.48
+ss_cold_low  0.59         0.57         0.49         0.61           0.12          0.46
 ===========  ===========  ===========  ===========  =============  ============  ================
 
 Charge drawn at connection
@@ -255,10 +278,10 @@ Mode 1, NMOS follower:
 ===========  =====  ====  ====  =====  =====  ====  =====  ====
 Corner       IN0    IN1   IN2   SENSE  IN3    IN4   IN5    IN6
 ===========  =====  ====  ====  =====  =====  ====  =====  ====
-tt           -0.03  0.16  0.16  -0.22  -0.05  0.22  -0.30  0.39
-ss_cold      -0.09  0.17  0.18  -0.24  -0.06  0.23  -0.33  0.42
-ff_hot       0.03   0.15  0.15  -0.20  -0.05  0.20  -0.28  0.36
-ss_cold_low  -0.05  0.15  0.15  -0.20  -0.05  0.20  -0.28  0.36
+tt           -0.03  0.17  0.17  -0.22  -0.05  0.22  -0.31  0.40
+ss_cold      -0.09  0.18  0.18  -0.24  -0.06  0.24  -0.33  0.43
+ff_hot       0.03   0.15  0.15  -0.20  -0.05  0.20  -0.28  0.37
+ss_cold_low  -0.06  0.15  0.16  -0.20  -0.05  0.20  -0.28  0.37
 ===========  =====  ====  ====  =====  =====  ====  =====  ====
 
 Mode 3, twin:
@@ -283,24 +306,24 @@ schematic).
 ===========================  ============  =====  =======  ======  ===========
 Transition                   Level         tt     ss_cold  ff_hot  ss_cold_low
 ===========================  ============  =====  =======  ======  ===========
-Hi-Z (pad at 0 V) to mode 1  0.8 V         -0.08  -0.15    -0.01   -0.10
+Hi-Z (pad at 0 V) to mode 1  0.8 V         -0.09  -0.15    -0.03   -0.11
 Hi-Z (pad at 0 V) to mode 1  1.2 V         0.35   0.32     0.38    0.30
 Hi-Z (pad at VDD) to mode 1  0.8 V         -0.07  -0.14    0.00    -0.09
-Hi-Z (pad at VDD) to mode 1  1.2 V         0.36   0.33     0.39    0.31
-Hi-Z (pad at 0 V) to mode 3  0.2 V         -0.15  -0.11    -0.17   -0.12
+Hi-Z (pad at VDD) to mode 1  1.2 V         0.37   0.34     0.40    0.31
+Hi-Z (pad at 0 V) to mode 3  0.2 V         -0.15  -0.11    -0.17   -0.11
 Hi-Z (pad at 0 V) to mode 3  0.8 V         -0.04  0.01     -0.07   0.00
 Hi-Z (pad at VDD) to mode 3  0.2 V         -0.07  -0.09    -0.02   -0.09
-Hi-Z (pad at VDD) to mode 3  0.8 V         0.04   0.03     0.07    0.04
-mode 1 to mode 3             0.2 V         -0.04  -0.02    -0.03   -0.02
+Hi-Z (pad at VDD) to mode 3  0.8 V         0.04   0.03     0.06    0.03
+mode 1 to mode 3             0.2 V         -0.03  -0.02    -0.03   -0.02
 mode 1 to mode 3             0.5 V         0.00   -0.01    0.03    -0.01
-mode 1 to mode 3             0.8 V         0.02   0.01     0.07    0.00
-mode 3 to mode 1             0.8 V         -0.10  -0.16    -0.04   -0.11
+mode 1 to mode 3             0.8 V         0.02   0.01     0.06    0.00
+mode 3 to mode 1             0.8 V         -0.10  -0.16    -0.05   -0.12
 mode 3 to mode 1             1.0 V         0.09   0.04     0.12    0.05
-mode 3 to mode 1             1.2 V         0.27   0.24     0.29    0.22
+mode 3 to mode 1             1.2 V         0.27   0.25     0.30    0.22
 force to mode 1              1.0 V         -0.01  0.02     -0.05   0.02
 force to mode 3              0.5 V         0.05   0.03     0.09    0.03
-channel change in mode 1     0.8 to 1.2 V  0.43   0.47     0.40    0.40
-channel change in mode 1     1.2 to 0.8 V  -0.43  -0.47    -0.40   -0.40
+channel change in mode 1     0.8 to 1.2 V  0.44   0.48     0.41    0.41
+channel change in mode 1     1.2 to 0.8 V  -0.44  -0.48    -0.41   -0.41
 channel change in mode 3     0.2 to 0.8 V  0.13   0.13     0.13    0.13
 channel change in mode 3     0.8 to 0.2 V  -0.13  -0.13    -0.13   -0.13
 ===========================  ============  =====  =======  ======  ===========
@@ -311,8 +334,8 @@ follower that wakes starts outside its own range:
 ================  =====  =====  =======  ======  ===========
 Transition        Level  tt     ss_cold  ff_hot  ss_cold_low
 ================  =====  =====  =======  ======  ===========
-mode 1 to mode 3  1.2 V  0.25   0.55     0.09    0.55
-mode 3 to mode 1  0.2 V  -1.00  -1.15    -0.87   -1.00
+mode 1 to mode 3  1.2 V  0.03   0.54     0.08    0.55
+mode 3 to mode 1  0.2 V  -1.03  -1.17    -0.90   -1.02
 ================  =====  =====  =======  ======  ===========
 
 Changes into mode 3
@@ -326,14 +349,14 @@ counts a kick against the change. Values are in mV, from the signoff run (extrac
 ===========  ======  ================  ================  ================  ================
 Corner       From    Overshoot, 0.2 V  Excursion, 0.2 V  Overshoot, 0.8 V  Excursion, 0.8 V
 ===========  ======  ================  ================  ================  ================
-tt           Hi-Z    164               164               8.97              8.97
-tt           mode 1  3.06              147               6.55              159
-ss_cold      Hi-Z    161               161               34.5              34.5
-ss_cold      mode 1  0.04              149               5.17              107
-ff_hot       Hi-Z    150               150               11.6              11.6
-ff_hot       mode 1  12.2              62.4              234               234
-ss_cold_low  Hi-Z    163               163               58.5              58.5
-ss_cold_low  mode 1  15.6              151               17.0              107
+tt           Hi-Z    164               164               9.62              9.62
+tt           mode 1  4.95              115               6.55              159
+ss_cold      Hi-Z    160               160               36.6              36.6
+ss_cold      mode 1  3.97              107               5.31              107
+ff_hot       Hi-Z    150               150               11.1              11.1
+ff_hot       mode 1  13.7              58.1              234               234
+ss_cold_low  Hi-Z    162               162               60.7              60.7
+ss_cold_low  mode 1  17.0              136               17.2              107
 ===========  ======  ================  ================  ================  ================
 
 Curves
@@ -343,7 +366,7 @@ DC error at the pad against the input at each corner (dc testbench):
 
 .. image:: datasheet_dc_error.png
 
-Frequency response from the input to the pad into 2 pF and 20 pF (ac testbench):
+Frequency response from SENSE, driven from 50 Ohm at 1.0 V, to the pad into 2 pF and 20 pF (ac testbench):
 
 .. image:: datasheet_response.png
 
@@ -355,7 +378,7 @@ testbench):
 Layout
 ------
 
-The core (follower and bias) is drawn in Magic and covers 53124 um2. The twin, the mux and the pad switches
+The core (follower and bias) is drawn in Magic and covers 55206 um2. The twin, the mux and the pad switches
 are not drawn yet.
 
 .. image:: core_layout.png

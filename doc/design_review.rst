@@ -514,7 +514,7 @@ switches.
        parked at the IBIAS pin (0.56 to 0.67 V) in Hi-Z. M1P's gate stays parked at NBIAS.
      - ``charge`` (rows connect_charge and connect_charge_ibias): 0.478 pC worst (ss_cold, 12 uA), every
        transition named in the row within 0.5 pC at every corner. Planted fault g1_park_vss (M1's gate parked at
-       VSS again) reads 1.76 pC at ss_cold
+       VSS again) reads 1.80 pC at ss_cold
    * - TC-3
      - A channel change in mode 3 from 0.2 to 0.8 V draws 1.34 pC at tt and 1.49 pC at ss_cold, because the
        twin's 2 pF snubber to VSS swings with the input (0.42 pC for the follower from its 0.8 pF shunt).

@@ -50,7 +50,7 @@ NMOS follower, 0.8 to 1.2 V, mode 1:
 |---|---|---|---|---|
 | error (untrimmed) | within +-4 mV | 1.94 mV (ff_hot) | 51 % | bench/dc.sp |
 | error_ibias (project row) | within +-4 mV | 2.07 mV (ff_hot, 8 uA) | 48 % | bench/dc.sp |
-| offset_sigma (50 fixed seeds) | at most 2 mV | 1.07 mV (tt) | 47 % | bench/offset.sp |
+| offset_sigma (50 fixed seeds) | at most 2 mV | 1.26 mV (tt) | 37 % | bench/offset.sp |
 | residual after two-point correction | at most 1 mV | 0.56 mV (ss_cold) | 44 % | bench/correction.sp |
 | settling (400 mV step, channel changes, Hi-Z and force to observe) | at most 1000 ns | 829 ns (ss_cold) | 17 % | bench/settle.sp |
 | settling_ibias (project row) | at most 1000 ns | 877 ns (ss_cold, 8 uA) | 12 % | bench/settle.sp |
@@ -177,17 +177,17 @@ in the IP comes from IBIAS.
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and it must fail the
-item named. All six were caught in the signoff runs that `.ci/run` made on a clean clone of the second cut,
-which give the figures.
+item named. All six were caught in the signoff runs that `.ci/run` made on a clean clone of the mended
+follower, which give the figures.
 
 | Fault | Patch | Fails | Figure under the fault |
 |---|---|---|---|
 | p-well of M1 and M11 tapped to VSS in the layout | tests/faults/pwell_to_vss.patch | lvs (signoff/core.toml) | LVS mismatch |
 | M2 as standard Vt in the schematic and the layout script | tests/faults/m2_standard_vt.patch | model row | 32.9 mV at ss_cold |
-| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -180.6 mV at ss_cold |
-| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 2725 failures |
+| output switch PMOS gate on OBSERVE_ON in padsw | tests/faults/padsw_pmos_polarity.patch | error row (dc testbench) | -163.7 mV at ss_cold |
+| register's gap removed | tests/faults/register_no_gap.patch | logic_bench | 2693 failures |
 | n-well of M1P and M11P tied to VDD in the twin's schematic | tests/faults/twin_well_to_vdd.patch | error_low_ibias row (dc_low testbench) | 4.35 mV at ss_cold with IBIAS 12 uA, against 2.41 mV without it |
-| M1's gate parked at VSS again, in the schematic and the layout script | tests/faults/g1_park_vss.patch | connect_charge row (charge testbench) | 1.76 pC at ss_cold |
+| M1's gate parked at VSS again, in the schematic and the layout script | tests/faults/g1_park_vss.patch | connect_charge row (charge testbench) | 1.80 pC at ss_cold |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The design failures met so far,
 with their causes and fixes, are in doc/failures.rst, and the design review table with the run that covers each
