@@ -37,12 +37,12 @@ a connection draws under 0.5 pC from the node that it observes.
 The NMOS core (follower and bias) is drawn in Magic and every row simulates its extraction. The twin, the mux
 and the pad switches are still schematics, with estimated wire loads on BUS, OUT and PAD and the twin's n-well
 as 1 pF on AP. Each row's worst figure over the corners comes from the `signoff run` that `.ci/run` made on a
-clean clone of the follower with its input resistor and the switches inside its loop resized. Single-bench runs
-(`signoff sim signoff/nouba.toml BENCH --corner CORNER`) gave the same figures, but for the offset spread, which
-read 1.07 mV on the layout before the Cc array went to four plates a row, another draw of the same 50 seeds. The corners
-are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 105 C, passives low) and
-ss_cold_low (1.62 V, -40 C, passives low); the IBIAS rows run every corner at 8 and 12 uA. Margin is the
-distance to the limit as a share of the limit.
+clean clone of the follower with its input resistor and the switches inside its loop resized. Single-bench
+runs (`signoff sim signoff/nouba.toml BENCH --corner CORNER`) gave the same figures, but for the offset
+spread, which read 1.07 mV on the layout before the Cc array went to four plates a row, another draw of the
+same 50 seeds. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 105
+C, passives low) and ss_cold_low (1.62 V, -40 C, passives low); the IBIAS rows run every corner at 8 and 12
+uA. Margin is the distance to the limit as a share of the limit.
 
 NMOS follower, 0.8 to 1.2 V, mode 1:
 
