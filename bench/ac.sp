@@ -22,14 +22,16 @@ vin6 in6_source 0 0.5
 * the follower's input shunt hides the follower's own peaking. Each source runs at both ends and the middle
 * of the range. wrdata writes frequency and magnitude for each case in this order.
 .control
+set cases = ( )
 foreach resistance 50 10k
   alter rsense = $resistance
   foreach level 0.8 1.0 1.2
     alter vsense dc = $level
     ac dec 50 1k 1g
     let magnitude = mag(v(pad))
+    set cases = ( $cases {$curplot}.magnitude )
   end
 end
-wrdata ac.txt ac1.magnitude ac2.magnitude ac3.magnitude ac4.magnitude ac5.magnitude ac6.magnitude
+wrdata ac.txt $cases
 .endc
 .end
