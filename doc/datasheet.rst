@@ -5,9 +5,10 @@ Nouba brings one of seven internal DC nodes of a 1.8 V SKY130 optical-link trans
 sense pad (SENSE), out to the test pad, where a tester reads it with 20 pF in parallel with 1 MOhm. The buffer
 is a shifted super-gm source follower. Its output sits one matched Vgs above the input device's source, so the
 input Vgs cancels without trim. An NMOS-input follower covers 0.8 to 1.2 V and its PMOS-input twin covers 0.2
-to 0.8 V. An eight-input transmission-gate mux selects the node, pad switches give Hi-Z and a direct force
-path from the pad to the selected node, and a serial test-control register sets channel and mode with
-break-before-make switching.
+to 0.8 V. The twin's range holds at the four corners of the configuration. At fs and 105 C the twin misses the
+error row at 0.2 V, and its range and the correction's low point start above 0.2 V. An eight-input
+transmission-gate mux selects the node, pad switches give Hi-Z and a direct force path from the pad to the
+selected node, and a serial test-control register sets channel and mode with break-before-make switching.
 
 This datasheet is written by tcl/datasheet.tcl (``make datasheet``) from the last ``signoff run`` of
 signoff/nouba.toml and signoff/core.toml and from the data that its testbenches wrote. Do not edit it by hand.
@@ -93,6 +94,7 @@ The tester trims nothing on the die. It corrects the readings of each die with t
 2. Drive SENSE to 1.2 V and read the pad again (P2).
 3. Take gain = (P2 - P1) / 0.4 V and offset = P1 - 0.8 V x gain.
 4. Correct every later reading P of that die as (P - offset) / gain.
+5. Take the two points again at each supply and temperature at which the die is read.
 
 bench/correction.sp reproduces the procedure on the transistors at every corner and reports the largest error
 left at 0.9 V and 1.1 V (the residual row below).
@@ -102,11 +104,13 @@ channel driven by the tester, and with the twin's two points:
 
 1. Drive the channel to 0.2 V, select it in mode 3 and read the pad (P1).
 2. Drive it to 0.7 V and read the pad again (P2).
-3. Take gain = (P2 - P1) / 0.5 V and offset = P1 - 0.2 V x gain, and correct as above.
+3. Take gain = (P2 - P1) / 0.5 V and offset = P1 - 0.2 V x gain.
+4. Correct every later reading P of that die as (P - offset) / gain.
+5. Take the two points again at each supply and temperature at which the die is read.
 
-Both points lie inside the twin's range at every corner, because a line through a point at the range's edge
-moves every corrected reading by most of that point's error. bench/correction_low.sp reports the largest error
-left at 0.3 V and 0.6 V (the residual_low row).
+Both points lie inside the twin's range at the four corners of the configuration, because a line through a
+point at the range's edge moves every corrected reading by most of that point's error. bench/correction_low.sp
+reports the largest error left at 0.3 V and 0.6 V (the residual_low row).
 
 The spread of that residual over many dies comes from the model (``make residual-record``, outside CI). The
 model bench ran 30 fixed-seed mismatch samples (seeds 1 to 30)
@@ -219,6 +223,10 @@ ff_hot       20 pF  0.78                  0.88                   9.72           
 ss_cold_low  2 pF   0.02                  0.01                   19.9                     8.34                      77.5                       59.3
 ss_cold_low  20 pF  0.79                  0.64                   11.6                     7.99                      72.2                       59.6
 ===========  =====  ====================  =====================  =======================  ========================  =========================  ===============================
+
+The twin's rows peaking_low and stability_low come from the ac_low and loop_low testbenches with the input at
+0.5 V. At 0.8 V, slow and cold, the twin peaks by more than 1 dB into 20 pF and its phase margin falls below
+45 deg.
 
 Behavioural model
 -----------------

@@ -356,7 +356,8 @@ and pad switches schematic) unless the cell names another run.
        22 mV or not at all.
      - high
      - M1P and M11P at 0.13 uA per square, so the twin's top sits near 0.83 V at ss and 0.78 V at sf. The
-       twin's rows hold from 0.2 to 0.8 V at every corner, and a project row holds the overlap to 50 mV.
+       twin's rows hold from 0.2 to 0.8 V at the four corners of the configuration, and a project row holds
+       the overlap to 50 mV.
      - ``dc_low``: -2.28 mV worst (ff_hot), -2.68 mV at IBIAS 8 uA. ``range``: overlap 106 mV at ss_cold and
        ss_cold_low, 292 mV at tt, 332 mV at ff_hot, 73 mV at ss_cold with IBIAS 12 uA (row overlap_ibias).
        Crossing runs at sf, fs, ss 1.98 V and ff 1.62 V in doc/crossings.rst
@@ -543,6 +544,11 @@ switches.
      - The option was dropped and the sense switch taken instead.
      - ``pad_cap`` and ``settle_low`` together: 1.36 pF (ff_hot) and 856 ns (ss_cold_low, 8 uA) worst. The crossing run at
        ff, 1.62 V, 105 C with 8 uA reads 1081 ns (pending: twin_ff_lv_settling)
+   * - TC-6
+     - At fs, 105 C the twin misses error_low at 0.2 V; at 0.8 V, slow and cold, it peaks over 1 dB.
+     - medium
+     - Conditions stated with the range.
+     - ``dc_low`` at fs, 1.62 V, 105 C (scratch run): 15.8 mV
 
 Response from a low-impedance source
 ------------------------------------

@@ -4,7 +4,9 @@ Nouba is an analog test-access buffer for a 1.8 V SKY130 optical-link transceive
 internal DC nodes (IN0 to IN6) or the sense pad (SENSE) out to the test pad, where the tester reads it with
 20 pF in parallel with 1 MOhm. The buffer is a shifted super-gm source follower, so its output sits one matched
 Vgs above the input device's source and the input Vgs cancels without trim. An NMOS-input follower covers 0.8 to
-1.2 V, and its PMOS-input twin covers 0.2 to 0.8 V. An eight-input transmission-gate mux selects the node, pad
+1.2 V, and its PMOS-input twin covers 0.2 to 0.8 V. The twin's range holds at the four corners of the
+configuration. At fs and 105 C the twin misses the error row at 0.2 V, and its range and the correction's low
+point start above 0.2 V. An eight-input transmission-gate mux selects the node, pad
 switches give Hi-Z and a direct force path from the pad to the selected node, and a serial test-control register
 sets channel and mode with break-before-make switching.
 
@@ -73,10 +75,12 @@ PMOS-input twin, 0.2 to 0.8 V, mode 3 (project rows with the specification's lim
 | residual_low (0.3 and 0.6 V after correction at 0.2 and 0.7 V) | at most 1 mV | 0.76 mV (ff_hot) | 24 % | bench/correction_low.sp |
 | settling_low (steps, channel changes, Hi-Z and mode 1 to mode 3) | at most 1000 ns | 760 ns (ss_cold) | 24 % | bench/settle_low.sp |
 | settling_low_ibias | at most 1000 ns | 856 ns (ss_cold_low, 8 uA) | 14 % | bench/settle_low.sp |
-| peaking_low into 2 and 20 pF | at most 1 dB | 0.15 dB (ff_hot, 20 pF) | 85 % | bench/ac_low.sp |
-| stability_low into 2 and 20 pF | at least 45 deg | 52.9 deg (ss_cold, 20 pF) | 18 % | bench/loop_low.sp |
+| peaking_low into 2 and 20 pF, input at 0.5 V | at most 1 dB | 0.15 dB (ff_hot, 20 pF) | 85 % | bench/ac_low.sp |
+| stability_low into 2 and 20 pF, input at 0.5 V | at least 45 deg | 52.9 deg (ss_cold, 20 pF) | 18 % | bench/loop_low.sp |
 | supply_current_low (observe with the twin) | at most 400 uA | 227 uA (tt) | 43 % | bench/idd_low.sp |
 | model_low (Verilog-A against the twin, DC) | at most 1.5 mV | 0.83 mV (ss_cold) | 45 % | tcl/model.tcl low |
+
+At 0.8 V, slow and cold, the twin peaks by more than 1 dB into 20 pF and its phase margin falls below 45 deg.
 
 Both followers, the pad and the whole circuit:
 
@@ -165,7 +169,8 @@ the stability row holds the smallest margin. Inside the follower a 5 kOhm poly r
 input switch and M1's gate, so the input shunt's pole damps the follower whatever drives the node. The
 datasheet's response curve is the 50 Ohm source at 1.0 V.
 
-The noise figure is the .noise analysis of the follower in observe mode, referred to the input. The force_gap
+The noise figure is the .noise analysis of the follower in observe mode, referred to the input, including the
+10 kOhm source's thermal noise. The force_gap
 row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS park can
 never short a forced pad. The coupling rows bound what a disabled follower feeds from PAD back to BUS.
 
@@ -229,9 +234,10 @@ pad.
 
 Nodes below 0.8 V are corrected with the twin's own two points. The tester reads the node's channel in mode 3
 with the channel driven to 0.2 V and to 0.7 V, takes gain = (P2 - P1) / 0.5 V and offset = P1 - 0.2 V x gain, and
-corrects every later reading as (P - offset) / gain. Both points lie inside the twin's range at every corner,
-and bench/correction_low.sp checks the result at 0.3 V and 0.6 V. The first-release procedure on SENSE at 0.8 V
-and 1.2 V stands for the follower.
+corrects every later reading as (P - offset) / gain. Both points lie inside the twin's range at the four
+corners of the configuration, and bench/correction_low.sp checks the result at 0.3 V and 0.6 V. The
+first-release procedure on SENSE at 0.8 V and 1.2 V stands for the follower. Take the two points again at each
+supply and temperature at which the die is read.
 
 ## Area
 
