@@ -545,10 +545,10 @@ Nouba brings one of seven internal DC nodes of a 1.8 V SKY130 optical-link trans
 sense pad (SENSE), out to the test pad, where a tester reads it with 20 pF in parallel with 1 MOhm. The buffer
 is a shifted super-gm source follower. Its output sits one matched Vgs above the input device's source, so the
 input Vgs cancels without trim. An NMOS-input follower covers 0.8 to 1.2 V and its PMOS-input twin covers 0.2
-to 0.8 V. The twin's range holds at the four corners of the configuration. At fs and 105 C the twin misses
-the error row at 0.2 V, and its range and the correction's low point start above 0.2 V. An eight-input transmission-gate mux selects the node, pad switches give Hi-Z and a direct force path
-from the pad to the selected node, and a serial test-control register sets channel and mode with
-break-before-make switching.
+to 0.8 V. The twin's range holds at the four corners of the configuration. At fs and 105 C the twin misses the
+error row at 0.2 V, and its range and the correction's low point start above 0.2 V. An eight-input
+transmission-gate mux selects the node, pad switches give Hi-Z and a direct force path from the pad to the
+selected node, and a serial test-control register sets channel and mode with break-before-make switching.
 
 This datasheet is written by tcl/datasheet.tcl (``make datasheet``) from the last ``signoff run`` of
 signoff/nouba.toml and signoff/core.toml and from the data that its testbenches wrote. Do not edit it by hand.
@@ -642,9 +642,9 @@ channel driven by the tester, and with the twin's two points:
 4. Correct every later reading P of that die as (P - offset) / gain.
 5. Take the two points again at each supply and temperature at which the die is read.
 
-Both points lie inside the twin's range at the four corners of the configuration, because a line through a point at the range's edge
-moves every corrected reading by most of that point's error. bench/correction_low.sp reports the largest error
-left at 0.3 V and 0.6 V (the residual_low row).
+Both points lie inside the twin's range at the four corners of the configuration, because a line through a
+point at the range's edge moves every corrected reading by most of that point's error. bench/correction_low.sp
+reports the largest error left at 0.3 V and 0.6 V (the residual_low row).
 
 The spread of that residual over many dies comes from the model (``make residual-record``, outside CI). The
 model bench ran [dict get $record samples] fixed-seed mismatch samples (seeds [dict get $record sample_seeds])

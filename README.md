@@ -6,9 +6,9 @@ internal DC nodes (IN0 to IN6) or the sense pad (SENSE) out to the test pad, whe
 Vgs above the input device's source and the input Vgs cancels without trim. An NMOS-input follower covers 0.8 to
 1.2 V, and its PMOS-input twin covers 0.2 to 0.8 V. The twin's range holds at the four corners of the
 configuration. At fs and 105 C the twin misses the error row at 0.2 V, and its range and the correction's low
-point start above 0.2 V. An eight-input transmission-gate mux selects the node, pad
-switches give Hi-Z and a direct force path from the pad to the selected node, and a serial test-control register
-sets channel and mode with break-before-make switching.
+point start above 0.2 V. An eight-input transmission-gate mux selects the node, pad switches give Hi-Z and a
+direct force path from the pad to the selected node, and a serial test-control register sets channel and mode
+with break-before-make switching.
 
 ```
  IN0 IN1 IN2 SENSE IN3 IN4 IN5 IN6
@@ -170,9 +170,9 @@ input switch and M1's gate, so the input shunt's pole damps the follower whateve
 datasheet's response curve is the 50 Ohm source at 1.0 V.
 
 The noise figure is the .noise analysis of the follower in observe mode, referred to the input, including the
-10 kOhm source's thermal noise. The force_gap
-row bounds the tester's current while a forced channel moves with the tester driving, so that the BUS park can
-never short a forced pad. The coupling rows bound what a disabled follower feeds from PAD back to BUS.
+10 kOhm source's thermal noise. The force_gap row bounds the tester's current while a forced channel moves
+with the tester driving, so that the BUS park can never short a forced pad. The coupling rows bound what a
+disabled follower feeds from PAD back to BUS.
 
 The whole-circuit testbench ramps VDD from 0 V with RST_N low, observes all eight channels in mode 1 and again in
 mode 3, forces two channels and parks the pad in Hi-Z, and shows both followers coming up from reset. The
